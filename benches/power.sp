@@ -1,0 +1,46 @@
+* Analog supply power at 1 MS/s, over two conversions after the first, logic excluded
+.model sar_logic_cosim d_cosim simulation="$ROOT/build/logic/sar_logic.so" delay=100p
+.param v2={vdd*260.5/1024} v3={vdd*512.5/1024} v4={vdd*765.5/1024}
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* 16 MHz clock and reset, through 1 kOhm with 200 ps edges
+VCLK clk_src 0 pulse(0 {vddd} 10n 200p 200p 31.05n 62.5n)
+RCLK clk_src clk 1k
+VRST rst_src 0 pwl(0 0 40n 0 40.5n {vddd})
+RRST rst_src rst_n 1k
+
+* input through 2 kOhm, a new level as each track window opens
+VIN vin_src 0 pwl(0 {v2} 1072n {v2} 1073n {v4} 2072n {v4} 2073n {v3})
+RIN vin_src vin 2k
+
+* trims at their nominal codes (offset 128, slope 8)
+RT0 ofs0 0 1k
+RT1 ofs1 0 1k
+RT2 ofs2 0 1k
+RT3 ofs3 0 1k
+RT4 ofs4 0 1k
+RT5 ofs5 0 1k
+RT6 ofs6 0 1k
+RT7 ofs7 vdda 1k
+RS0 slp0 0 1k
+RS1 slp1 0 1k
+RS2 slp2 0 1k
+RS3 slp3 vdda 1k
+
+XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
+
+.options method=gear reltol=1e-4
+.tran 1n 3010n
+.control
+save vdda vdda#branch
+run
+* the window spans two whole conversions, from the first DOUT update on
+meas tran iavg avg i(vdda) from=1010n to=3010n
+meas tran vdd_run find v(vdda) at=1n
+let power_uw = -iavg*vdd_run*1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,63 @@
+tie of the reference DAC to half supply
+
+.param tcyc=62.5n thigh=31.25n tedge=100p
+.param trise3={4*tcyc}
+.options method=gear reltol=1e-4
+
+VDDA vdda 0 {vdd}
+VSS vss 0 0
+
+* gate drivers: pulse source, 1 kOhm, sg13_lv inverter
+.subckt bench_buf in out vdda vss
+XN out mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP out mid vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+RS in mid 1k
+.ends
+
+* precharge and clear until the rising edge of cycle 3
+VCLR clr_src 0 PULSE(0 {vdd} {trise3} {tedge} {tedge} 1 2)
+VPRE pre_src 0 PULSE({vdd} 0 {trise3} {tedge} {tedge} 1 2)
+* tie from 2 ns after rising 3 to falling 3
+VTIE tie_src 0 PULSE({vdd} 0 {trise3+2n} {tedge} {tedge} {thigh-2n} 1)
+XBCLR clr_src clr vdda vss bench_buf
+XBPRE pre_src rpre_b vdda vss bench_buf
+XBTIE tie_src tie vdda vss bench_buf
+
+* shares and halvings idle
+RSH2 share2 vss 1k
+RSH3 share3 vss 1k
+RSH4 share4 vss 1k
+RSH5 share5 vss 1k
+RSH6 share6 vss 1k
+RSH7 share7 vss 1k
+RSH8 share8 vss 1k
+RSH9 share9 vss 1k
+RSH10 share10 vss 1k
+RHV1 halve1 vss 1k
+RHV2 halve2 vss 1k
+RHV3 halve3 vss 1k
+RHV4 halve4 vss 1k
+
+XDUT r rpre_b tie share2 share3 share4 share5 share6 share7 share8 share9 share10
++ halve1 halve2 halve3 halve4 clr vdda vss sar_refdac
+
+* comparator input and sampler dummy TG on R
+XCMP vss r vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSMPN r vss vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSMPP r vdda vin vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+VIN vin_src 0 {vdd/2}
+RIN vin_src vin 2k
+
+.save v(r) v(tie) v(vdda)
+.control
+tran 50p 300n
+meas tran vtie find v(r) at=290n
+meas tran vend find v(r) at=281n
+meas tran vsup find v(vdda) at=290n
+let lsb = vsup/1024
+let err = (vtie - vsup/2)/lsb
+let settle = (vend - vtie)/lsb
+echo "tie_error_lsb = $&err"
+echo "tie_open_step_lsb = $&settle"
+.endc
+.end

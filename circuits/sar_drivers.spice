@@ -1,0 +1,132 @@
+* Switch drivers of the charge-sharing SAR
+
+* inverter
+.subckt sar_drv_inv A Y VDDA VSS wp=0.6u wn=0.3u l=0.13u
+XMP Y A VDDA VDDA sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMN Y A VSS VSS sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends sar_drv_inv
+
+* two-input nand
+.subckt sar_drv_nand2 A B Y VDDA VSS
+XMPA Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNA Y A N1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNB N1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends sar_drv_nand2
+
+* three-input nand
+.subckt sar_drv_nand3 A B C Y VDDA VSS
+XMPA Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPC Y C VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNA Y A N1 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMNB N1 B N2 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMNC N2 C VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+.ends sar_drv_nand3
+
+* two-input nor
+.subckt sar_drv_nor2 A B Y VDDA VSS
+XMPA N1 A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPB Y B N1 VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends sar_drv_nor2
+
+* one-shot delay: a weak long-channel pull-down ramps a 30 fF load for about 4 ns at tt
+.subckt sar_drv_ramp A Y VDDA VSS
+XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XC Y VSS cap_cmim w=4.5u l=4.5u
+.ends sar_drv_ramp
+
+* output stage: 2 um / 1 um inverter after a minimum one
+.subckt sar_drv_buf A Y VDDA VSS
+XI1 A N1 VDDA VSS sar_drv_inv wp=0.6u wn=0.3u
+XI2 N1 Y VDDA VSS sar_drv_inv wp=2u wn=1u
+.ends sar_drv_buf
+
+* dump and share of one unit
+* The unit is armed while the previous unit is shared and this one is not. Its share waits for
+* the dump gate itself to fall, so the two never overlap even when a late decision is cut short
+* by the end of the high phase.
+.subckt sar_drv_unit PULSE PREV SHARE_EN DUMP SHARE VDDA VSS
+XIS SHARE_EN SEB VDDA VSS sar_drv_inv
+XNA PULSE PREV SEB DB VDDA VSS sar_drv_nand3
+* slow fall to limit the charge the dump device leaves on its unit
+XID DB DUMP VDDA VSS sar_drv_inv wp=1u wn=0.15u l=0.13u
+XWD DUMP VSS cparasitic c=3f
+XNS SEB DUMP SB VDDA VSS sar_drv_nor2
+XBS SB SHB VDDA VSS sar_drv_inv
+XBO SHB SHARE VDDA VSS sar_drv_inv wp=2u wn=1u
+XWS SHARE VSS cparasitic c=5f
+.ends sar_drv_unit
+
+* drivers
+.subckt sar_drivers CLK TRACK TIE_EN HALVE_EN1 HALVE_EN2 HALVE_EN3 HALVE_EN4
++ SHARE_EN2 SHARE_EN3 SHARE_EN4 SHARE_EN5 SHARE_EN6 SHARE_EN7 SHARE_EN8 SHARE_EN9 SHARE_EN10
++ CMP_EN DUMP_N
++ SAMPLE SAMPLE_B PRE_B CLR RPRE_B HOLD TIE HALVE1 HALVE2 HALVE3 HALVE4
++ SHARE2 SHARE3 SHARE4 SHARE5 SHARE6 SHARE7 SHARE8 SHARE9 SHARE10
++ DUMP2 DUMP3 DUMP4 DUMP5 DUMP6 DUMP7 DUMP8 DUMP9 DUMP10 CMPCLK VDDA VSS
+
+* clock phases
+XC1 CLK CLKB VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+XC2 CLKB CLKI VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+
+* track window and its complement, hold, from a non-overlap pair: each side waits for the other's
+* driven gate line, so the sampling switch, precharges and clears all open at the sampling edge
+* before hold and tie can close, and hold opens before any of them close again
+XTN TRACK HOLDN TONB VDDA VSS sar_drv_nand2
+XTS1 TONB SB1 VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+XTS2 SB1 SAMPLE_B VDDA VSS sar_drv_inv wp=2u wn=1u
+XTS3 SB1 SBX VDDA VSS sar_drv_inv
+XTS4 SBX SAMPLE VDDA VSS sar_drv_inv wp=2u wn=1u
+XTP TONB PRE_B VDDA VSS sar_drv_buf
+XTR TONB RPRE_B VDDA VSS sar_drv_buf
+XTC1 TONB TON VDDA VSS sar_drv_inv
+XTC2 TON CLR VDDA VSS sar_drv_buf
+XH1 TRACK CLR HOLDB VDDA VSS sar_drv_nor2
+XH3 HOLDB HOLD VDDA VSS sar_drv_buf
+XH4 HOLD HOLDN VDDA VSS sar_drv_inv
+
+* tie in the high phase of cycle 3, once hold is up
+XTI1 TIE_EN CLKI HOLD TIEB VDDA VSS sar_drv_nand3
+XTI2 TIEB TIE VDDA VSS sar_drv_inv wp=2u wn=1u
+
+* halvings in the low phase
+XHA1 HALVE_EN1 CLKB HB1 VDDA VSS sar_drv_nand2
+XHB1 HB1 HALVE1 VDDA VSS sar_drv_inv wp=2u wn=1u
+XHA2 HALVE_EN2 CLKB HB2 VDDA VSS sar_drv_nand2
+XHB2 HB2 HALVE2 VDDA VSS sar_drv_inv wp=2u wn=1u
+XHA3 HALVE_EN3 CLKB HB3 VDDA VSS sar_drv_nand2
+XHB3 HB3 HALVE3 VDDA VSS sar_drv_inv wp=2u wn=1u
+XHA4 HALVE_EN4 CLKB HB4 VDDA VSS sar_drv_nand2
+XHB4 HB4 HALVE4 VDDA VSS sar_drv_inv wp=2u wn=1u
+
+* comparator clock, high phases of cycles 4 to 13
+XK1 CMP_EN CLKI KB VDDA VSS sar_drv_nand2
+XK2 KB K1 VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+XK3 K1 K2 VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+XK4 K2 CMPCLK VDDA VSS sar_drv_inv wp=2u wn=1u
+XWK CMPCLK VSS cparasitic c=5f
+
+* dump one-shot: about 4 ns from the comparator's decision, only in the high phase
+XP0 DUMP_N DECI VDDA VSS sar_drv_inv
+XP1 DECI PR VDDA VSS sar_drv_ramp
+XP2 PR PD2 VDDA VSS sar_drv_inv
+XP3 PD2 PDB VDDA VSS sar_drv_inv
+XPN DECI PDB K1 PULSEB VDDA VSS sar_drv_nand3
+XPI PULSEB PULSE VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+
+* dump and share of each unit
+XU2 PULSE CMP_EN SHARE_EN2 DUMP2 SHARE2 VDDA VSS sar_drv_unit
+XU3 PULSE SHARE_EN2 SHARE_EN3 DUMP3 SHARE3 VDDA VSS sar_drv_unit
+XU4 PULSE SHARE_EN3 SHARE_EN4 DUMP4 SHARE4 VDDA VSS sar_drv_unit
+XU5 PULSE SHARE_EN4 SHARE_EN5 DUMP5 SHARE5 VDDA VSS sar_drv_unit
+XU6 PULSE SHARE_EN5 SHARE_EN6 DUMP6 SHARE6 VDDA VSS sar_drv_unit
+XU7 PULSE SHARE_EN6 SHARE_EN7 DUMP7 SHARE7 VDDA VSS sar_drv_unit
+XU8 PULSE SHARE_EN7 SHARE_EN8 DUMP8 SHARE8 VDDA VSS sar_drv_unit
+XU9 PULSE SHARE_EN8 SHARE_EN9 DUMP9 SHARE9 VDDA VSS sar_drv_unit
+XU10 PULSE SHARE_EN9 SHARE_EN10 DUMP10 SHARE10 VDDA VSS sar_drv_unit
+
+.ends sar_drivers

@@ -1,0 +1,1 @@
+"""Behavioural model of the charge-sharing SAR converter and its measurements."""
