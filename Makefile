@@ -4,7 +4,7 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/sar_logic.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all logic tables test signoff clean
+.PHONY: all deps logic logic-bench tables test signoff ramp clean
 
 all: logic tables
 
@@ -19,7 +19,32 @@ $(LOGIC_SO): $(RTL)
 	test -f $(BUILD)/logic/.so || (tail -20 $(BUILD)/logic/vlnggen.log; exit 1)
 	mv $(BUILD)/logic/.so $@
 
+# Icarus benches of the logic
+logic-bench:
+	python3 tests/logic/run.py reset
+	python3 tests/logic/run.py bench
+
 -include tables/Makefile.inc
+
+# packages the build and the tests use
+deps:
+	apt-get update -qq
+	apt-get install -y -qq make patch > /dev/null
+	python3 -m pip install -q numpy pytest
+
+# main job: the converter on the 8-point ramp at the typical corner, codes against the model
+ramp: logic
+	signoff sim signoff/sar.toml ramp --corner tt
+	cat build/signoff/sar.sim.ramp/spec/ramp/tt/codes.txt
+
+# pytest exits 5 when it collects nothing: said plainly, and a failure like any other
+test: logic
+	python3 -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; fi; \
+	[ $$status -eq 0 ]
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

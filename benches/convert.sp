@@ -1,11 +1,12 @@
 * Whole converter from reset: codes of five DC inputs at code centres
 .model sar_logic_cosim d_cosim simulation="$ROOT/build/logic/sar_logic.so" delay=100p
-.param k1=15 k2=260 k3=512 k4=765 k5=1008
-.param v1={vdd*(k1+0.5)/1024} v2={vdd*(k2+0.5)/1024} v3={vdd*(k3+0.5)/1024}
-.param v4={vdd*(k4+0.5)/1024} v5={vdd*(k5+0.5)/1024}
+* inputs at the centres of codes 15, 260, 512, 765 and 1008, the same list as in .control
+.param v1={vdd*15.5/1024} v2={vdd*260.5/1024} v3={vdd*512.5/1024}
+.param v4={vdd*765.5/1024} v5={vdd*1008.5/1024}
 
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* supplies ramp up from zero, and the run starts from there rather than an operating point
+VDDA vdda 0 pwl(0 0 5n {vdd})
+VDDD vddd 0 pwl(0 0 5n {vddd})
 
 * 16 MHz clock and reset, through 1 kOhm with 200 ps edges
 VCLK clk_src 0 pulse(0 {vddd} 10n 200p 200p 31.05n 62.5n)
@@ -13,10 +14,10 @@ RCLK clk_src clk 1k
 VRST rst_src 0 pwl(0 0 40n 0 40.5n {vddd})
 RRST rst_src rst_n 1k
 
-* input through 2 kOhm, stepped with 1 ns edges as each track window opens
+* input through 2 kOhm, stepped with 1 ns edges in cycle 14, before each track window opens
 * (the first conversion after reset converts v1 and is output with DVALID low)
-VIN vin_src 0 pwl(0 {v1} 1072n {v1} 1073n {v2} 2072n {v2} 2073n {v3}
-+ 3072n {v3} 3073n {v4} 4072n {v4} 4073n {v5})
+VIN vin_src 0 pwl(0 {v1} 2069.5n {v1} 2070.5n {v2} 3069.5n {v2} 3070.5n {v3}
++ 4069.5n {v3} 4070.5n {v4} 5069.5n {v4} 5070.5n {v5})
 RIN vin_src vin 2k
 
 * trims at their nominal codes (offset 128, slope 8)
@@ -36,12 +37,12 @@ RS3 slp3 vdda 1k
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
-.options method=gear reltol=1e-4 chgtol=1e-16
-.tran 1n 6040n
+.options method=gear reltol=1e-3
+.tran 4n 6040n uic
 .control
 save vdda vin d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid
 run
-meas tran vdd_run find v(vdda) at=1n
+meas tran vdd_run find v(vdda) at=10n
 let h = vdd_run/2
 let worst = 0
 let dvalid_errors = 0

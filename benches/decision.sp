@@ -16,36 +16,28 @@ ROF4 ofs4 vss 1k
 ROF5 ofs5 vss 1k
 ROF6 ofs6 vss 1k
 
-* inputs around VDD/2, +overdrive in the first evaluation and -overdrive in the second
+* inputs around VDD/2 through 2 kOhm onto 1 pF, the summing nodes' own load,
+* +overdrive in the first evaluation and -overdrive in the second
 VCM cm 0 {vdd/2}
 VDP inp_src cm pwl(0 {overdrive/2} 50n {overdrive/2} 55n {-overdrive/2})
 VDN inn_src cm pwl(0 {-overdrive/2} 50n {-overdrive/2} 55n {overdrive/2})
 RINP inp_src inp 2k
 RINN inn_src inn 2k
+XCP inp vss cap_cmim w=25.8u l=25.8u
+XCN inn vss cap_cmim w=25.8u l=25.8u
 
-* clock driver
-VCLK clk_src 0 pulse(0 {vdd} 10n 200p 200p 31n 62.5n)
+* the converter's own drivers make the comparator clock and take DUMP_N
+VCLK clk_src 0 pulse(0 {vdd} 10n 200p 200p 31.05n 62.5n)
 RCLK clk_src clk_in 1k
-XDP1 clk_b clk_in vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDN1 clk_b clk_in vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XDP2 clk clk_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDN2 clk clk_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDRV clk_in vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdda dump_n
++ sample sample_b pre_b clr rpre_b hold tie halve1 halve2 halve3 halve4
++ share2 share3 share4 share5 share6 share7 share8 share9 share10
++ dump2 dump3 dump4 dump5 dump6 dump7 dump8 dump9 dump10 clk vdda vss sar_drivers
 
 XDUT inp inn clk ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 dec dump_n vdda vss sar_comparator
 
-* pulse generator inputs on DUMP_N
-XGP1 g1 dump_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XGN1 g1 dump_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XGP2 g2 dump_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XGN2 g2 dump_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XGP3 g3 dump_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XGN3 g3 dump_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWDUMP dump_n vss cparasitic c=5f
-
 * logic input on DEC
-XLP1 dec_b dec vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLN1 dec_b dec vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWDEC dec vss cparasitic c=5f
+XWDEC dec vss cparasitic c=2f
 
 .control
 save vdda clk dump_n dec xdut.down_n i(vdda)

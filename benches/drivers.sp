@@ -51,7 +51,7 @@ foreach td 5n 27n
   meas tran g_h1_h2 trig v(halve1) val=h fall=1 targ v(halve2) val=h rise=1
   meas tran g_h2_h3 trig v(halve2) val=h fall=1 targ v(halve3) val=h rise=1
   meas tran g_h3_h4 trig v(halve3) val=h fall=1 targ v(halve4) val=h rise=1
-  meas tran g_hold_smp trig v(hold) val=h fall=1 targ v(sample) val=h rise=2
+  meas tran g_hold_smp trig v(hold) val=h fall=1 targ v(sample) val=h rise=1
   meas tran g_smp_hold trig v(sample) val=h fall=1 targ v(hold) val=h rise=1
   meas tran g_sh_smp trig v(share2) val=h fall=1 targ v(sample) val=h rise=2
   meas tran g_sh_pre trig v(share2) val=h fall=1 targ v(pre_b) val=h fall=2

@@ -47,10 +47,10 @@ XWDEC dec vss cparasitic c=5f
 
 .control
 save dec
-let low = -40m
-let high = 40m
+let low = -60m
+let high = 60m
 let step = 0
-while step < 10
+while step < 11
   let middle = (low + high) / 2
   let plus = middle / 2
   let minus = -middle / 2

@@ -2,8 +2,9 @@
 .model sar_logic_cosim d_cosim simulation="$ROOT/build/logic/sar_logic.so" delay=100p
 .param v2={vdd*260.5/1024} v3={vdd*512.5/1024} v4={vdd*765.5/1024}
 
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* supplies ramp up from zero, and the run starts from there rather than an operating point
+VDDA vdda 0 pwl(0 0 5n {vdd})
+VDDD vddd 0 pwl(0 0 5n {vddd})
 
 * 16 MHz clock and reset, through 1 kOhm with 200 ps edges
 VCLK clk_src 0 pulse(0 {vddd} 10n 200p 200p 31.05n 62.5n)
@@ -12,7 +13,7 @@ VRST rst_src 0 pwl(0 0 40n 0 40.5n {vddd})
 RRST rst_src rst_n 1k
 
 * input through 2 kOhm, a new level as each track window opens
-VIN vin_src 0 pwl(0 {v2} 1072n {v2} 1073n {v4} 2072n {v4} 2073n {v3})
+VIN vin_src 0 pwl(0 {v2} 1069.5n {v2} 1070.5n {v4} 2069.5n {v4} 2070.5n {v3})
 RIN vin_src vin 2k
 
 * trims at their nominal codes (offset 128, slope 8)
@@ -32,14 +33,14 @@ RS3 slp3 vdda 1k
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
-.options method=gear reltol=1e-4
-.tran 1n 3010n
+.options method=gear reltol=1e-3
+.tran 4n 3010n uic
 .control
 save vdda vdda#branch
 run
 * the window spans two whole conversions, from the first DOUT update on
 meas tran iavg avg i(vdda) from=1010n to=3010n
-meas tran vdd_run find v(vdda) at=1n
+meas tran vdd_run find v(vdda) at=10n
 let power_uw = -iavg*vdd_run*1e6
 echo "power_uw = $&power_uw"
 .endc

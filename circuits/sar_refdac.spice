@@ -33,22 +33,8 @@ XCR26 R VSS cap_cmim w=4.6u l=4.6u
 XCR27 R VSS cap_cmim w=4.6u l=4.6u
 XCR28 R VSS cap_cmim w=4.6u l=4.6u
 XCR29 R VSS cap_cmim w=4.6u l=4.6u
-XWR R VSS cparasitic c=10f
+XWCR R VSS cparasitic c=10f
 XPRE_R R RPRE_B VDDA VDDA sg13_lv_pmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPRE_R0 R VDDA VDDA VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XCLR_R0a R VSS R0_clr VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XCLR_R0b R0_clr VSS VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XDMP_R0a R VSS R0_dmp VSS sg13_lv_nmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=40.96u pd=40.96u
-XDMP_R0b R0_dmp VSS VSS VSS sg13_lv_nmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=40.96u pd=40.96u
-XDMPD_R0 R VDDA R VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XSH_R0n R VSS R VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XSH_R0p R VDDA R VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XHV_R0n R VSS R VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XHV_R0p R VDDA R VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XHX_R0n R VSS R VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XHX_R0p R VDDA R VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XTIE_R0n R VSS R VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XTIE_R0p R VDDA R VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
 
 * twin of the slope trim, held on R so both summing nodes carry the same devices
 XCslope0a slope0a VSS cap_cmim w=1.149u l=1.149u
@@ -92,9 +78,8 @@ XCLR_slope3b2 slope3b_clr VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=
 XJN_slope3bn slope3b VDDA R VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XJN_slope3bp slope3b VSS R VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* R-load replica: comparator input, sampler dummy TG, precharge junction, share and tie sides, route
-* the route term sets the tie at half supply (+0.7 LSB tt, +0.8 ss_cold, -0.7 ff_hot)
-XLD_CLR load CLR load_clr VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* R-load replica, cleared with the twins and joined to R during the tie
+XLD_CLRa load CLR load_clr VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XLD_CLRb load_clr CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XLD_TIEn load TIE R VSS sg13_lv_nmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLD_TIEp load tie_b R VDDA sg13_lv_pmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -103,16 +88,7 @@ XLD_SMPn load VSS load_vin VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.
 XLD_SMPp load VDDA load_vin VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLD_SMPDn load VSS load VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLD_SMPDp load VDDA load VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLD_PRE load VDDA VDDA VDDA sg13_lv_pmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSH_LDn load VSS load_dummy VSS sg13_lv_nmos w=5.25u l=0.35u as=1.785p ad=1.785p ps=34.3u pd=34.3u
-XSH_LDp load VDDA load_dummy VDDA sg13_lv_pmos w=5.25u l=0.35u as=1.785p ad=1.785p ps=34.3u pd=34.3u
-XTIE_LDn load VSS load_dummy VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XTIE_LDp load VDDA load_dummy VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XTIEL_LDn load VSS load_dummy VSS sg13_lv_nmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTIEL_LDp load VDDA load_dummy VDDA sg13_lv_pmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XJN_LDn load VSS load_dummy VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XJN_LDp load VDDA load_dummy VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XWLD load VSS cparasitic c=19f
+XWLD load VSS cparasitic c=4f
 
 * sizes per unit weight, from our own switch sweep until the sizing tables exist:
 * TG 0.15u/0.35u, mid-rail 12.7 kOhm um at ss_cold, PMOS off 0.43 nA/um at ff_hot
@@ -145,12 +121,10 @@ XDMP_ru2b ru2_dmp VSS VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps
 XDMPD_ru2 ru2 VDDA ru2 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=15.68u pd=15.68u
 XSH_ru2n ru2 SHARE2 R VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
 XSH_ru2p ru2 share_b2 R VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XHV_ru2n ru2 VSS ru2_dummy VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XHV_ru2p ru2 VDDA ru2_dummy VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XHX_ru2n ru2 VSS ru2_dummy VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XHX_ru2p ru2 VDDA ru2_dummy VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
 XTIE_ru2n ru2 TIE R VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
 XTIE_ru2p ru2 tie_b R VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDMY_ru2n ru2 VSS ru2_dummy VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
+XDMY_ru2p ru2 VDDA ru2_dummy VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
 
 * twin ru3
 XCru3_0 ru3 VSS cap_cmim w=4.6u l=4.6u
@@ -170,12 +144,10 @@ XDMP_ru3b ru3_dmp VSS VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps
 XDMPD_ru3 ru3 VDDA ru3 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=7.84u pd=7.84u
 XSH_ru3n ru3 SHARE3 R VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
 XSH_ru3p ru3 share_b3 R VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XHV_ru3n ru3 VSS ru3_dummy VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XHV_ru3p ru3 VDDA ru3_dummy VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XHX_ru3n ru3 VSS ru3_dummy VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XHX_ru3p ru3 VDDA ru3_dummy VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
 XTIE_ru3n ru3 TIE R VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
 XTIE_ru3p ru3 tie_b R VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDMY_ru3n ru3 VSS ru3_dummy VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDMY_ru3p ru3 VDDA ru3_dummy VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
 
 * twin ru4
 XCru4_0 ru4 VSS cap_cmim w=4.6u l=4.6u
@@ -191,12 +163,10 @@ XDMP_ru4b ru4_dmp VSS VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps
 XDMPD_ru4 ru4 VDDA ru4 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=3.92u pd=3.92u
 XSH_ru4n ru4 SHARE4 R VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
 XSH_ru4p ru4 share_b4 R VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XHV_ru4n ru4 VSS ru4_dummy VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XHV_ru4p ru4 VDDA ru4_dummy VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XHX_ru4n ru4 VSS ru4_dummy VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XHX_ru4p ru4 VDDA ru4_dummy VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
 XTIE_ru4n ru4 TIE R VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
 XTIE_ru4p ru4 tie_b R VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDMY_ru4n ru4 VSS ru4_dummy VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDMY_ru4p ru4 VDDA ru4_dummy VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
 
 * twin ru5
 XCru5_0 ru5 VSS cap_cmim w=4.6u l=4.6u
@@ -210,12 +180,10 @@ XDMP_ru5b ru5_dmp VSS VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 XDMPD_ru5 ru5 VDDA ru5 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.96u pd=1.96u
 XSH_ru5n ru5 SHARE5 R VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
 XSH_ru5p ru5 share_b5 R VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XHV_ru5n ru5 VSS ru5_dummy VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XHV_ru5p ru5 VDDA ru5_dummy VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XHX_ru5n ru5 VSS ru5_dummy VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XHX_ru5p ru5 VDDA ru5_dummy VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
 XTIE_ru5n ru5 TIE R VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
 XTIE_ru5p ru5 tie_b R VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDMY_ru5n ru5 VSS ru5_dummy VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDMY_ru5p ru5 VDDA ru5_dummy VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
 
 * twin ru6
 XCru6_0 ru6 VSS cap_cmim w=4.6u l=4.6u
@@ -228,12 +196,10 @@ XDMP_ru6b ru6_dmp VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 XDMPD_ru6 ru6 VDDA ru6 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSH_ru6n ru6 SHARE6 R VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSH_ru6p ru6 share_b6 R VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHV_ru6n ru6 VSS ru6_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHV_ru6p ru6 VDDA ru6_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHX_ru6n ru6 VSS ru6_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHX_ru6p ru6 VDDA ru6_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTIE_ru6n ru6 TIE R VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTIE_ru6p ru6 tie_b R VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_ru6n ru6 VSS ru6_dummy VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDMY_ru6p ru6 VDDA ru6_dummy VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
 
 * twin rc0
 XCrc0_0 rc0 VSS cap_cmim w=4.6u l=4.6u
@@ -246,10 +212,10 @@ XDMP_rc0b rc0_dmp VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 XDMPD_rc0 rc0 VDDA rc0 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSH_rc0n rc0 SHARE7 R VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSH_rc0p rc0 share_b7 R VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHV_rc0n rc0 VSS rc0_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHV_rc0p rc0 VDDA rc0_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTIE_rc0n rc0 TIE R VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTIE_rc0p rc0 tie_b R VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc0n rc0 VSS rc0_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc0p rc0 VDDA rc0_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * twin rc1
 XCrc1_0 rc1 VSS cap_cmim w=4.6u l=4.6u
@@ -264,8 +230,8 @@ XSH_rc1n rc1 SHARE8 R VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.
 XSH_rc1p rc1 share_b8 R VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_rc1n rc1 HALVE1 rc0 VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_rc1p rc1 halve_b1 rc0 VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_rc1n rc1 VSS rc1_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_rc1p rc1 VDDA rc1_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc1n rc1 VSS rc1_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc1p rc1 VDDA rc1_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * twin rc2
 XCrc2_0 rc2 VSS cap_cmim w=4.6u l=4.6u
@@ -280,8 +246,8 @@ XSH_rc2n rc2 SHARE9 R VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.
 XSH_rc2p rc2 share_b9 R VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_rc2n rc2 HALVE2 rc1 VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_rc2p rc2 halve_b2 rc1 VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_rc2n rc2 VSS rc2_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_rc2p rc2 VDDA rc2_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc2n rc2 VSS rc2_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc2p rc2 VDDA rc2_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * twin rc3
 XCrc3_0 rc3 VSS cap_cmim w=4.6u l=4.6u
@@ -296,8 +262,8 @@ XSH_rc3n rc3 SHARE10 R VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0
 XSH_rc3p rc3 share_b10 R VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_rc3n rc3 HALVE3 rc2 VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_rc3p rc3 halve_b3 rc2 VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_rc3n rc3 VSS rc3_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_rc3p rc3 VDDA rc3_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc3n rc3 VSS rc3_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc3p rc3 VDDA rc3_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * twin rc4
 XCrc4_0 rc4 VSS cap_cmim w=4.6u l=4.6u
@@ -308,14 +274,10 @@ XCLR_rc4b rc4_clr CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p p
 XDMP_rc4a rc4 VSS rc4_dmp VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDMP_rc4b rc4_dmp VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDMPD_rc4 rc4 VDDA rc4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSH_rc4n rc4 VSS rc4_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSH_rc4p rc4 VDDA rc4_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_rc4n rc4 HALVE4 rc3 VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_rc4p rc4 halve_b4 rc3 VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHX_rc4n rc4 VSS rc4_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHX_rc4p rc4 VDDA rc4_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_rc4n rc4 VSS rc4_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_rc4p rc4 VDDA rc4_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_rc4n rc4 VSS rc4_dummy VSS sg13_lv_nmos w=0.45u l=0.35u as=0.153p ad=0.153p ps=2.94u pd=2.94u
+XDMY_rc4p rc4 VDDA rc4_dummy VDDA sg13_lv_pmos w=0.45u l=0.35u as=0.153p ad=0.153p ps=2.94u pd=2.94u
 
 * switch complements
 XSHB2n share_b2 SHARE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -33,21 +33,7 @@ XCS26 S VSS cap_cmim w=4.6u l=4.6u
 XCS27 S VSS cap_cmim w=4.6u l=4.6u
 XCS28 S VSS cap_cmim w=4.6u l=4.6u
 XCS29 S VSS cap_cmim w=4.6u l=4.6u
-XWS S VSS cparasitic c=10f
-XPRE_S0 S VDDA VDDA VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XCLR_S0a S VSS S0_clr VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XCLR_S0b S0_clr VSS VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XDMP_S0a S VSS S0_dmp VSS sg13_lv_nmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=40.96u pd=40.96u
-XDMP_S0b S0_dmp VSS VSS VSS sg13_lv_nmos w=9.6u l=0.13u as=3.264p ad=3.264p ps=40.96u pd=40.96u
-XDMPD_S0 S VDDA S VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XSH_S0n S VSS S VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XSH_S0p S VDDA S VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XHV_S0n S VSS S VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XHV_S0p S VDDA S VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XHX_S0n S VSS S VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XHX_S0p S VDDA S VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XTIE_S0n S VSS S VSS sg13_lv_nmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
-XTIE_S0p S VDDA S VDDA sg13_lv_pmos w=4.8u l=0.35u as=1.632p ad=1.632p ps=31.36u pd=31.36u
+XWCS S VSS cparasitic c=10f
 
 * slope trim, selected bits sample VIN, the others add half of VDDA after HOLD
 XCslope0a slope0a VSS cap_cmim w=1.149u l=1.149u
@@ -125,22 +111,10 @@ XJNOR3n2 join_b3 HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 XJOIN3n join3 join_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XJOIN3p join3 join_b3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* mirrors of the precharge and tie devices that R carries
+* mirrors of the precharge and tie devices on R
 XPRE_S S VDDA VDDA VDDA sg13_lv_pmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTIE_Su2n S VSS tie_mirror VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XTIE_Su2p S VDDA tie_mirror VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XTIE_Su3n S VSS tie_mirror VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XTIE_Su3p S VDDA tie_mirror VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XTIE_Su4n S VSS tie_mirror VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XTIE_Su4p S VDDA tie_mirror VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XTIE_Su5n S VSS tie_mirror VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XTIE_Su5p S VDDA tie_mirror VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XTIE_Su6n S VSS tie_mirror VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_Su6p S VDDA tie_mirror VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_Sc0n S VSS tie_mirror VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_Sc0p S VDDA tie_mirror VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_Sloadn S VSS tie_mirror VSS sg13_lv_nmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTIE_Sloadp S VDDA tie_mirror VDDA sg13_lv_pmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTIE_Sn S VSS tie_mirror VSS sg13_lv_nmos w=5.8u l=0.35u as=1.972p ad=1.972p ps=34.04u pd=34.04u
+XTIE_Sp S VDDA tie_mirror VDDA sg13_lv_pmos w=5.8u l=0.35u as=1.972p ad=1.972p ps=34.04u pd=34.04u
 
 * sizes per unit weight, from our own switch sweep until the sizing tables exist:
 * TG 0.15u/0.35u, mid-rail 12.7 kOhm um at ss_cold, PMOS off 0.43 nA/um at ff_hot
@@ -173,12 +147,8 @@ XDMP_u2b u2_dmp dump_gate2 VSS VSS sg13_lv_nmos w=4.8u l=0.13u as=1.632p ad=1.63
 XDMPD_u2 u2 dump_comp2 u2 VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=15.68u pd=15.68u
 XSH_u2n u2 SHARE2 S VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
 XSH_u2p u2 share_b2 S VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XHV_u2n u2 VSS u2_dummy VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XHV_u2p u2 VDDA u2_dummy VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XHX_u2n u2 VSS u2_dummy VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XHX_u2p u2 VDDA u2_dummy VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XTIE_u2n u2 VSS u2_dummy VSS sg13_lv_nmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
-XTIE_u2p u2 VDDA u2_dummy VDDA sg13_lv_pmos w=2.4u l=0.35u as=0.816p ad=0.816p ps=15.68u pd=15.68u
+XDMY_u2n u2 VSS u2_dummy VSS sg13_lv_nmos w=7.2u l=0.35u as=2.448p ad=2.448p ps=47.04u pd=47.04u
+XDMY_u2p u2 VDDA u2_dummy VDDA sg13_lv_pmos w=7.2u l=0.35u as=2.448p ad=2.448p ps=47.04u pd=47.04u
 
 * unit u3
 XCu3_0 u3 VSS cap_cmim w=4.6u l=4.6u
@@ -198,12 +168,8 @@ XDMP_u3b u3_dmp dump_gate3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.81
 XDMPD_u3 u3 dump_comp3 u3 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=7.84u pd=7.84u
 XSH_u3n u3 SHARE3 S VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
 XSH_u3p u3 share_b3 S VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XHV_u3n u3 VSS u3_dummy VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XHV_u3p u3 VDDA u3_dummy VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XHX_u3n u3 VSS u3_dummy VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XHX_u3p u3 VDDA u3_dummy VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XTIE_u3n u3 VSS u3_dummy VSS sg13_lv_nmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
-XTIE_u3p u3 VDDA u3_dummy VDDA sg13_lv_pmos w=1.2u l=0.35u as=0.408p ad=0.408p ps=7.84u pd=7.84u
+XDMY_u3n u3 VSS u3_dummy VSS sg13_lv_nmos w=3.6u l=0.35u as=1.224p ad=1.224p ps=23.52u pd=23.52u
+XDMY_u3p u3 VDDA u3_dummy VDDA sg13_lv_pmos w=3.6u l=0.35u as=1.224p ad=1.224p ps=23.52u pd=23.52u
 
 * unit u4
 XCu4_0 u4 VSS cap_cmim w=4.6u l=4.6u
@@ -219,12 +185,8 @@ XDMP_u4b u4_dmp dump_gate4 VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.40
 XDMPD_u4 u4 dump_comp4 u4 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=3.92u pd=3.92u
 XSH_u4n u4 SHARE4 S VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
 XSH_u4p u4 share_b4 S VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XHV_u4n u4 VSS u4_dummy VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XHV_u4p u4 VDDA u4_dummy VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XHX_u4n u4 VSS u4_dummy VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XHX_u4p u4 VDDA u4_dummy VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XTIE_u4n u4 VSS u4_dummy VSS sg13_lv_nmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
-XTIE_u4p u4 VDDA u4_dummy VDDA sg13_lv_pmos w=0.6u l=0.35u as=0.204p ad=0.204p ps=3.92u pd=3.92u
+XDMY_u4n u4 VSS u4_dummy VSS sg13_lv_nmos w=1.8u l=0.35u as=0.612p ad=0.612p ps=11.76u pd=11.76u
+XDMY_u4p u4 VDDA u4_dummy VDDA sg13_lv_pmos w=1.8u l=0.35u as=0.612p ad=0.612p ps=11.76u pd=11.76u
 
 * unit u5
 XCu5_0 u5 VSS cap_cmim w=4.6u l=4.6u
@@ -238,12 +200,8 @@ XDMP_u5b u5_dmp dump_gate5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.20
 XDMPD_u5 u5 dump_comp5 u5 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.96u pd=1.96u
 XSH_u5n u5 SHARE5 S VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
 XSH_u5p u5 share_b5 S VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XHV_u5n u5 VSS u5_dummy VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XHV_u5p u5 VDDA u5_dummy VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XHX_u5n u5 VSS u5_dummy VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XHX_u5p u5 VDDA u5_dummy VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XTIE_u5n u5 VSS u5_dummy VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
-XTIE_u5p u5 VDDA u5_dummy VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDMY_u5n u5 VSS u5_dummy VSS sg13_lv_nmos w=0.9u l=0.35u as=0.306p ad=0.306p ps=5.88u pd=5.88u
+XDMY_u5p u5 VDDA u5_dummy VDDA sg13_lv_pmos w=0.9u l=0.35u as=0.306p ad=0.306p ps=5.88u pd=5.88u
 
 * unit u6
 XCu6_0 u6 VSS cap_cmim w=4.6u l=4.6u
@@ -256,12 +214,8 @@ XDMP_u6b u6_dmp dump_gate6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 XDMPD_u6 u6 dump_comp6 u6 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSH_u6n u6 SHARE6 S VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSH_u6p u6 share_b6 S VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHV_u6n u6 VSS u6_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHV_u6p u6 VDDA u6_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHX_u6n u6 VSS u6_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHX_u6p u6 VDDA u6_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_u6n u6 VSS u6_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_u6p u6 VDDA u6_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_u6n u6 VSS u6_dummy VSS sg13_lv_nmos w=0.45u l=0.35u as=0.153p ad=0.153p ps=2.94u pd=2.94u
+XDMY_u6p u6 VDDA u6_dummy VDDA sg13_lv_pmos w=0.45u l=0.35u as=0.153p ad=0.153p ps=2.94u pd=2.94u
 
 * unit c0
 XCc0_0 c0 VSS cap_cmim w=4.6u l=4.6u
@@ -274,10 +228,8 @@ XDMP_c0b c0_dmp dump_gate7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 XDMPD_c0 c0 dump_comp7 c0 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSH_c0n c0 SHARE7 S VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSH_c0p c0 share_b7 S VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHV_c0n c0 VSS c0_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHV_c0p c0 VDDA c0_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c0n c0 VSS c0_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c0p c0 VDDA c0_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_c0n c0 VSS c0_dummy VSS sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
+XDMY_c0p c0 VDDA c0_dummy VDDA sg13_lv_pmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.96u pd=1.96u
 
 * unit c1
 XCc1_0 c1 VSS cap_cmim w=4.6u l=4.6u
@@ -292,8 +244,8 @@ XSH_c1n c1 SHARE8 S VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98
 XSH_c1p c1 share_b8 S VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_c1n c1 HALVE1 c0 VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_c1p c1 halve_b1 c0 VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c1n c1 VSS c1_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c1p c1 VDDA c1_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_c1n c1 VSS c1_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_c1p c1 VDDA c1_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * unit c2
 XCc2_0 c2 VSS cap_cmim w=4.6u l=4.6u
@@ -308,8 +260,8 @@ XSH_c2n c2 SHARE9 S VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98
 XSH_c2p c2 share_b9 S VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_c2n c2 HALVE2 c1 VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_c2p c2 halve_b2 c1 VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c2n c2 VSS c2_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c2p c2 VDDA c2_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_c2n c2 VSS c2_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_c2p c2 VDDA c2_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * unit c3
 XCc3_0 c3 VSS cap_cmim w=4.6u l=4.6u
@@ -324,8 +276,8 @@ XSH_c3n c3 SHARE10 S VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.9
 XSH_c3p c3 share_b10 S VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_c3n c3 HALVE3 c2 VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_c3p c3 halve_b3 c2 VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c3n c3 VSS c3_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c3p c3 VDDA c3_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_c3n c3 VSS c3_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_c3p c3 VDDA c3_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * unit c4
 XCc4_0 c4 VSS cap_cmim w=4.6u l=4.6u
@@ -336,14 +288,10 @@ XCLR_c4b c4_clr CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 XDMP_c4a c4 VSS c4_dmp VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDMP_c4b c4_dmp VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDMPD_c4 c4 VDDA c4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSH_c4n c4 VSS c4_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSH_c4p c4 VDDA c4_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_c4n c4 HALVE4 c3 VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XHV_c4p c4 halve_b4 c3 VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHX_c4n c4 VSS c4_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XHX_c4p c4 VDDA c4_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c4n c4 VSS c4_dummy VSS sg13_lv_nmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XTIE_c4p c4 VDDA c4_dummy VDDA sg13_lv_pmos w=0.15u l=0.35u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDMY_c4n c4 VSS c4_dummy VSS sg13_lv_nmos w=0.45u l=0.35u as=0.153p ad=0.153p ps=2.94u pd=2.94u
+XDMY_c4p c4 VDDA c4_dummy VDDA sg13_lv_pmos w=0.45u l=0.35u as=0.153p ad=0.153p ps=2.94u pd=2.94u
 
 * switch complements
 XSHB2n share_b2 SHARE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

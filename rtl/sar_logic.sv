@@ -36,7 +36,7 @@ module sar_logic (
             primed <= 1'b0;
         end else begin
             cycle <= next_cycle;
-            track <= next_cycle inside {4'd15, 4'd0, 4'd1, 4'd2};
+            track <= (next_cycle == 4'd15) || (next_cycle <= 4'd2);
             for (int k = 1; k <= 4; k++)
                 halve[k] <= (next_cycle == 4'(3 + k));
 

@@ -1,5 +1,6 @@
 """Write circuits/sar_sigdac.spice and circuits/sar_refdac.spice."""
 import math
+import os
 
 UNIT_W = 4.6
 CU = 1.5 * UNIT_W**2 + 0.04 * 4 * UNIT_W          # fF, typical
@@ -12,10 +13,14 @@ W_CLR, L_CLR = 0.15, 0.13
 W_DMP, L_DMP = 0.30, 0.13
 W_WIRE = 0.3                   # fF of route per unit weight
 
-# replica of R's load (tie balance)
-import os
-WIRE = float(os.environ.get("WIRE", "19"))
-REPLICA = dict(cmp_w=4.0, cmp_l=0.13, tg_w=4.0, tg_dummy_w=2.0, pre_w=1.0, wire=WIRE, tie_w=1.0)
+# sampling capacitor and C_R0: whole units plus one trim plate (fF), both nodes alike
+CS_UNITS = int(os.environ.get("CS_UNITS", "30"))
+CS_TRIM = float(os.environ.get("CS_TRIM", "0"))
+
+# tie balance: partner units on the charged half, replica of R's load on the discharged half
+PARTNER_UNITS = int(os.environ.get("PARTNER_UNITS", "0"))
+REPLICA = dict(cmp_w=4.0, cmp_l=0.13, tg_w=4.0, tg_dummy_w=2.0, tie_w=1.0,
+               wire=float(os.environ.get("WIRE", "4")), plate=float(os.environ.get("PLATE", "0")))
 
 SIZES = [
     "* sizes per unit weight, from our own switch sweep until the sizing tables exist:",
@@ -87,27 +92,27 @@ def unit_group(u, k, twin):
     out.append(mos(f"DMP_{u}a", n, gd, f"{u}_dmp", "n", W_DMP * k, L_DMP, f))
     out.append(mos(f"DMP_{u}b", f"{u}_dmp", gd, "VSS", "n", W_DMP * k, L_DMP, f))
     out.append(mos(f"DMPD_{u}", n, gc, n, "n", W_DMP * k / 2, L_DMP, f))
-    # share
+    # share, halving and tie; absent ones become one merged dummy TG towards a floating node
     node = "R" if twin else "S"
+    dummies = 0
     if idx is not None:
         out += tg(f"SH_{u}", n, node, f"SHARE{idx}", f"share_b{idx}", W_TG * k, L_TG, f)
     else:
-        out += tg(f"SH_{u}", n, dummy, "VSS", "VDDA", W_TG * k, L_TG, f)
-    # halving, own side towards the previous chain unit
+        dummies += 1
     if chain and pos >= 1:
         prev = ("rc" if twin else "c") + str(pos - 1)
         out += tg(f"HV_{u}", n, prev, f"HALVE{pos}", f"halve_b{pos}", W_TG * k, L_TG, f)
     else:
-        out += tg(f"HV_{u}", n, dummy, "VSS", "VDDA", W_TG * k, L_TG, f)
-    # second halving side where no next chain unit supplies it
+        dummies += 1
+    # second halving terminal, which c0 to c3 get from the next chain unit
     if not (chain and pos <= 3):
-        out += tg(f"HX_{u}", n, dummy, "VSS", "VDDA", W_TG * k, L_TG, f)
-    # tie
+        dummies += 1
     real_tie = twin and base in ("u2", "u3", "u4", "u5", "u6", "c0")
     if real_tie:
         out += tg(f"TIE_{u}", n, "R", "TIE", "tie_b", W_TG * k, L_TG, f)
     else:
-        out += tg(f"TIE_{u}", n, dummy, "VSS", "VDDA", W_TG * k, L_TG, f)
+        dummies += 1
+    out += tg(f"DMY_{u}", n, dummy, "VSS", "VDDA", W_TG * k * dummies, L_TG, f * dummies)
     return out
 
 
@@ -132,27 +137,18 @@ def slope_group(node, twin):
     return out
 
 
-def switch_set(name, node, k, dummy):
-    """Every switch terminal a unit of weight k carries, all held off."""
-    o = [mos(f"PRE_{name}", node, "VDDA", "VDDA", "p", W_PRE * k, L_PRE, k),
-         mos(f"CLR_{name}a", node, "VSS", f"{name}_clr", "n", W_CLR * k, L_CLR, k),
-         mos(f"CLR_{name}b", f"{name}_clr", "VSS", "VSS", "n", W_CLR * k, L_CLR, k),
-         mos(f"DMP_{name}a", node, "VSS", f"{name}_dmp", "n", W_DMP * k, L_DMP, k),
-         mos(f"DMP_{name}b", f"{name}_dmp", "VSS", "VSS", "n", W_DMP * k, L_DMP, k),
-         mos(f"DMPD_{name}", node, "VDDA", node, "n", W_DMP * k / 2, L_DMP, k)]
-    for t in ("SH", "HV", "HX", "TIE"):
-        o += tg(f"{t}_{name}", node, dummy, "VSS", "VDDA", W_TG * k, L_TG, k)
+def summing_caps(name, node):
+    o = [f"X{name}{i} {node} VSS cap_cmim w={UNIT_W}u l={UNIT_W}u" for i in range(CS_UNITS)]
+    if CS_TRIM > 0:
+        side = cap_side(CS_TRIM)
+        o.append(f"X{name}T {node} VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
+    o.append(f"XW{name} {node} VSS cparasitic c=10f")
     return o
 
 
-def summing_load(name, node, dummy):
-    """Switch sides that R carries besides its capacitors: shares, ties, slope twin."""
-    o = []
-    o += tg(f"SH_{name}", node, dummy, "VSS", "VDDA", W_TG * 35, L_TG, 35)
-    o += tg(f"TIE_{name}", node, dummy, "VSS", "VDDA", W_TG * 32, L_TG, 32)
-    o += tg(f"TIEL_{name}", node, dummy, "VSS", "VDDA", REPLICA["tie_w"], L_TG)
-    o += tg(f"JN_{name}", node, dummy, "VSS", "VDDA", 0.15 * 8, L_TG, 8)
-    return o
+def tie_width():
+    """Width and finger count of every tie TG on R: twins, partner and replica."""
+    return W_TG * (32 + PARTNER_UNITS) + REPLICA["tie_w"], 33 + PARTNER_UNITS
 
 
 def sigdac():
@@ -162,10 +158,7 @@ def sigdac():
     o.append(".subckt sar_sigdac " + " ".join(ports))
     o.append("")
     o.append("* sampling capacitor")
-    for i in range(30):
-        o.append(f"XCS{i} S VSS cap_cmim w={UNIT_W}u l={UNIT_W}u")
-    o.append("XWS S VSS cparasitic c=10f")
-    o += switch_set("S0", "S", 32, "S")
+    o += summing_caps("CS", "S")
     o.append("")
     o.append("* slope trim, selected bits sample VIN, the others add half of VDDA after HOLD")
     o += slope_group("S", False)
@@ -180,11 +173,10 @@ def sigdac():
         o.append(mos(f"JNOR{i}n2", f"join_b{i}", "HOLD", "VSS", "n", 0.3, 0.13))
         o += inverter(f"JOIN{i}", f"join_b{i}", f"join{i}")
     o.append("")
-    o.append("* mirrors of the precharge and tie devices that R carries")
+    o.append("* mirrors of the precharge and tie devices on R")
     o.append(mos("PRE_S", "S", "VDDA", "VDDA", "p", 1.0, L_PRE))
-    for u, k in UNITS[:6]:
-        o += tg(f"TIE_S{u}", "S", "tie_mirror", "VSS", "VDDA", W_TG * k, L_TG, k)
-    o += tg("TIE_Sload", "S", "tie_mirror", "VSS", "VDDA", REPLICA["tie_w"], L_TG)
+    tie_w, tie_f = tie_width()
+    o += tg("TIE_S", "S", "tie_mirror", "VSS", "VDDA", tie_w, L_TG, tie_f)
     o.append("")
     o += SIZES
     for u, k in UNITS:
@@ -216,27 +208,32 @@ def refdac():
     o.append(".subckt sar_refdac " + " ".join(ports))
     o.append("")
     o.append("* C_R0, precharged to VDDA")
-    for i in range(30):
-        o.append(f"XCR{i} R VSS cap_cmim w={UNIT_W}u l={UNIT_W}u")
-    o.append("XWR R VSS cparasitic c=10f")
+    o += summing_caps("CR", "R")
     o.append(mos("PRE_R", "R", "RPRE_B", "VDDA", "p", 1.0, L_PRE))
-    o += switch_set("R0", "R", 32, "R")
     o.append("")
     o.append("* twin of the slope trim, held on R so both summing nodes carry the same devices")
     o += slope_group("R", True)
     o.append("")
-    o.append("* R-load replica: comparator input, sampler dummy TG, precharge junction, share and tie sides, route")
-    o.append("* the route term sets the tie at half supply (+0.7 LSB tt, +0.8 ss_cold, -0.7 ff_hot)")
+    if PARTNER_UNITS:
+        o.append("* tie partner, charged with C_R0 and joined to R only during the tie")
+        k = PARTNER_UNITS
+        for i in range(k):
+            o.append(f"XCP{i} partner VSS cap_cmim w={UNIT_W}u l={UNIT_W}u")
+        o.append(mos("PRE_P", "partner", "RPRE_B", "VDDA", "p", W_PRE * k, L_PRE, k))
+        o += tg("TIE_P", "partner", "R", "TIE", "tie_b", W_TG * k, L_TG, k)
+        o.append("")
     r = REPLICA
-    o.append(mos("LD_CLR", "load", "CLR", "load_clr", "n", 0.15, 0.13))
+    o.append("* R-load replica, cleared with the twins and joined to R during the tie")
+    o.append(mos("LD_CLRa", "load", "CLR", "load_clr", "n", 0.15, 0.13))
     o.append(mos("LD_CLRb", "load_clr", "CLR", "VSS", "n", 0.15, 0.13))
     o += tg("LD_TIE", "load", "R", "TIE", "tie_b", r["tie_w"], L_TG)
     o.append(mos("LD_CMP", "VSS", "load", "VSS", "n", r["cmp_w"], r["cmp_l"]))
     o += tg("LD_SMP", "load", "load_vin", "VSS", "VDDA", r["tg_w"], 0.13)
     o.append(mos("LD_SMPDn", "load", "VSS", "load", "n", r["tg_dummy_w"], 0.13))
     o.append(mos("LD_SMPDp", "load", "VDDA", "load", "p", r["tg_dummy_w"], 0.13))
-    o.append(mos("LD_PRE", "load", "VDDA", "VDDA", "p", r["pre_w"], L_PRE))
-    o += summing_load("LD", "load", "load_dummy")
+    if r["plate"] > 0:
+        side = cap_side(r["plate"])
+        o.append(f"XCLD load VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
     o.append(f"XWLD load VSS cparasitic c={fmt(r['wire'])}f")
     o.append("")
     o += SIZES
@@ -258,7 +255,7 @@ SLOW_L = 0.5
 
 
 if __name__ == "__main__":
-    import sys
-    root = "/work/main/circuits/"
-    open(root + "sar_sigdac.spice", "w").write("\n".join(sigdac()) + "\n")
-    open(root + "sar_refdac.spice", "w").write("\n".join(refdac()) + "\n")
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    for name, lines in (("sar_sigdac", sigdac()), ("sar_refdac", refdac())):
+        with open(os.path.join(root, name + ".spice"), "w") as f:
+            f.write("\n".join(lines) + "\n")

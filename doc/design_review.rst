@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started, by working concrete
+cases through it at the worst corner. Each finding below was fixed in the plan. The table keeps
+the failing case, its severity, the fix, and the test or run that now covers it. A finding whose
+covering run does not exist yet says so, and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - At ff_hot a unit waiting at VDD leaks through its share and dump switches. Left floating
+       for 281 ns before sampling, u2 is about 3.8 LSB short; modelled DNL about 4 LSB with
+       missing codes.
+     - Precharge held until the sampling instant. Share switches at L = 0.35 um (lower
+       leakage times on-resistance than a stack) and stacked dump and clear switches. Short
+       dump pulse. Leakage per unit in the model.
+     - Not yet: the unit-leakage block bench and the linearity rows at ff_hot are still to come.
+   * - DR2
+     - high
+     - R's own load is charged to VDD with C_R0 and has no discharged partner, so the tie lands
+       about 0.25 LSB high per fF of imbalance.
+     - A replica of R's load on the discharged half. Slope trim never changes the capacitance of
+       S or R.
+     - ``tie`` bench on sar_refdac with its real loads, at every corner (row ``tie_error``,
+       within 1 LSB).
+   * - DR3
+     - high
+     - S floated only at the sampling edge while R floated from cycle 15, so the sampler's dummy
+       TG pulled R toward VIN before S floated. Codes 1 to 3 missing at ff_hot.
+     - Every precharge, clear and the sampling switch open at one edge; R is tied after it.
+     - ``convert`` bench with inputs within 3% of 0 and of VDD at every corner.
+   * - DR4
+     - high
+     - Twins are never dumped, so the charge a dump switch leaves on its unit reaches S only on
+       codes whose bit is 1 (about 1 LSB at 511/512 with a minimum device).
+     - Small stacked dump devices with a slow gate fall and a complementary dummy gate.
+     - Not yet: the dump-injection block bench is still to come.
+   * - DR5
+     - high
+     - Switch pairs on a common node changed at one edge; 20 ps of overlap moves about 2 fC.
+     - Non-overlapping gates for every such pair. Track and hold form a non-overlap pair, the tie
+       waits for hold, and each share waits for its own dump gate to fall.
+     - ``drivers`` bench at every corner, printing the smallest gap (row ``driver_gap``).
+   * - DR6
+     - medium
+     - Chain units carried two halving terminals that u2 to u6 lacked, so chain weights were about
+       3% heavy.
+     - Every unit and twin carries the same switch terminals, dummies where a function is absent,
+       scaled with its capacitance.
+     - The DAC netlists give every unit and twin the same parasitic fraction (7.27% at tt, from
+       an AC run of the arrays). The linearity rows are still to come.
+   * - DR7
+     - medium
+     - A capacitive offset trim follows the input pair's I/gm: its gain changes about fourfold
+       over corners and 20% over temperature.
+     - Offset trim by a ratioed auxiliary input pair, which refers a voltage step through a
+       ratio of like devices.
+     - ``trim`` bench: step, range and the residual at 0 C and 85 C of a trim set at 27 C.
+   * - DR8
+     - medium
+     - The sampler's injection lands on S uncancelled: about 1.2 LSB at VDD/16 at ff_hot.
+     - Half-size anti-phase dummies on S; the injection against VIN from a block bench in the
+       model.
+     - ``sampler`` bench prints the injection at VDD/16 and 15 VDD/16 at every corner. It is not
+       yet fed to the model.
+   * - DR9
+     - medium
+     - The plan divided comparator noise and offset by the growth of S; they are multiplied by
+       C_S(k)/Cs when referred to the input.
+     - Text corrected; noise referred with the factor of each decision.
+     - pytest of the referral factors in the model (1 at the MSB, 67/32 at the LSB).
+   * - DR10
+     - medium
+     - The slope trim could only add sampling capacitance, so it corrected gain errors of one
+       sign only.
+     - Unselected trim capacitors join S after sampling at VDD/2 instead of sampling VIN; nominal
+       code mid-range.
+     - ``convert`` rows at the nominal code. A slope-trim run showing both signs is still to come.
+   * - DR11
+     - low
+     - The first conversion after reset had no precharge or tie and still raised DVALID.
+     - Reset enters cycle 14, DVALID low for the first conversion.
+     - ``convert`` bench from reset (row ``reset_dvalid``). The logic bench and Icarus reset test
+       are still to come.
+   * - DR12
+     - medium
+     - A whole-converter run of 8 conversions may take about 15 minutes, which puts CI's
+       30 minutes at risk.
+     - The longest run is timed and recorded; offset by bisection; faults aimed at short benches.
+     - The time of the ramp at ss_cold is recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2.1
+     - medium
+     - A current or capacitive imbalance trim refers through I/gm, which rises about 19% from 27
+       to 85 C, so a 5 mV offset trimmed at 27 C leaves about 1 mV at 85 C.
+     - Trim by a ratioed auxiliary input pair driven by a small step from a divider on VDDA.
+     - ``trim`` bench residual at 0 C and 85 C.
+   * - R2.2
+     - medium
+     - R kept the VDDA of the rising edge of cycle 3 and the signal units that of the falling
+       edge, so a supply step between the two edges moves R against half the units and removes
+       code 511.
+     - The sampling switch, every precharge and every clear open together at the rising edge of
+       cycle 3; R is tied afterwards while S holds.
+     - By construction in the logic and drivers (``drivers`` bench). A bench with a shared supply
+       impedance is still to come.

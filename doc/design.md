@@ -1,0 +1,78 @@
+# Design
+
+The converter compares two charges. S carries the sampled input on Cs and receives the signal
+units one by one, each either kept at its precharge voltage or dumped to ground first. R is the
+mirror of S: it carries C_R0 tied to VDD/2 and receives each unit's twin, precharged to half the
+unit's voltage, at the same edge. Because the two nodes carry the same capacitance at every step,
+the comparator decides the sign of
+
+    Q_S - Q_R = Cs (VIN - VDD/2) + sum over shared units of C_j V_j (b_j - 1/2)
+
+and every unit adds or removes half its charge around mid-scale. The binary units u2 to u6 are
+16, 8, 4, 2 and 1 unit capacitors at VDD. The four smallest weights come from the chain c0 to
+c4, single units whose precharge is halved in turn (VDD/2, VDD/4, VDD/8, VDD/16), so no
+capacitor is smaller than the 32 fF unit (cap_cmim, 4.6 um square).
+
+Nothing in the converter needs a reference voltage. Every unit charges from VDDA while the input
+is tracked, and R reaches VDD/2 by tying C_R0, charged to VDDA, to 32 units of discharged twins.
+R's own load (comparator input, switch junctions, sampler dummy, route) has a replica on the
+discharged half so the tie lands at VDD/2.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| sar_sampler | circuits/sar_sampler.spice | 4 um TG from VIN to S, half-size anti-phase dummies on S, the same devices switched off on R |
+| sar_sigdac | circuits/sar_sigdac.spice | Cs with the 4-bit slope array, u2 to u6, the c0 to c4 chain, precharge, clear, dump, share and halving switches |
+| sar_refdac | circuits/sar_refdac.spice | C_R0, the twins, the tie switches and the R-load replica |
+| sar_comparator | circuits/sar_comparator.spice | StrongARM latch, DEC latch cleared at each evaluation, DUMP_N, offset trim by a ratioed auxiliary pair |
+| sar_drivers | circuits/sar_drivers.spice | clock phases, track/hold non-overlap pair, tie, halvings, comparator clock, dump one-shot, dump and share of each unit |
+| sar_logic | rtl/sar_logic.sv, circuits/sar_logic.spice | cycle counter, windows, decisions, DOUT and DVALID, co-simulated through d_cosim |
+| sar10 | circuits/sar10.spice | the top level |
+
+Both DAC netlists are written by `circuits/gen/dac.py`, which keeps every unit and its twin
+electrically identical and gives every unit the same set of switch terminals (dummies where a
+function is absent) so their parasitic fraction is equal.
+
+## Conversion
+
+One conversion is 16 clock cycles, numbered 0 to 15; reset enters cycle 14.
+
+| Cycle | What happens |
+|---|---|
+| 15 to 2 | track: the sampling switch is on, u2 to u6 and c0 charge to VDDA, c1 to c4 and every twin are cleared, R charges to VDDA |
+| 3, rising edge | sampling instant: the sampling switch, every precharge and every clear open together |
+| 3, high phase | hold rises; R is tied to r2 to r6 and rc0 while S holds |
+| 4 to 13, high phase | decision n = cycle - 3; if S > R the comparator fires a dump pulse into unit n+1 |
+| 4 to 12, low phase | unit n+1 and its twin are shared; halving k = cycle - 3 for k = 1 to 4 |
+| 14 | DOUT and DVALID update; every share opens |
+
+Opening everything at one edge means that S and R start floating together and sample the same
+VDDA, so a supply step between clock edges does not move R against the units. The tie happens
+afterwards because it only redistributes R's own charge.
+
+The dump is driven by the comparator itself: DUMP_N fires a one-shot of about 2.5 ns (tt) into
+the unit the logic has armed, and the logic only records the bit. The shares form a thermometer
+code, so the armed unit is the first one not yet shared. Every share waits for its own dump gate
+to fall, and hold and track are a non-overlap pair built from the driven gate lines, so no two
+switches on a common node are ever on together.
+
+## Logic
+
+`rtl/sar_logic.sv` runs on both clock edges. Track, halvings, DOUT and DVALID are set on the
+rising edge; tie, comparator enable and shares on the falling edge, so the drivers gate each with
+one clock phase without glitches. The first conversion after reset is output with DVALID low.
+
+In ngspice the logic runs through d_cosim with Verilator. `make logic` builds
+`build/logic/sar_logic.so` with `ngspice vlnggen` from the wrapper `rtl/sar_logic_cosim.sv`,
+which has one input vector {dec, rst_n, clk} and one 27-bit output vector. The ngspice shim
+indexes vectors MSB first and shifts a 32-bit integer, so no vector may reach 32 bits. Bridges
+switch at VDDD/2 with 20 ps input delay, 100 ps model delay and 100 ps output edges.
+
+## Simulation time
+
+The kit's PSP model costs about 16 us per device per Newton iteration, and the whole converter
+(about 850 devices) takes about 2000 time points and 9000 iterations a conversion. The benches
+therefore start from a supply ramp rather than an operating point (which took 40 s of gmin
+stepping), use reltol = 1e-3 with gear integration, and a 4 ns maximum step. Charge on floating
+nodes is conserved by the integration itself, so the looser tolerance moves timing, not charge.

@@ -1,0 +1,78 @@
+# Design notes
+
+Failures met while designing the first cut, each with its cause and fix. Figures are from
+schematic runs named in each note.
+
+## Sampler
+
+**Half-size dummies leave -1.2 to -2.2 fC on S.** The `sampler` bench at tt, ss_cold and ff_hot
+gives -1.65, -1.15 and -2.15 fC, more than the plan's estimate without dummies. Cause: each
+device's overlap capacitance is large (about 0.46 fF/um), how much of its coupling reaches S
+depends on when that device turns off, and the channel charge does not split evenly into 1 pF.
+A 3 um NMOS dummy with a 1.75 um PMOS dummy gave +0.35 to +1.35 fC in trial runs. Kept at half
+size for now; the residual is a near-constant offset that the offset trim and the model absorb,
+and its dependence on VIN (about 0.8 fC from VDD/16 to 15 VDD/16 at tt) goes to the model.
+
+## Reference DAC
+
+**Tie 14.7 LSB low at tt.** The twins' own switch parasitics (about 7% of each twin) had no
+partner on the charged half. Fix: C_R0 and Cs carry the same switch set at 32 unit weights, and
+the replica copies R's share, tie and slope switch sides. The `tie` bench now gives +0.74, +0.75
+and -0.71 LSB at tt, ss_cold and ff_hot.
+
+**R drifted down about 0.5 LSB over 25 ns at ff_hot.** Floating dummy nodes in the lumped
+switch sets on S and R leaked back through the L = 0.35 um NMOS. Fix: the far ends of those sets
+are shorted to their own node.
+
+**A stacked share TG did not cut leakage.** At L >= 0.26 um a stack halves the off current and
+doubles the on-resistance, so the product that sets the leakage error stays the same. Fix: a
+single TG at L = 0.35 um, where the reverse short-channel effect lowers the mid-rail
+on-resistance at ss_cold from 77.8 to 12.7 kOhm um and the PMOS off current at ff_hot from
+2.58 to 0.43 nA/um (switch sweep of the DAC generator's own runs).
+
+## Comparator
+
+**Offset of 2.5 mV at the nominal trim code.** The 0.15 um single-finger trim segments carried
+more current per um than wider ones. Fix: every segment is built from 0.15 um fingers.
+
+**Trim step of 9.8 mV at the 127/128 carry.** Auxiliary gates switched through pass devices
+floated during evaluation, and the tail swing kicked them by about 80 mV, differently for each
+bit. Fix: the auxiliary gates sit on the divider taps permanently and the code steers each
+segment's drain, with a matching cascode on the main pair so main and auxiliary devices see the
+same drain voltage.
+
+**DEC race at the end of an evaluation.** A clear term gated by CLK and the latch outputs can
+glitch DEC when CLK falls. Fix: DEC is cleared by a short pulse at the rising edge of CLK only.
+
+**Offset sigma over budget (open).** The first cut gives 15.4, 10.3 and 18.2 mV at tt, ss_cold
+and ff_hot over 30 samples (limit 5 mV). The 4 um / 0.13 um input pair alone accounts for about
+7.7 mV, and the auxiliary pair roughly triples the variance. A second attempt with 10 um /
+0.5 um input devices built from the same finger as the trim segments reached 7.4 mV at tt, of
+which about 5 mV comes from the latch devices and cascodes, and its decision at -0.5 mV failed
+through kickback into the bench's 2 kOhm sources. Both attempts are recorded here; the row stays
+in `signoff/pending`.
+
+**Trim gain varies about 5 times between ss_cold and ff_hot (open).** In the first cut the
+0.15 um auxiliary fingers see a narrow-width threshold shift that the 4 um main pair does not.
+In the second attempt the trim taps sagged about 50 mV at each clock edge, because the trim
+fingers draw their channel charge from the taps. A charge-cancelling capacitor from CLK to the
+taps, or more decoupling, is the next step.
+
+## Drivers
+
+**HOLD came out inverted and the track/hold pair oscillated for 0.2 ns.** The hold buffer was
+taken after an extra inverter. Fix: HOLD is buffered from the NOR output directly. The `drivers`
+bench at tt then gives a smallest gap of 0.22 ns (track against hold).
+
+**Long delay chains made the transistor runs slow.** The first drivers used chains of 6 and 11
+long-channel inverters for the track gap and the dump one-shot, and 4 more for each share. Each
+slow edge costs many time steps, and each PSP device costs about 50 us a step. Fix: the gaps come
+from feedback of the driven gate lines (a non-overlap pair), and the one-shot is one weak
+inverter ramping a 30 fF capacitor.
+
+## Logic
+
+**A 39-bit output vector reached ngspice scrambled.** The d_cosim shim for Verilator shifts a
+32-bit integer, so bits at 31 and above alias. Fix: the co-simulated vector is 27 bits. The
+shares form a thermometer code whose edge is the arm pointer, decoded beside each dump gate,
+and one track output serves the sampling switch, precharges and clears.
