@@ -4,26 +4,19 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.charge import SarModel, UNIT_NAMES, TWIN_NAMES  # noqa: E402
-from model.netlist import (NOMINAL_SLOPE, SLOPE_NODES, TOP, cmim_capacitance,  # noqa: E402
-                           node_capacitance, parse_netlist)
+from model.blocks import BenchError, build_model, run_ngspice  # noqa: E402
 
 POINTS = 8
 FIRST_CODE = 30
 LAST_CODE = 993
 RESET_RELEASE_NS = 25.0
 CLOCK_DELAY_NS = 10.0
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def ramp_codes():
@@ -87,17 +80,6 @@ let h = {vdd / 2}
 """
 
 
-def run_ngspice(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "simulation(s) aborted" in log:
-        raise BenchError(f"ngspice failed on {path}, see {name}.log")
-    return log
-
-
 def converter_codes(log, count):
     found = {}
     for line in log.splitlines():
@@ -107,89 +89,6 @@ def converter_codes(log, count):
     if sorted(found) != list(range(count)):
         raise BenchError(f"converter run printed {len(found)} of {count} results")
     return [found[k] for k in range(count)]
-
-
-def block_figures(bench, header, netlist, folder, names):
-    """Run one of the block benches at this corner and read the figures it prints."""
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    deck = f"* {bench} bench for the model\n.include {header}\n.include {netlist}\n{body}"
-    log = run_ngspice(deck, folder, bench)
-    figures = {}
-    for name in names:
-        match = re.search(rf"^{name} = (\S+)", log, re.MULTILINE)
-        if not match:
-            raise BenchError(f"{bench} run printed no {name}")
-        figures[name] = float(match.group(1))
-    return figures
-
-
-def node_capacitances(header, netlist, folder, vdd, route):
-    """Total capacitance of S, R, every unit and twin in the hold state, by AC at VDD/2.
-
-    The arrays, the sampler and the comparator are placed as in sar10, with every switch
-    open, so junction and gate capacitance is counted with the capacitors.
-    """
-    nodes = {"s": "s", "r": "r"}
-    nodes.update({name: f"xsig.{name}" for name in UNIT_NAMES})
-    nodes.update({name: f"xref.{name}" for name in TWIN_NAMES})
-    slope = " ".join("vdda" if NOMINAL_SLOPE >> bit & 1 else "0" for bit in range(4))
-    probes = "\n".join(f"RB{k} {node} mid 1G\nIA{k} 0 {node} dc 0 ac 0" for k, node in enumerate(nodes.values()))
-    runs = "\n".join(
-        f"alter @ia{k}[acmag]=1\nac lin 1 100meg 100meg\n"
-        f"let c = 1/(2*pi*1e8*mag(v({node})))\necho \"cap {name} $&c\"\nalter @ia{k}[acmag]=0"
-        for k, (name, node) in enumerate(nodes.items()))
-    deck = f"""* node capacitances of the arrays in the hold state
-.include {header}
-.include {netlist}
-VDDA vdda 0 {vdd}
-VMID mid 0 {vdd / 2}
-XSMP mid s r 0 vdda vdda 0 sar_sampler
-XSIG s vdda {" ".join(["0"] * 9)} {" ".join(["0"] * 9)} 0 0 0 0 0 vdda {slope} vdda 0 sar_sigdac
-XREF r vdda 0 {" ".join(["0"] * 9)} 0 0 0 0 0 vdda 0 sar_refdac
-XCMP s r 0 0 0 0 0 0 0 0 vdda dec dump_n vdda 0 sar_comparator
-XWS s 0 cparasitic c={route["s"]:.4e}
-XWR r 0 cparasitic c={route["r"]:.4e}
-{probes}
-.control
-{runs}
-.endc
-.end
-"""
-    log = run_ngspice(deck, folder, "capacitance")
-    found = dict(re.findall(r"^cap (\S+) (\S+)\s*$", log, re.MULTILINE))
-    missing = [name for name in nodes if name not in found]
-    if missing:
-        raise BenchError(f"capacitance run printed nothing for {missing}")
-    return {name: float(found[name]) for name in nodes}
-
-
-def build_model(header, netlist, folder, vdd, cap_corner):
-    """The charge model with this corner's capacitances, tie, sampler injection and offset."""
-    subcircuits = parse_netlist(netlist)
-    route = node_capacitance(subcircuits[TOP], cap_corner) if TOP in subcircuits else {}
-    route = {"s": route.get("s", 0.0), "r": route.get("r", 0.0)}
-    caps = node_capacitances(header, netlist, folder, vdd, route)
-
-    # unselected slope halves join S after sampling, at VDD/2
-    signal = {c.name: c for c in subcircuits["sar_sigdac"].cmim}
-    c_hold = sum(cmim_capacitance(c.w, c.l, cap_corner)
-                 for bit, halves in SLOPE_NODES.items() if not NOMINAL_SLOPE >> bit & 1
-                 for c in signal.values() if c.nodes[0] in halves)
-
-    tie = block_figures("tie", header, netlist, folder, ["tie_error_lsb"])["tie_error_lsb"]
-    injection = block_figures("sampler", header, netlist, folder, ["injection_low_fc", "injection_high_fc"])
-    offset_mv = block_figures("offset", header, netlist, folder, ["offset_mv"])["offset_mv"]
-    lsb = vdd / 1024
-    model = SarModel(
-        cs=caps["s"] - c_hold, c_hold=c_hold,
-        units=[caps[name] for name in UNIT_NAMES], twins=[caps[name] for name in TWIN_NAMES],
-        c_r0=caps["r"], vdd=vdd, offset=-offset_mv * 1e-3,
-        sampler_injection=[(vdd / 16, injection["injection_low_fc"] * 1e-15),
-                           (15 * vdd / 16, injection["injection_high_fc"] * 1e-15)])
-    # the tie voltage is taken from the tie bench rather than from linear capacitances
-    model.tie_error = vdd / 2 + tie * lsb - model.tie_voltage()
-    return model, {"offset_mv": offset_mv, "tie_error_lsb": tie, **injection,
-                   "c_s_ff": caps["s"] * 1e15, "c_r_ff": caps["r"] * 1e15, "c_u2_ff": caps["u2"] * 1e15}
 
 
 def main(argv=None):

@@ -41,12 +41,13 @@ RHV4 halve4 vss 1k
 XDUT r rpre_b tie share2 share3 share4 share5 share6 share7 share8 share9 share10
 + halve1 halve2 halve3 halve4 clr vdda vss sar_refdac
 
-* comparator input and sampler dummy TG on R
+* next stages on R: comparator input, off sampler with its dummies, route
 XCMP vss r vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSMPN r vss vin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSMPP r vdda vin vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSMP vin s r vss vdda vdda vss sar_sampler
+XWR r vss cparasitic c=4f
 VIN vin_src 0 {vdd/2}
 RIN vin_src vin 2k
+VS s 0 {vdd/2}
 
 .save v(r) v(tie) v(vdda)
 .control

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""DNL, INL and missing codes of the charge model with one seeded cap_cmim mismatch draw."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.blocks import BenchError, build_model  # noqa: E402
+from model.linearity import from_transitions  # noqa: E402
+from model.mismatch import mismatched  # noqa: E402
+from model.netlist import parse_netlist  # noqa: E402
+
+
+def nominal_cap_header(header, folder):
+    """Copy of the corner header with the kit's cap_cmim mismatch switched off.
+
+    In a mismatch sample the kit draws every cap_cmim inside ngspice as well. We take the
+    draw here instead, so each instance is drawn once and the draw can be repeated from the seed.
+    """
+    text = Path(header).read_text()
+    nominal = re.sub(r"(cornerCAP\.lib\s+cap_\w+?)_mismatch\b", r"\1", text)
+    path = Path(folder) / "header_nominal_cap.spice"
+    path.write_text(nominal)
+    return str(path)
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        cap_corner = os.environ["SIGNOFF_CAP"]
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    except KeyError as missing:
+        raise SystemExit(f"linearity: {missing} is not set; run it through signoff")
+
+    model, _ = build_model(nominal_cap_header(header, folder), netlist, folder, vdd, cap_corner)
+
+    # The static offset trim cancels the comparator offset of each part, and a voltage offset
+    # would otherwise move the mid-scale transition by about its own size. The residual after
+    # trim is held by the trim bench.
+    model.offset = 0.0
+    model = mismatched(model, parse_netlist(netlist), cap_corner, seed)
+
+    result = from_transitions(model.transitions())
+    print(f"dnl_lsb = {abs(result.worst_dnl):.4f}")
+    print(f"missing_codes = {result.missing_codes}")
+    print(f"inl_lsb = {abs(result.worst_inl):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        sys.stderr.write(f"linearity: {error}\n")
+        sys.exit(1)

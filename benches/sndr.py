@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""SNDR of the charge model for a -0.5 dBFS coherent sine, with kT/C and comparator noise."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.blocks import BenchError, build_model  # noqa: E402
+from model.noise import comparator_noise, noisy_codes  # noqa: E402
+from model.spectrum import coherent_cycles, sndr  # noqa: E402
+
+SAMPLES = 4096
+SAMPLE_RATE = 1e6
+LEVEL_DBFS = -0.5
+# the model is static, so the input frequency only picks the sampled phases
+CYCLES_WANTED = 2000
+
+
+def sine(vdd, samples, cycles):
+    amplitude = vdd / 2 * 10 ** (LEVEL_DBFS / 20)
+    n = np.arange(samples)
+    return vdd / 2 + amplitude * np.sin(2 * np.pi * cycles * n / samples + 0.1)
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        cap_corner = os.environ["SIGNOFF_CAP"]
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    except KeyError as missing:
+        raise SystemExit(f"sndr: {missing} is not set; run it through signoff")
+
+    model, _ = build_model(header, netlist, folder, vdd, cap_corner)
+    comparator, _ = comparator_noise(header, netlist, folder)
+
+    # offset trimmed out, as on the linearity bench
+    model.offset = 0.0
+
+    cycles = coherent_cycles(SAMPLES, CYCLES_WANTED)
+    vin = sine(vdd, SAMPLES, cycles)
+    codes = noisy_codes(model, vin, comparator, temperature, np.random.default_rng(seed))
+    quiet = model.codes(vin)
+
+    print(f"sndr_db = {sndr(codes, cycles):.3f}")
+    print(f"sndr_noise_free_db = {sndr(quiet, cycles):.3f}")
+    print(f"input_khz = {cycles / SAMPLES * SAMPLE_RATE / 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        sys.stderr.write(f"sndr: {error}\n")
+        sys.exit(1)

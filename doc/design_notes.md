@@ -30,6 +30,23 @@ single TG at L = 0.35 um, where the reverse short-channel effect lowers the mid-
 on-resistance at ss_cold from 77.8 to 12.7 kOhm um and the PMOS off current at ff_hot from
 2.58 to 0.43 nA/um (switch sweep of the DAC generator's own runs).
 
+**Converter gain 3.8% high at the nominal slope code.** The first whole-converter run at tt
+(`convert` bench) turned inputs at codes 260, 512 and 765 into 247, 509 and 771. S carried a
+32-unit dummy switch set plus the sampler, comparator and route load, all sampling VIN, while
+each unit carried only its own 7.27% of parasitic. Fix: the dummy sets on S and R are gone and
+Cs is 31 units plus a 9.2 fF plate, so S samples 32 unit node capacitances at tt (1116.5 fF
+against 1115.6 fF, AC run of the arrays).
+
+**Tie moved with corner once C_R0 lost its dummies (+0.98 to -2.24 LSB).** The charged half was
+heavy in MIM and the discharged half heavy in junctions, and these move in opposite directions
+over corners. Fix: a junction-only tie partner on the charged half (a twin's switch set at 32
+unit weights, no capacitor) and a MIM plate on the replica. The `tie` bench gives +0.51, +0.22
+and -0.30 LSB at tt, ss_cold and ff_hot.
+
+**Too many devices.** Each unit's missing share, halving and tie switches were separate dummies.
+They are now one dummy TG of the summed width per unit and twin, which keeps the junction area
+and gate overlap on the node. 530 DAC transistors became 451.
+
 ## Comparator
 
 **Offset of 2.5 mV at the nominal trim code.** The 0.15 um single-finger trim segments carried
@@ -57,6 +74,13 @@ in `signoff/pending`.
 In the second attempt the trim taps sagged about 50 mV at each clock edge, because the trim
 fingers draw their channel charge from the taps. A charge-cancelling capacitor from CLK to the
 taps, or more decoupling, is the next step.
+
+**Comparator noise four times its budget (open).** The `noise` bench (comparator `.noise` frozen
+at the start of evaluation, integrated over the integration time, an estimate) gives 471 uV at
+tt, 85 C and 1.08 V against 0.17 mV. The thermal floor is about 15.7 nV/sqrt(Hz) and the
+integration time only 0.63 ns. The total is 0.95 LSB against 0.4, and the model's SNDR 53.3 dB
+against 55. The next step is a longer integration (more drain capacitance or a smaller tail),
+checked against the decision time.
 
 ## Drivers
 
