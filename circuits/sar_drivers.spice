@@ -1,6 +1,6 @@
 * Switch drivers of the charge-sharing SAR
 
-* inverter
+* inverter, minimum by default: 78/80 ps FO4 at tt, 127/130 ps at ss_cold (gate_delay_*.csv)
 .subckt sar_drv_inv A Y VDDA VSS wp=0.6u wn=0.3u l=0.13u
 XMP Y A VDDA VDDA sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
@@ -10,6 +10,7 @@ XMN Y A VSS VSS sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+
 .subckt sar_drv_nand2 A B Y VDDA VSS
 XMPA Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPB Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* stacked NMOS doubled so the fall matches a minimum inverter's
 XMNA Y A N1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNB N1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends sar_drv_nand2
@@ -19,6 +20,7 @@ XMNB N1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.
 XMPA Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPB Y B VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPC Y C VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* three NMOS in series at three times the width
 XMNA Y A N1 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMNB N1 B N2 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMNC N2 C VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
@@ -26,20 +28,24 @@ XMNC N2 C VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.
 
 * two-input nor
 .subckt sar_drv_nor2 A B Y VDDA VSS
+* two PMOS in series at twice the inverter's PMOS
 XMPA N1 A VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMPB Y B N1 VDDA sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends sar_drv_nor2
 
-* one-shot delay: a weak long-channel pull-down ramps a 30 fF load for about 4 ns at tt
+* one-shot delay: a weak long-channel pull-down ramps a 31 fF cap_cmim
 .subckt sar_drv_ramp A Y VDDA VSS
 XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* minimum width at 2 um gives a dump pulse of 2.4 ns at tt, 3.7 ns at ss_cold, 2.0 ns at ff_hot
+* (drivers bench), longer than u2 takes to empty at each corner
 XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XC Y VSS cap_cmim w=4.5u l=4.5u
 .ends sar_drv_ramp
 
-* output stage: 2 um / 1 um inverter after a minimum one
+* output stage: 2 um / 1 um inverter after a minimum one, fan-out about 3.3 each,
+* so 20 to 60 fF of switch gates switch in about 100 ps at tt
 .subckt sar_drv_buf A Y VDDA VSS
 XI1 A N1 VDDA VSS sar_drv_inv wp=0.6u wn=0.3u
 XI2 N1 Y VDDA VSS sar_drv_inv wp=2u wn=1u
@@ -53,6 +59,7 @@ XI2 N1 Y VDDA VSS sar_drv_inv wp=2u wn=1u
 XIS SHARE_EN SEB VDDA VSS sar_drv_inv
 XNA PULSE PREV SEB DB VDDA VSS sar_drv_nand3
 * slow fall to limit the charge the dump device leaves on its unit
+* minimum NMOS pull-down: DUMP falls in about 0.5 ns, PMOS 1 um rises it in about 0.1 ns
 XID DB DUMP VDDA VSS sar_drv_inv wp=1u wn=0.15u l=0.13u
 XWD DUMP VSS cparasitic c=3f
 XNS SEB DUMP SB VDDA VSS sar_drv_nor2
@@ -70,6 +77,7 @@ XWS SHARE VSS cparasitic c=5f
 + DUMP2 DUMP3 DUMP4 DUMP5 DUMP6 DUMP7 DUMP8 DUMP9 DUMP10 CMPCLK VDDA VSS
 
 * clock phases
+* double-width clock buffers: each phase fans out to five gates
 XC1 CLK CLKB VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
 XC2 CLKB CLKI VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
 
@@ -110,7 +118,7 @@ XK3 K1 K2 VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
 XK4 K2 CMPCLK VDDA VSS sar_drv_inv wp=2u wn=1u
 XWK CMPCLK VSS cparasitic c=5f
 
-* dump one-shot: about 4 ns from the comparator's decision, only in the high phase
+* dump one-shot from the comparator's decision, only in the high phase
 XP0 DUMP_N DECI VDDA VSS sar_drv_inv
 XP1 DECI PR VDDA VSS sar_drv_ramp
 XP2 PR PD2 VDDA VSS sar_drv_inv

@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from model.charge import SarModel, UNIT_NAMES, TWIN_NAMES
-from model.netlist import NOMINAL_SLOPE, TOP, node_capacitance, parse_netlist
+from model.netlist import NOMINAL_SLOPE, SLOPE_NODES, TOP, node_capacitance, parse_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -50,6 +50,9 @@ def node_capacitances(header, netlist, folder, vdd, route):
     nodes.update({name: f"xref.{name}" for name in TWIN_NAMES})
     slope = " ".join("vdda" if NOMINAL_SLOPE >> bit & 1 else "0" for bit in range(4))
     probes = "\n".join(f"RB{k} {node} mid 1G\nIA{k} 0 {node} dc 0 ac 0" for k, node in enumerate(nodes.values()))
+    # the slope halves float once hold opens, so they get a DC path too
+    probes += "\n" + "\n".join(f"RH{bit}{half} xsig.{node} mid 1G"
+                                 for bit, pair in SLOPE_NODES.items() for half, node in zip("ab", pair))
     # S and R alone, then every unit and twin at once: with every switch open the units couple
     # to each other and to S and R only through off-switch overlap, well under 1% of a unit
     index = {name: k for k, name in enumerate(nodes)}
