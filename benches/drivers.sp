@@ -38,7 +38,7 @@ XLK cmpclk 0 cparasitic c=15f
 .options method=gear reltol=1e-4
 .tran 1n 1150n
 .control
-save vdda clk sample pre_b clr rpre_b hold tie halve1 halve2 halve3 halve4 share2 share3 share4 share5 share6 share7 share8 share9 share10 dump2 dump3 dump4 dump5 dump6 dump7 dump8 dump9 dump10 cmpclk
+save vdda clk sample_b sample pre_b clr rpre_b hold tie halve1 halve2 halve3 halve4 share2 share3 share4 share5 share6 share7 share8 share9 share10 dump2 dump3 dump4 dump5 dump6 dump7 dump8 dump9 dump10 cmpclk
 foreach td 5n 27n
   alterparam tdec = $td
   reset
@@ -64,9 +64,14 @@ foreach td 5n 27n
   meas tran g_d8 trig v(dump8) val=h fall=1 targ v(share8) val=h rise=1
   meas tran g_d9 trig v(dump9) val=h fall=1 targ v(share9) val=h rise=1
   meas tran g_d10 trig v(dump10) val=h fall=1 targ v(share10) val=h rise=1
+  meas tran t_rpre when v(rpre_b)=h rise=1
+  meas tran t_pre when v(pre_b)=h rise=1
+  meas tran t_clr when v(clr)=h fall=1
+  meas tran t_smp when v(sample)=h fall=1
   meas tran w_dump2 trig v(dump2) val=h rise=1 targ v(dump2) val=h fall=1
   let gd = min(g_d2, min(g_d3, min(g_d4, min(g_d5, min(g_d6, min(g_d7, min(g_d8, min(g_d9, g_d10))))))))
   let gall = min(gd, min(g_rpre_tie, min(g_clr_tie, min(g_tie_h1, min(g_h1_h2, min(g_h2_h3, min(g_h3_h4, min(g_hold_smp, min(g_smp_hold, min(g_sh_smp, g_sh_pre))))))))))
+  let skew_ns = (max(t_rpre, max(t_pre, max(t_clr, t_smp))) - min(t_rpre, min(t_pre, min(t_clr, t_smp))))*1e9
   let tie_ns = min(g_rpre_tie, g_clr_tie)*1e9
   let halve_ns = min(g_tie_h1, min(g_h1_h2, min(g_h2_h3, g_h3_h4)))*1e9
   let track_ns = min(g_hold_smp, min(g_smp_hold, min(g_sh_smp, g_sh_pre)))*1e9
@@ -77,6 +82,7 @@ foreach td 5n 27n
   echo "gap_halve_ns = $&halve_ns"
   echo "gap_track_ns = $&track_ns"
   echo "gap_min_ns = $&gns"
+  echo "sampling_skew_ns = $&skew_ns"
   echo "gap_dump_share_ns = $&gdns"
   echo "dump_width_ns = $&wns"
 end

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """DNL, INL and missing codes of the charge model with one seeded cap_cmim mismatch draw."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import BenchError, build_model  # noqa: E402
+from model.blocks import build_model, corner_from_environment, run_bench  # noqa: E402
 from model.linearity import from_transitions  # noqa: E402
 from model.mismatch import mismatched  # noqa: E402
 from model.netlist import parse_netlist  # noqa: E402
@@ -29,15 +28,13 @@ def nominal_cap_header(header, folder):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        cap_corner = os.environ["SIGNOFF_CAP"]
-        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    except KeyError as missing:
-        raise SystemExit(f"linearity: {missing} is not set; run it through signoff")
+    corner = corner_from_environment("linearity")
+    folder = corner.folder
+    header = corner.header
+    netlist = corner.netlist
+    vdd = corner.vdd
+    cap_corner = corner.cap
+    seed = corner.seed
 
     model, _ = build_model(nominal_cap_header(header, folder), netlist, folder, vdd, cap_corner)
 
@@ -55,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        sys.stderr.write(f"linearity: {error}\n")
-        sys.exit(1)
+    run_bench("linearity", main)

@@ -1,27 +1,24 @@
 #!/usr/bin/env python3
 """Total input-referred noise at the LSB decisions: comparator .noise plus kT/C, an estimate."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import BenchError, build_model  # noqa: E402
+from model.blocks import build_model, corner_from_environment, run_bench  # noqa: E402
 from model.noise import comparator_noise, ktc_sigma, root_sum_square  # noqa: E402
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        cap_corner = os.environ["SIGNOFF_CAP"]
-    except KeyError as missing:
-        raise SystemExit(f"noise: {missing} is not set; run it through signoff")
+    corner = corner_from_environment("noise")
+    folder = corner.folder
+    header = corner.header
+    netlist = corner.netlist
+    vdd = corner.vdd
+    temperature = corner.temperature
+    cap_corner = corner.cap
 
     model, _ = build_model(header, netlist, folder, vdd, cap_corner)
     comparator, integration = comparator_noise(header, netlist, folder)
@@ -41,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        sys.stderr.write(f"noise: {error}\n")
-        sys.exit(1)
+    run_bench("noise", main)

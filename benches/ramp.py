@@ -2,7 +2,6 @@
 """8-point DC ramp on the transistor converter, against the model's noise-free code."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import BenchError, build_model, run_ngspice  # noqa: E402
+from model.blocks import BenchError, build_model, corner_from_environment, run_bench, run_ngspice  # noqa: E402
 
 POINTS = 8
 FIRST_CODE = 30
@@ -96,14 +95,12 @@ def main(argv=None):
     parser.add_argument("--period-ns", type=float, default=62.5, help="clock period")
     args = parser.parse_args(argv)
 
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        cap_corner = os.environ["SIGNOFF_CAP"]
-    except KeyError as missing:
-        raise SystemExit(f"ramp: {missing} is not set; run it through signoff")
+    corner = corner_from_environment("ramp")
+    folder = corner.folder
+    header = corner.header
+    netlist = corner.netlist
+    vdd = corner.vdd
+    cap_corner = corner.cap
     logic = ROOT / "build" / "logic" / "sar_logic.so"
     if not logic.exists():
         raise SystemExit(f"ramp: {logic} is missing; run make logic")
@@ -135,8 +132,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        sys.stderr.write(f"ramp: {error}\n")
-        sys.exit(1)
+    run_bench("ramp", main)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """SNDR of the charge model for a -0.5 dBFS coherent sine, with kT/C and comparator noise."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import BenchError, build_model  # noqa: E402
+from model.blocks import build_model, corner_from_environment, run_bench  # noqa: E402
 from model.noise import comparator_noise, noisy_codes  # noqa: E402
 from model.spectrum import coherent_cycles, sndr  # noqa: E402
 
@@ -28,16 +27,14 @@ def sine(vdd, samples, cycles):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        cap_corner = os.environ["SIGNOFF_CAP"]
-        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    except KeyError as missing:
-        raise SystemExit(f"sndr: {missing} is not set; run it through signoff")
+    corner = corner_from_environment("sndr")
+    folder = corner.folder
+    header = corner.header
+    netlist = corner.netlist
+    vdd = corner.vdd
+    temperature = corner.temperature
+    cap_corner = corner.cap
+    seed = corner.seed
 
     model, _ = build_model(header, netlist, folder, vdd, cap_corner)
     comparator, _ = comparator_noise(header, netlist, folder)
@@ -57,8 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except BenchError as error:
-        sys.stderr.write(f"sndr: {error}\n")
-        sys.exit(1)
+    run_bench("sndr", main)

@@ -183,6 +183,10 @@ end
 let step_mv = trim_step * 1000
 let neg_mv = range_neg * 1000
 let pos_mv = range_pos * 1000
+let min_mv = pos_mv
+if neg_mv < min_mv
+  let min_mv = neg_mv
+end
 let residual_mv = residual * 1000
 let res0_mv = residuals[0] * 1000
 let res85_mv = residuals[1] * 1000
@@ -191,6 +195,7 @@ let nominal_mv = offsets[0] * 1000
 echo "trim_step_mv = $&step_mv"
 echo "trim_range_neg_mv = $&neg_mv"
 echo "trim_range_pos_mv = $&pos_mv"
+echo "trim_range_min_mv = $&min_mv"
 echo "trim_residual_mv = $&residual_mv"
 echo "trim_residual_0c_mv = $&res0_mv"
 echo "trim_residual_85c_mv = $&res85_mv"

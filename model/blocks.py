@@ -1,7 +1,10 @@
 """Block runs at one corner that give the charge model its parameters, through ngspice."""
 
+import os
 import re
 import subprocess
+import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from model.charge import SarModel, UNIT_NAMES, TWIN_NAMES
@@ -12,6 +15,37 @@ ROOT = Path(__file__).resolve().parent.parent
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclass
+class Corner:
+    """Where and at what conditions signoff runs a command bench."""
+    folder: str
+    header: str
+    netlist: str
+    vdd: float
+    temperature: float
+    cap: str
+    seed: int
+
+
+def corner_from_environment(bench):
+    try:
+        return Corner(folder=os.environ["SIGNOFF_DIR"], header=os.environ["SIGNOFF_HEADER"],
+                      netlist=os.environ["SIGNOFF_NETLIST"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                      temperature=float(os.environ["SIGNOFF_TEMP"]), cap=os.environ["SIGNOFF_CAP"],
+                      seed=int(os.environ.get("SIGNOFF_SEED") or 0))
+    except KeyError as missing:
+        raise SystemExit(f"{bench}: {missing} is not set; run it through signoff")
+
+
+def run_bench(bench, main):
+    """Run a command bench's main; a failed simulation exits non-zero with no figure."""
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        sys.stderr.write(f"{bench}: {error}\n")
+        sys.exit(1)
 
 
 def run_ngspice(deck, folder, name):

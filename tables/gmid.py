@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """gm/ID table of one device type at one corner: python3 tables/gmid.py nmos|pmos CORNER."""
 
-import sys
 
 import numpy as np
 

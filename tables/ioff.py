@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Off-current of single and stacked switches at one corner: python3 tables/ioff.py CORNER."""
 
-import numpy as np
 
 import spice
 
