@@ -29,20 +29,15 @@ def nominal_cap_header(header, folder):
 
 def main():
     corner = corner_from_environment("linearity")
-    folder = corner.folder
-    header = corner.header
-    netlist = corner.netlist
-    vdd = corner.vdd
-    cap_corner = corner.cap
-    seed = corner.seed
 
-    model, _ = build_model(nominal_cap_header(header, folder), netlist, folder, vdd, cap_corner)
+    header = nominal_cap_header(corner.header, corner.folder)
+    model, _ = build_model(header, corner.netlist, corner.folder, corner.vdd, corner.cap)
 
     # The static offset trim cancels the comparator offset of each part, and a voltage offset
     # would otherwise move the mid-scale transition by about its own size. The residual after
     # trim is held by the trim bench.
     model.offset = 0.0
-    model = mismatched(model, parse_netlist(netlist), cap_corner, seed)
+    model = mismatched(model, parse_netlist(corner.netlist), corner.cap, corner.seed)
 
     result = from_transitions(model.transitions())
     print(f"dnl_lsb = {abs(result.worst_dnl):.4f}")

@@ -13,20 +13,14 @@ from model.noise import comparator_noise, ktc_sigma, root_sum_square  # noqa: E4
 
 def main():
     corner = corner_from_environment("noise")
-    folder = corner.folder
-    header = corner.header
-    netlist = corner.netlist
-    vdd = corner.vdd
-    temperature = corner.temperature
-    cap_corner = corner.cap
 
-    model, _ = build_model(header, netlist, folder, vdd, cap_corner)
-    comparator, integration = comparator_noise(header, netlist, folder)
+    model, _ = build_model(corner.header, corner.netlist, corner.folder, corner.vdd, corner.cap)
+    comparator, integration = comparator_noise(corner.header, corner.netlist, corner.folder)
 
     # the last decision has the largest referral factor
     referral = model.referral_factors()[-1]
-    ktc = ktc_sigma(model, temperature)
-    lsb = vdd / 1024
+    ktc = ktc_sigma(model, corner.temperature)
+    lsb = corner.vdd / 1024
     total = root_sum_square(ktc, comparator * referral)
 
     print(f"noise_lsb = {total / lsb:.4f}")

@@ -96,26 +96,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corner = corner_from_environment("ramp")
-    folder = corner.folder
-    header = corner.header
-    netlist = corner.netlist
-    vdd = corner.vdd
-    cap_corner = corner.cap
     logic = ROOT / "build" / "logic" / "sar_logic.so"
     if not logic.exists():
         raise SystemExit(f"ramp: {logic} is missing; run make logic")
 
-    lsb = vdd / 1024
+    lsb = corner.vdd / 1024
     ideal = ramp_codes()
     levels = [(code + 0.5) * lsb for code in ideal]
 
-    log = run_ngspice(converter_deck(header, netlist, logic, vdd, args.period_ns, levels), folder, "ramp")
+    deck = converter_deck(corner.header, corner.netlist, logic, corner.vdd, args.period_ns, levels)
+    log = run_ngspice(deck, corner.folder, "ramp")
     results = converter_codes(log, len(levels) + 1)
     if results[0][1] or not all(valid for _, valid in results[1:]):
         raise BenchError("DVALID does not follow reset: " + str([valid for _, valid in results]))
     converted = [code for code, _ in results[1:]]
 
-    model, inputs = build_model(header, netlist, folder, vdd, cap_corner)
+    model, inputs = build_model(corner.header, corner.netlist, corner.folder, corner.vdd, corner.cap)
     predicted = [int(code) for code in model.codes(levels)]
 
     rows = ["vin_v ideal transistors model difference"]
@@ -123,7 +119,7 @@ def main(argv=None):
         rows.append(f"{vin:.6f} {code} {got} {want} {got - want:+d}")
     table = "\n".join(rows) + "\n"
     notes = "".join(f"# {name} {value:.4g}\n" for name, value in inputs.items())
-    (Path(folder) / "codes.txt").write_text(notes + table)
+    (Path(corner.folder) / "codes.txt").write_text(notes + table)
     sys.stderr.write(table)
 
     print(f"comparator_offset_mv = {inputs['offset_mv']:.4f}")

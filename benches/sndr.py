@@ -28,23 +28,16 @@ def sine(vdd, samples, cycles):
 
 def main():
     corner = corner_from_environment("sndr")
-    folder = corner.folder
-    header = corner.header
-    netlist = corner.netlist
-    vdd = corner.vdd
-    temperature = corner.temperature
-    cap_corner = corner.cap
-    seed = corner.seed
 
-    model, _ = build_model(header, netlist, folder, vdd, cap_corner)
-    comparator, _ = comparator_noise(header, netlist, folder)
+    model, _ = build_model(corner.header, corner.netlist, corner.folder, corner.vdd, corner.cap)
+    comparator, _ = comparator_noise(corner.header, corner.netlist, corner.folder)
 
     # offset trimmed out, as on the linearity bench
     model.offset = 0.0
 
     cycles = coherent_cycles(SAMPLES, CYCLES_WANTED)
-    vin = sine(vdd, SAMPLES, cycles)
-    codes = noisy_codes(model, vin, comparator, temperature, np.random.default_rng(seed))
+    vin = sine(corner.vdd, SAMPLES, cycles)
+    codes = noisy_codes(model, vin, comparator, corner.temperature, np.random.default_rng(corner.seed))
     quiet = model.codes(vin)
 
     print(f"sndr_db = {sndr(codes, cycles):.3f}")

@@ -49,7 +49,8 @@ covering run does not exist yet says so, and stands in ``signoff/pending``.
      - Switch pairs on a common node changed at one edge; 20 ps of overlap moves about 2 fC.
      - Non-overlapping gates for every such pair. Track and hold form a non-overlap pair, the tie
        waits for hold, and each share waits for its own dump gate to fall.
-     - ``drivers`` bench at every corner, printing the smallest gap (row ``driver_gap``).
+     - ``drivers`` bench at every corner, printing the smallest gap (row ``driver_gap``,
+       at least 0.1 ns).
    * - DR6
      - medium
      - Chain units carried two halving terminals that u2 to u6 lacked, so chain weights were about
@@ -64,7 +65,8 @@ covering run does not exist yet says so, and stands in ``signoff/pending``.
        over corners and 20% over temperature.
      - Offset trim by a ratioed auxiliary input pair, which refers a voltage step through a
        ratio of like devices.
-     - ``trim`` bench: step, range and the residual at 0 C and 85 C of a trim set at 27 C.
+     - ``trim`` bench at every corner (rows ``trim_step`` and ``trim_range``). Both are unmet and
+       listed in ``signoff/pending``.
    * - DR8
      - medium
      - The sampler's injection lands on S uncancelled: about 1.2 LSB at VDD/16 at ff_hot.
@@ -77,7 +79,9 @@ covering run does not exist yet says so, and stands in ``signoff/pending``.
      - The plan divided comparator noise and offset by the growth of S; they are multiplied by
        C_S(k)/Cs when referred to the input.
      - Text corrected; noise referred with the factor of each decision.
-     - pytest of the referral factors in the model (1 at the MSB, 67/32 at the LSB).
+     - pytest of the model: a comparator offset of 1 LSB moves the mid-scale transition by 1 LSB
+       and the transition to code 1 by 67/32 LSB. The ``noise`` bench refers the comparator noise
+       with the factor of the last decision.
    * - DR10
      - medium
      - The slope trim could only add sampling capacitance, so it corrected gain errors of one
@@ -115,7 +119,8 @@ Second review
      - A current or capacitive imbalance trim refers through I/gm, which rises about 19% from 27
        to 85 C, so a 5 mV offset trimmed at 27 C leaves about 1 mV at 85 C.
      - Trim by a ratioed auxiliary input pair driven by a small step from a divider on VDDA.
-     - ``trim`` bench residual at 0 C and 85 C.
+     - ``trim`` bench: the residual at 0 C and 85 C of a code that trims a planted 15 mV at 27 C
+       (row ``trim_residual``, 0.2 LSB). Unmet and listed in ``signoff/pending``.
    * - R2.2
      - medium
      - R kept the VDDA of the rising edge of cycle 3 and the signal units that of the falling
@@ -123,5 +128,6 @@ Second review
        code 511.
      - The sampling switch, every precharge and every clear open together at the rising edge of
        cycle 3; R is tied afterwards while S holds.
-     - By construction in the logic and drivers (``drivers`` bench). A bench with a shared supply
-       impedance is still to come.
+     - ``drivers`` bench: the spread of the sampling switch, precharge and clear openings at the
+       sampling edge (row ``sampling_edge_skew``, at most 0.5 ns). A converter bench with a shared
+       supply impedance is still to come.

@@ -94,6 +94,26 @@ slow edge costs many time steps, and each PSP device costs about 50 us a step. F
 from feedback of the driven gate lines (a non-overlap pair), and the one-shot is one weak
 inverter ramping a 30 fF capacitor.
 
+## Whole-converter runs
+
+**Timestep too small at ss_cold.** With reltol = 1e-3 the converter at ss_cold stopped at
+2.82 us, 2 ns into decision 9 of the third conversion, with a 5e-21 s step ("cause unrecorded"),
+and the ramp at ff_hot stopped at 7.76 us the same way. The codes printed after the stop were
+the stale values of the last measures that worked, which is why every later conversion seemed
+to give 18; signoff voided both runs. Raising itl4 to 40 or lowering gmin did not help;
+reltol = 1e-4 ran through. Every whole-converter bench now runs at reltol = 1e-4, which takes
+about 2.4 times the time points.
+
+**Capacitance run failed at ss_cold.** With hold open, the unselected slope halves float, and
+the operating point of the AC run found no solution at ss_cold. Fix: the halves get a 1 GOhm
+path to VDD/2 like every probed node.
+
+**Model below the transistors at the low end.** At tt the first-cut model puts codes 3 to 7 LSB
+below the transistor converter for inputs near 0 and agrees within 1 LSB near full scale
+(`ramp` bench). The model takes each node's capacitance from an AC run at VDD/2, so charge from
+junction and gate capacitance that varies with VIN or with the unit's precharge voltage is not
+in it. Open; it keeps ramp_model_agreement unmet.
+
 ## Logic
 
 **A 39-bit output vector reached ngspice scrambled.** The d_cosim shim for Verilator shifts a

@@ -1,0 +1,43 @@
+# sar10 datasheet
+
+10-bit charge-sharing SAR ADC without a reference buffer, IHP SG13G2, sg13_lv devices and
+cap_cmim capacitors. Measured figures, each with the run that made it and whether it is from the
+model, the schematic or an extracted layout, are in the results table of the README. No layout
+exists yet, so no figure is extracted.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDDA, VDDD | 1.08 to 1.32 V |
+| Temperature | 0 to 85 C |
+| Input range | 0 to VDDA, single-ended, full scale = VDDA |
+| Clock | 16 MHz, 16 cycles a conversion (1 MS/s) |
+| Input source | 2 kOhm, settles in the 250 ns track window |
+| LSB | VDDA/1024, 1.05 to 1.29 mV |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VIN | analog in | input, sampled at the rising clock edge of cycle 3 |
+| CLK | in | 16 MHz clock, high phase first |
+| RST_N | in | asynchronous reset, low active; enters cycle 14 |
+| TRIM_OFS[7:0] | static in | comparator offset trim, nominal 128 |
+| TRIM_SLOPE[3:0] | static in | gain trim, about 0.4% a step, nominal 8 |
+| DOUT[9:0] | out | code, DOUT9 the MSB, updated at the rising edge of cycle 14 |
+| DVALID | out | high while DOUT holds a valid code; low for the first conversion after reset |
+| VDDA | supply | analog supply, and the only source of DAC charge |
+| VDDD | supply | logic supply |
+| VSS | supply | ground |
+
+## Timing
+
+| Cycle | Event |
+|---|---|
+| 15 to 2 | input tracked, DAC units precharged |
+| 3 | sampling instant at the rising edge; reference tie in the high phase |
+| 4 to 13 | decisions 1 to 10, MSB first, one per high phase |
+| 14 | DOUT and DVALID update |
+
+The latency from the sampling instant to DOUT is 11 clock cycles (688 ns at 16 MHz).
