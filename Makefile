@@ -4,7 +4,7 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/sar_logic.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all deps logic logic-bench tables test signoff ramp clean
+.PHONY: all deps dac logic logic-bench tables test signoff ramp plots clean
 
 all: logic tables
 
@@ -18,6 +18,14 @@ $(LOGIC_SO): $(RTL)
 		|| (tail -20 vlnggen.log; exit 1)
 	test -f $(BUILD)/logic/.so || (tail -20 $(BUILD)/logic/vlnggen.log; exit 1)
 	mv $(BUILD)/logic/.so $@
+
+# the two DAC netlists are generated; the committed ones say so in their first line
+dac:
+	python3 circuits/gen/dac.py
+
+# README plot from the last sign-off run (needs matplotlib)
+plots:
+	python3 doc/plots.py build/signoff/sar
 
 # Icarus benches of the logic
 logic-bench:
