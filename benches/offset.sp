@@ -22,6 +22,9 @@ VDP inp_src cm dc 0
 VDN inn_src cm dc 0
 RINP inp_src inp 2k
 RINN inn_src inn 2k
+* the summing nodes' own 1 pF, which takes the latch's kickback as the DAC does
+XCP inp vss cap_cmim w=25.8u l=25.8u
+XCN inn vss cap_cmim w=25.8u l=25.8u
 
 * clock driver, one evaluation from reset
 VCLK clk_src 0 pulse(0 {vdd} 1n 200p 200p 20n 40n)

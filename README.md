@@ -28,7 +28,60 @@ The design is described in [doc/design.md](doc/design.md); the review of the pla
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the sign-off run of `.ci/run` on commit a650ace (`signoff run
+signoff/sar.toml`, schematic netlists with estimated wire loads, every row at tt, ss_cold and
+ff_hot unless the row names fewer). Nothing is drawn yet, so no figure is extracted. The worst
+corner is given; "model" means the Python charge model with parameters from block runs at the
+same corner.
+
+| Row | Specification | Figure | Source | Status |
+|---|---|---|---|---|
+| convert_typical | at most 4 LSB at tt | 4 LSB | schematic, whole converter with logic | met |
+| convert_corners | at most 8 LSB | 6 LSB (ff_hot); 3 at ss_cold | schematic, whole converter | met |
+| ramp_model_agreement | within 1 LSB of the model | 13 LSB at ff_hot; tt and ss_cold ran past the 40-minute time-out (7 LSB at tt in the earlier run at reltol 1e-3, commit 490a965) | schematic against model | open |
+| rate_2msps (stretch) | within 1 LSB at 2 MS/s, tt | 7 LSB | schematic against model | open |
+| power | at most 25 uW at tt | 8.46 uW | schematic, whole converter | met |
+| decision_time | at most 8 ns at 0.5 mV, 0 and 85 C | 4.80 ns (ss_cold, 0 C) | schematic | met |
+| offset_sigma | at most 5 mV, 30 samples | 15.4 / 10.3 / 20.0 mV at tt / ss_cold / ff_hot | schematic, mismatch | open |
+| noise | at most 0.4 LSB at 85 C, 1.08 V | 0.96 / 0.66 / 1.31 LSB | model, estimate from .noise | open |
+| dnl | below 1 LSB, 20 draws | 0.998 / 0.82 / 1.30 LSB | model | open |
+| missing_codes | none, 20 draws | 0 | model | met |
+| inl | at most 1.5 LSB, 20 draws | 0.93 LSB (ff_hot) | model | met |
+| sndr | at least 55 dB | 53.1 / 56.4 / 50.9 dB | model | open |
+| sndr_stretch (stretch) | at least 57 dB | 56.4 dB best (ss_cold) | model | open |
+| logic_bench | no failure | 0 failures over 306 conversions | Icarus | met |
+| logic_reset | no unknown output | 0 | Icarus | met |
+| flow rows | slack and routing | not run | | open, flow not built |
+
+![8-point ramp at ff_hot, transistors against the model](doc/plots/ramp.png)
+
+The plot is the ramp at ff_hot from the same sign-off run, drawn by `doc/plots.py` (`make
+plots`); the shaded band is the row's 1 LSB.
+
+Rows of the project's own, guarding the design review:
+
+| Row | Bound | Figure | Source | Status |
+|---|---|---|---|---|
+| reset_dvalid | DVALID low for the first conversion only | 0 errors | schematic, whole converter | met |
+| driver_gap | smallest non-overlap gap at least 0.1 ns | 0.142 ns (ff_hot) | schematic | met |
+| sampling_edge_skew | switch openings at the sampling edge within 0.5 ns | 0.117 ns (ss_cold) | schematic | met |
+| tie_error | tie within 1 LSB of VDD/2 | +0.51 / +0.22 / -0.30 LSB | schematic | met |
+| sampler_tracking | at most 0.25 LSB after a full-scale step | 0.035 LSB (ff_hot) | schematic | met |
+| trim_step | at most 0.3 mV | 0.342 mV (ff_hot) | schematic | open |
+| trim_range | at least 20 mV each way | 9.1 mV (ss_cold) | schematic | open |
+| trim_residual | at most 0.21 mV at 0 and 85 C after a 27 C trim | 0.39 / 5.85 / 1.28 mV | schematic | open |
+
+Open rows, and the parts and faults not built yet, are listed with their reasons in
+`signoff/pending`. After that run, the offset bench gained the summing nodes' 1 pF on each input;
+with it the offset sigma at tt is 18.1 mV (`signoff sim signoff/sar.toml offset --corner tt
+--samples 30`).
+
+The longest runs are the ramps, nine conversions of the whole converter on one core each. In
+that sign-off run, with every bench sharing 8 cores, the ramp at ff_hot took 38 minutes and the
+ramps at tt and ss_cold were still running when the bench's 40-minute time-out stopped them
+(now 80 minutes); the convert bench took 24 to 28 minutes a corner. The plan aimed at 10 minutes
+for the longest run, so that budget is missed by about five times. The whole `.ci/run` took
+CI_TIME.
 
 ## Use
 
