@@ -81,7 +81,7 @@ that sign-off run, with every bench sharing 8 cores, the ramp at ff_hot took 38 
 ramps at tt and ss_cold were still running when the bench's 40-minute time-out stopped them
 (now 80 minutes); the convert bench took 24 to 28 minutes a corner. The plan aimed at 10 minutes
 for the longest run, so that budget is missed by about five times. The whole `.ci/run` took
-CI_TIME.
+72 minutes on 8 cores (commit a650ace), of which 25 minutes were the planted faults.
 
 ## Use
 
