@@ -72,7 +72,9 @@ switch at VDDD/2 with 20 ps input delay, 100 ps model delay and 100 ps output ed
 ## Simulation time
 
 The kit's PSP model costs about 16 us per device per Newton iteration, and the whole converter
-(about 850 devices) takes about 2000 time points and 9000 iterations a conversion. The benches
-therefore start from a supply ramp rather than an operating point (which took 40 s of gmin
-stepping), use reltol = 1e-3 with gear integration, and a 4 ns maximum step. Charge on floating
-nodes is conserved by the integration itself, so the looser tolerance moves timing, not charge.
+(about 750 devices) takes a few thousand time points a conversion. The benches start from a
+supply ramp rather than an operating point (which took 40 s of gmin stepping), with gear
+integration, reltol = 1e-4 and a 4 ns maximum step. A looser reltol of 1e-3 halved the time but
+stopped with "timestep too small" at ss_cold in the middle of a decision, so it is not used.
+A convert run (six conversions) takes 24 to 28 minutes on one core, a ramp (nine) 38 minutes or
+more.
