@@ -4,7 +4,7 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/sar_logic.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all deps dac logic logic-bench tables test signoff ramp plots clean
+.PHONY: all deps dac logic logic-bench tables test signoff ramp crossed plots clean
 
 all: logic tables
 
@@ -44,6 +44,17 @@ deps:
 ramp: logic
 	signoff sim signoff/sar.toml ramp --corner tt
 	cat build/signoff/sar.sim.ramp/spec/ramp/tt/codes.txt
+
+# block benches at the crossings the specification's ranges allow, outside CI
+CROSSED_CORNERS := ss_hot ff_cold_low ss_cold_bcs ff_hot_wcs
+CROSSED_BENCHES := sampler decision tie drivers
+crossed: logic
+	mkdir -p $(BUILD)/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+		echo "== $$bench at $$corner"; \
+		signoff sim benches/crossed.toml $$bench --corner $$corner --out $(BUILD)/crossed/$$bench-$$corner \
+			|| echo "crossed: $$bench at $$corner did not pass"; \
+	done; done 2>&1 | tee $(BUILD)/crossed/summary.txt
 
 # pytest exits 5 when it collects nothing: said plainly, and a failure like any other
 test: logic

@@ -31,18 +31,27 @@ def main():
     corner = corner_from_environment("linearity")
 
     header = nominal_cap_header(corner.header, corner.folder)
-    model, _ = build_model(header, corner.netlist, corner.folder, corner.vdd, corner.cap)
+    model, inputs = build_model(header, corner.netlist, corner.folder, corner.vdd, corner.cap)
 
-    # The static offset trim cancels the comparator offset of each part, and a voltage offset
-    # would otherwise move the mid-scale transition by about its own size. The residual after
-    # trim is held by the trim bench.
+    # systematic part first: no draw and no offset
     model.offset = 0.0
-    model = mismatched(model, parse_netlist(corner.netlist), corner.cap, corner.seed)
+    systematic = from_transitions(model.transitions())
+    print(f"dnl_draw_free_lsb = {abs(systematic.worst_dnl):.4f}")
+    print(f"inl_draw_free_lsb = {abs(systematic.worst_inl):.4f}")
 
-    result = from_transitions(model.transitions())
-    print(f"dnl_lsb = {abs(result.worst_dnl):.4f}")
-    print(f"missing_codes = {result.missing_codes}")
-    print(f"inl_lsb = {abs(result.worst_inl):.4f}")
+    # The static trim leaves the residual of a 27 C trim at 0 C or 85 C, of either sign, and
+    # the growing C(S)/Cs turns it into DNL, so the worse sign is the figure.
+    residual = inputs["offset_residual_mv"] * 1e-3
+    drawn = mismatched(model, parse_netlist(corner.netlist), corner.cap, corner.seed)
+    results = []
+    for sign in (1, -1):
+        drawn.offset = sign * residual
+        results.append(from_transitions(drawn.transitions()))
+
+    print(f"offset_residual_mv = {inputs['offset_residual_mv']:.4f}")
+    print(f"dnl_lsb = {max(abs(result.worst_dnl) for result in results):.4f}")
+    print(f"missing_codes = {max(result.missing_codes for result in results)}")
+    print(f"inl_lsb = {max(abs(result.worst_inl) for result in results):.4f}")
     return 0
 
 

@@ -29,19 +29,24 @@ def sine(vdd, samples, cycles):
 def main():
     corner = corner_from_environment("sndr")
 
-    model, _ = build_model(corner.header, corner.netlist, corner.folder, corner.vdd, corner.cap)
+    model, inputs = build_model(corner.header, corner.netlist, corner.folder, corner.vdd, corner.cap)
     comparator, _ = comparator_noise(corner.header, corner.netlist, corner.folder)
-
-    # offset trimmed out, as on the linearity bench
-    model.offset = 0.0
 
     cycles = coherent_cycles(SAMPLES, CYCLES_WANTED)
     vin = sine(corner.vdd, SAMPLES, cycles)
-    codes = noisy_codes(model, vin, comparator, corner.temperature, np.random.default_rng(corner.seed))
-    quiet = model.codes(vin)
 
-    print(f"sndr_db = {sndr(codes, cycles):.3f}")
-    print(f"sndr_noise_free_db = {sndr(quiet, cycles):.3f}")
+    # offset left after trim, the worse of its two signs; the same noise draw for both
+    residual = inputs["offset_residual_mv"] * 1e-3
+    noisy, quiet = [], []
+    for sign in (1, -1):
+        model.offset = sign * residual
+        codes = noisy_codes(model, vin, comparator, corner.temperature, np.random.default_rng(corner.seed))
+        noisy.append(sndr(codes, cycles))
+        quiet.append(sndr(model.codes(vin), cycles))
+
+    print(f"offset_residual_mv = {inputs['offset_residual_mv']:.4f}")
+    print(f"sndr_db = {min(noisy):.3f}")
+    print(f"sndr_noise_free_db = {min(quiet):.3f}")
     print(f"input_khz = {cycles / SAMPLES * SAMPLE_RATE / 1e3:.3f}")
     return 0
 

@@ -127,8 +127,24 @@ XWR r 0 cparasitic c={route["r"]:.4e}
     return {name: float(found[name]) for name in list(nodes) + ["s_track"]}
 
 
+def comparator_offsets(header, netlist, folder):
+    """Offset at the nominal trim code, and the offset left after a 27 C trim.
+
+    The residual is the larger magnitude at 0 C and 85 C. Both signs are possible in a part,
+    so the model benches try it each way.
+    """
+    names = ["offset_nominal_mv", "trim_residual_0c_mv", "trim_residual_85c_mv"]
+    figures = block_figures("trim", header, netlist, folder, names)
+    residual = max(abs(figures["trim_residual_0c_mv"]), abs(figures["trim_residual_85c_mv"]))
+    return figures["offset_nominal_mv"], residual
+
+
 def build_model(header, netlist, folder, vdd, cap_corner):
-    """The charge model with this corner's capacitances, tie, sampler injection and offset."""
+    """The charge model with this corner's capacitances, tie, sampler injection and offset.
+
+    The model's offset is the comparator's at the nominal trim code, as in a converter run
+    without mismatch. The offset left after trim is returned with the other inputs.
+    """
     subcircuits = parse_netlist(netlist)
     route = node_capacitance(subcircuits[TOP], cap_corner) if TOP in subcircuits else {}
     route = {"s": route.get("s", 0.0), "r": route.get("r", 0.0)}
@@ -139,7 +155,7 @@ def build_model(header, netlist, folder, vdd, cap_corner):
 
     tie = block_figures("tie", header, netlist, folder, ["tie_error_lsb"])["tie_error_lsb"]
     injection = block_figures("sampler", header, netlist, folder, ["injection_low_fc", "injection_high_fc"])
-    offset_mv = block_figures("offset", header, netlist, folder, ["offset_mv"])["offset_mv"]
+    offset_mv, residual_mv = comparator_offsets(header, netlist, folder)
     lsb = vdd / 1024
     model = SarModel(
         cs=caps["s_track"], c_hold=c_hold,
@@ -149,7 +165,7 @@ def build_model(header, netlist, folder, vdd, cap_corner):
                            (15 * vdd / 16, injection["injection_high_fc"] * 1e-15)])
     # the tie voltage is taken from the tie bench rather than from linear capacitances
     model.tie_error = vdd / 2 + tie * lsb - model.tie_voltage()
-    return model, {"offset_mv": offset_mv, "tie_error_lsb": tie, **injection,
+    return model, {"offset_mv": offset_mv, "offset_residual_mv": residual_mv, "tie_error_lsb": tie, **injection,
                    "c_s_ff": caps["s"] * 1e15, "c_r_ff": caps["r"] * 1e15, "c_u2_ff": caps["u2"] * 1e15}
 
 

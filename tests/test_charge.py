@@ -74,6 +74,23 @@ def test_positive_offset_moves_transitions_down():
     assert shift[0] == pytest.approx(-67 / 32, abs=1e-6)
 
 
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_one_millivolt_of_offset_gives_1_04_lsb_of_dnl_at_1_08_v(offset):
+    vdd = 1.08
+    lsb = vdd / 1024
+    result = from_transitions(SarModel.ideal(UNIT, vdd, offset=offset).transitions())
+
+    # code 511 is bounded by the MSB transition (factor 1) and the last decision's (67/32)
+    expected = (67 / 32 - 1) * 1e-3 / lsb
+    assert expected == pytest.approx(1.037, abs=1e-3)
+    assert abs(result.worst_dnl) == pytest.approx(expected, abs=1e-6)
+    assert result.missing_codes == 1
+
+    half = from_transitions(SarModel.ideal(UNIT, vdd, offset=offset / 2).transitions())
+    assert abs(half.worst_dnl) == pytest.approx(expected / 2, abs=1e-6)
+    assert half.missing_codes == 0
+
+
 def test_referral_factors_grow_from_one_to_67_over_32():
     factors = SarModel.ideal(UNIT, VDD).referral_factors()
     assert factors[0] == pytest.approx(1.0)
