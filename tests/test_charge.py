@@ -91,6 +91,17 @@ def test_one_millivolt_of_offset_gives_1_04_lsb_of_dnl_at_1_08_v(offset):
     assert half.missing_codes == 0
 
 
+def test_tie_error_acts_as_an_offset_that_the_trim_removes():
+    alone = from_transitions(SarModel.ideal(UNIT, VDD, tie_error=LSB).transitions())
+    trimmed = from_transitions(SarModel.ideal(UNIT, VDD, tie_error=LSB, offset=LSB).transitions())
+
+    # At decision 10 the offset acts on C(S) = 67 units, the tie error on C_R0, ru2 to ru6
+    # and rc0 to rc3, whose chain twins carry it at 1/2, 1/4, 1/8 and 1/16.
+    on_r = 32 + 31 + 1 / 2 + 1 / 4 + 1 / 8 + 1 / 16
+    assert abs(trimmed.worst_dnl) == pytest.approx((67 - on_r) / 32, abs=1e-6)
+    assert abs(alone.worst_dnl) > 0.9
+
+
 def test_referral_factors_grow_from_one_to_67_over_32():
     factors = SarModel.ideal(UNIT, VDD).referral_factors()
     assert factors[0] == pytest.approx(1.0)
