@@ -26,8 +26,8 @@ RINN inn_src inn 2k
 XCP inp vss cap_cmim w=25.8u l=25.8u
 XCN inn vss cap_cmim w=25.8u l=25.8u
 
-* clock driver, one evaluation from reset
-VCLK clk_src 0 pulse(0 {vdd} 1n 200p 200p 20n 40n)
+* clock driver, one evaluation from reset, still high when each step ends
+VCLK clk_src 0 pulse(0 {vdd} 1n 200p 200p 40n 80n)
 RCLK clk_src clk_in 1k
 XDP1 clk_b clk_in vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDN1 clk_b clk_in vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
@@ -49,7 +49,13 @@ XLN1 dec_b dec vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XWDEC dec vss cparasitic c=5f
 
 .control
-save dec
+save dec xdut.outm xdut.outp
+
+* A step counts only once the latch outputs have split to 90% of the supply. An undecided
+* step leaves the measure empty, and reading it stops the run with an error instead of
+* counting the step as S < R.
+let settled = 0.9 * supply
+let slowest = 0
 let low = -60m
 let high = 60m
 let step = 0
@@ -59,8 +65,13 @@ while step < 11
   let minus = -middle / 2
   alter vdp dc = plus
   alter vdn dc = minus
-  tran 100p 6n
+  tran 100p 30n
   let last = length(time) - 1
+  let spread = abs(v(xdut.outm) - v(xdut.outp))
+  meas tran decided when spread = $&settled rise=1
+  if decided > slowest
+    let slowest = decided
+  end
   if v(dec)[last] > supply / 2
     let high = middle
   else
@@ -70,7 +81,9 @@ while step < 11
   let step = step + 1
 end
 let offset = (low + high) / 2 * 1000
+let slowest_ns = (slowest - 1n) * 1e9
 echo "offset_mv = $&offset"
+echo "offset_settle_ns = $&slowest_ns"
 .endc
 
 .end

@@ -32,8 +32,8 @@ VPLANT inp_plant inp_src dc 0
 RINP inp_plant inp 2k
 RINN inn_src inn 2k
 
-* clock driver, one evaluation from reset
-VCLK clk_src 0 pulse(0 {vdd} 1n 200p 200p 20n 40n)
+* clock driver, one evaluation from reset, still high when each step ends
+VCLK clk_src 0 pulse(0 {vdd} 1n 200p 200p 40n 80n)
 RCLK clk_src clk_in 1k
 XDP1 clk_b clk_in vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDN1 clk_b clk_in vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
@@ -55,143 +55,158 @@ XLN1 dec_b dec vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XWDEC dec vss cparasitic c=5f
 
 .control
-save dec
+save dec xdut.outm xdut.outp
 
-* offset at each code, by bisection
-let codes = vector(5)
+* Each search below is a bisection of the input around a centre, one evaluation a step.
+* A step counts only once the latch outputs have split to 90% of the supply. An undecided
+* step leaves the measure empty, and reading it stops the run with an error instead of
+* counting the step as S < R.
+let settled = 0.9 * supply
+let slowest = 0
+
+* searches: codes 128, 127, 129, 0 and 255 at the corner's temperature, the planted
+* offset's code at 27 C, then the offset left at that code at 0 C and 85 C
+let codes = vector(8)
 let codes[0] = 128
 let codes[1] = 127
 let codes[2] = 129
 let codes[3] = 0
 let codes[4] = 255
-let offsets = vector(5)
-let index = 0
-while index < 5
-  let code = codes[index]
-  let bit = 0
-  while bit < 8
-    let weight = 2^bit
-    let level = (floor(code / weight) - 2 * floor(code / (2 * weight))) * supply
-    alter vofs$&bit dc = level
-    let bit = bit + 1
+let steps = vector(8)
+let steps[0] = 12
+let steps[1] = 7
+let steps[2] = 7
+let steps[3] = 8
+let steps[4] = 8
+let steps[5] = 8
+let steps[6] = 7
+let steps[7] = 7
+let results = vector(8)
+let search = 0
+while search < 8
+  let code = codes[search]
+  let low = -32m
+  let high = 32m
+  if (search = 1) | (search = 2)
+    let low = results[0] - 0.64m
+    let high = results[0] + 0.64m
   end
-  let low = -40m
-  let high = 40m
+  if search = 3
+    let low = results[0]
+    let high = results[0] + 64m
+  end
+  if search = 4
+    let low = results[0] - 64m
+    let high = results[0]
+  end
+  if search = 5
+    alter vplant dc = 15m
+    option temp = 27
+  end
+  if search = 6
+    option temp = 0
+  end
+  if search = 7
+    option temp = 85
+  end
+  if search >= 6
+    let low = -0.64m
+    let high = 0.64m
+  end
+
+  * trim code onto the pins
+  if search < 6
+    let bit = 0
+    while bit < 8
+      let weight = 2^bit
+      let level = (floor(code / weight) - 2 * floor(code / (2 * weight))) * supply
+      alter vofs$&bit dc = level
+      let bit = bit + 1
+    end
+  end
+
   let step = 0
-  while step < 13
-    let middle = (low + high) / 2
-    let plus = middle / 2
-    let minus = -middle / 2
-    alter vdp dc = plus
-    alter vdn dc = minus
-    tran 100p 6n
-    let last = length(time) - 1
-    if v(dec)[last] > supply / 2
-      let high = middle
+  while step < steps[search]
+    if search = 5
+      * code search, MSB first: a bit stays while the planted offset still wins
+      let trial = code + 2^(7 - step)
+      let bit = 0
+      while bit < 8
+        let weight = 2^bit
+        let level = (floor(trial / weight) - 2 * floor(trial / (2 * weight))) * supply
+        alter vofs$&bit dc = level
+        let bit = bit + 1
+      end
+      alter vdp dc = 0
+      alter vdn dc = 0
     else
-      let low = middle
+      let middle = (low + high) / 2
+      let plus = middle / 2
+      let minus = -middle / 2
+      alter vdp dc = plus
+      alter vdn dc = minus
+    end
+    tran 1n 30n
+    let last = length(time) - 1
+    let spread = abs(v(xdut.outm) - v(xdut.outp))
+    meas tran decided when spread = $&settled rise=1
+    if decided > slowest
+      let slowest = decided
+    end
+    if search = 5
+      if v(dec)[last] < supply / 2
+        let code = trial
+      end
+    else
+      if v(dec)[last] > supply / 2
+        let high = middle
+      else
+        let low = middle
+      end
     end
     destroy all
     let step = step + 1
   end
-  let offsets[index] = (low + high) / 2
-  let index = index + 1
-end
 
-let down = abs(offsets[1] - offsets[0])
-let up = abs(offsets[2] - offsets[0])
-let trim_step = down
-if up > down
-  let trim_step = up
-end
-let range_neg = abs(offsets[3] - offsets[0])
-let range_pos = abs(offsets[4] - offsets[0])
-if offsets[3] < offsets[4]
-  let range_neg = abs(offsets[4] - offsets[0])
-  let range_pos = abs(offsets[3] - offsets[0])
-end
-
-* planted 15 mV, code found at 27 C by a search over the code
-alter vplant dc = 15m
-alter vdp dc = 0
-alter vdn dc = 0
-option temp = 27
-let code = 0
-let bit = 7
-while bit >= 0
-  let trial = code + 2^bit
-  let index = 0
-  while index < 8
-    let weight = 2^index
-    let level = (floor(trial / weight) - 2 * floor(trial / (2 * weight))) * supply
-    alter vofs$&index dc = level
-    let index = index + 1
-  end
-  tran 100p 6n
-  let last = length(time) - 1
-  if v(dec)[last] < supply / 2
-    let code = trial
-  end
-  destroy all
-  let bit = bit - 1
-end
-let index = 0
-while index < 8
-  let weight = 2^index
-  let level = (floor(code / weight) - 2 * floor(code / (2 * weight))) * supply
-  alter vofs$&index dc = level
-  let index = index + 1
-end
-
-* residual offset at that code, at 0 C and 85 C, and 27 C for reference
-let residuals = vector(3)
-let temps = vector(3)
-let temps[0] = 0
-let temps[1] = 85
-let temps[2] = 27
-let index = 0
-while index < 3
-  let celsius = temps[index]
-  option temp = $&celsius
-  let low = -40m
-  let high = 40m
-  let step = 0
-  while step < 13
-    let middle = (low + high) / 2
-    let plus = middle / 2
-    let minus = -middle / 2
-    alter vdp dc = plus
-    alter vdn dc = minus
-    tran 100p 6n
-    let last = length(time) - 1
-    if v(dec)[last] > supply / 2
-      let high = middle
-    else
-      let low = middle
+  if search = 5
+    let results[5] = code
+    let bit = 0
+    while bit < 8
+      let weight = 2^bit
+      let level = (floor(code / weight) - 2 * floor(code / (2 * weight))) * supply
+      alter vofs$&bit dc = level
+      let bit = bit + 1
     end
-    destroy all
-    let step = step + 1
+  else
+    let results[search] = (low + high) / 2
   end
-  let residuals[index] = abs((low + high) / 2)
-  let index = index + 1
-end
-let residual = residuals[0]
-if residuals[1] > residual
-  let residual = residuals[1]
+  let search = search + 1
 end
 
-let step_mv = trim_step * 1000
-let neg_mv = range_neg * 1000
-let pos_mv = range_pos * 1000
+* figures
+let nominal_mv = results[0] * 1000
+let down_mv = abs(results[1] - results[0]) * 1000
+let up_mv = abs(results[2] - results[0]) * 1000
+let step_mv = down_mv
+if up_mv > down_mv
+  let step_mv = up_mv
+end
+let pos_mv = abs(results[3] - results[0]) * 1000
+let neg_mv = abs(results[4] - results[0]) * 1000
 let min_mv = pos_mv
-if neg_mv < min_mv
+if neg_mv < pos_mv
   let min_mv = neg_mv
 end
-let residual_mv = residual * 1000
-let res0_mv = residuals[0] * 1000
-let res85_mv = residuals[1] * 1000
-let res27_mv = residuals[2] * 1000
-let nominal_mv = offsets[0] * 1000
+let signed0_mv = results[6] * 1000
+let signed85_mv = results[7] * 1000
+let res0_mv = abs(signed0_mv)
+let res85_mv = abs(signed85_mv)
+let residual_mv = res0_mv
+if res85_mv > res0_mv
+  let residual_mv = res85_mv
+end
+let code = results[5]
+let slowest_ns = (slowest - 1n) * 1e9
 echo "trim_step_mv = $&step_mv"
 echo "trim_range_neg_mv = $&neg_mv"
 echo "trim_range_pos_mv = $&pos_mv"
@@ -199,9 +214,11 @@ echo "trim_range_min_mv = $&min_mv"
 echo "trim_residual_mv = $&residual_mv"
 echo "trim_residual_0c_mv = $&res0_mv"
 echo "trim_residual_85c_mv = $&res85_mv"
-echo "trim_residual_27c_mv = $&res27_mv"
+echo "trim_residual_signed_0c_mv = $&signed0_mv"
+echo "trim_residual_signed_85c_mv = $&signed85_mv"
 echo "trim_code_planted = $&code"
 echo "offset_nominal_mv = $&nominal_mv"
+echo "trim_settle_ns = $&slowest_ns"
 .endc
 
 .end
