@@ -40,7 +40,7 @@ XDUT inp inn clk ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 dec dump_n vdda vss sar
 XWDEC dec vss cparasitic c=2f
 
 .control
-save vdda clk dump_n dec xdut.down_n i(vdda)
+save vdda clk dump_n dec xdut.outp i(vdda)
 tran 20p 125n
 
 let vsupply = v(vdda)[0]
@@ -64,7 +64,7 @@ while k < n
   if (t_clk2 = 0) & (tk > 65n) & (v(clk)[k] > half)
     let t_clk2 = tk
   end
-  if (t_clk2 > 0) & (t_out2 = 0) & (tk < 110n) & (v(xdut.down_n)[k] < half)
+  if (t_clk2 > 0) & (t_out2 = 0) & (tk < 110n) & (v(xdut.outp)[k] < half)
     let t_out2 = tk
   end
   let k = k + 1

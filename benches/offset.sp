@@ -56,8 +56,10 @@ save dec xdut.outm xdut.outp
 * counting the step as S < R.
 let settled = 0.9 * supply
 let slowest = 0
+* The window sits 30 uV off centre, so that no step lands exactly on the balance point of a
+* mismatch-free run, where the latch would never split.
 let low = -60m
-let high = 60m
+let high = 60.03m
 let step = 0
 while step < 11
   let middle = (low + high) / 2

@@ -57,7 +57,10 @@ XWDEC dec vss cparasitic c=5f
 .control
 save dec xdut.outm xdut.outp
 
-* Each search below is a bisection of the input around a centre, one evaluation a step.
+* Each search below is a bisection of the input, one evaluation a step. The windows sit
+* slightly off centre, so that no step lands exactly on the balance point of a mismatch-free
+* run, where the latch would never split. A figure beyond its window reads as the window's
+* edge: 0.32 mV for a step or a residual, 8 and 40 mV for the range.
 * A step counts only once the latch outputs have split to 90% of the supply. An undecided
 * step leaves the measure empty, and reading it stops the run with an error instead of
 * counting the step as S < R.
@@ -74,32 +77,35 @@ let codes[3] = 0
 let codes[4] = 255
 let steps = vector(8)
 let steps[0] = 12
-let steps[1] = 7
-let steps[2] = 7
-let steps[3] = 8
-let steps[4] = 8
+let steps[1] = 6
+let steps[2] = 6
+let steps[3] = 6
+let steps[4] = 6
 let steps[5] = 8
-let steps[6] = 7
-let steps[7] = 7
+let steps[6] = 6
+let steps[7] = 6
 let results = vector(8)
 let search = 0
 while search < 8
   let code = codes[search]
   let low = -32m
-  let high = 32m
+  let high = 32.03m
   if (search = 1) | (search = 2)
-    let low = results[0] - 0.64m
-    let high = results[0] + 0.64m
+    let low = results[0] - 0.32m
+    let high = results[0] + 0.33m
   end
   if search = 3
-    let low = results[0]
-    let high = results[0] + 64m
+    let low = results[0] + 8m
+    let high = results[0] + 40m
   end
   if search = 4
-    let low = results[0] - 64m
-    let high = results[0]
+    let low = results[0] - 40m
+    let high = results[0] - 8m
   end
   if search = 5
+    * Half a step of input against the planted offset makes the search round to the
+    * nearest code instead of the next one above.
+    let nearest = -(results[1] - results[2]) / 4
     alter vplant dc = 15m
     option temp = 27
   end
@@ -110,8 +116,8 @@ while search < 8
     option temp = 85
   end
   if search >= 6
-    let low = -0.64m
-    let high = 0.64m
+    let low = -0.32m
+    let high = 0.33m
   end
 
   * trim code onto the pins
@@ -137,8 +143,8 @@ while search < 8
         alter vofs$&bit dc = level
         let bit = bit + 1
       end
-      alter vdp dc = 0
-      alter vdn dc = 0
+      alter vdp dc = nearest / 2
+      alter vdn dc = -nearest / 2
     else
       let middle = (low + high) / 2
       let plus = middle / 2
@@ -146,7 +152,7 @@ while search < 8
       alter vdp dc = plus
       alter vdn dc = minus
     end
-    tran 1n 30n
+    tran 100p 30n
     let last = length(time) - 1
     let spread = abs(v(xdut.outm) - v(xdut.outp))
     meas tran decided when spread = $&settled rise=1

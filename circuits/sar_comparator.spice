@@ -7,8 +7,8 @@ XN out in VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*
 .ends
 
 .subckt sar_comparator_slowinv in out VDDA VSS
-XP out in VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XN out in VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP out in VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN out in VSS VSS sg13_lv_nmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends
 
 .subckt sar_comparator_nand2 a b out VDDA VSS wn=0.6u wp=0.6u
@@ -19,6 +19,7 @@ XNB mid b VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*
 .ends
 
 * R-2R ladder, 8 bits, output at the MSB end
+* R is 500 kOhm (rhigh 0.5u x 170u) to keep the two ladders near 1 uA from VDDA.
 .subckt sar_comparator_ladder b0 b1 b2 b3 b4 b5 b6 b7 term out VSS
 XT term n0 VSS rhigh w=0.5u l=340u
 XL0 b0 n0 VSS rhigh w=0.5u l=340u
@@ -41,29 +42,41 @@ XL7 b7 out VSS rhigh w=0.5u l=340u
 .subckt sar_comparator INP INN CLK OFS0 OFS1 OFS2 OFS3 OFS4 OFS5 OFS6 OFS7 DEC DUMP_N VDDA VSS
 
 * tail
+* 1.4u / 0.5u limits the current so the drains take about 1.7 ns at tt and 2.9 ns at ss_cold
+* to fall to VDD/2, the integration that the noise budget needs.
 XTAIL tail CLK VSS VSS sg13_lv_nmos w=1.4u l=0.5u as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * input pair
+* 8 fingers of 2u / 0.4u: 6.4 um2 a device for about 2.2 mV of pair offset, and the long
+* channel keeps the pair in weak to moderate inversion for a high gm/I.
 XINP drain_p INP tail VSS sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XINN drain_n INN tail VSS sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * trim pair
+* Two fingers of the input pair's own 2u / 0.4u on the same tail, so each carries the pair's
+* current density and the trim is a quarter of its gate difference at every corner. A quarter
+* keeps its share of offset and noise small while its gates stay within +-13 mV of VDD/2.
 XAUP drain_p trim_p tail VSS sg13_lv_nmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XAUN drain_n trim_n tail VSS sg13_lv_nmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * latch
+* 2u / 0.13u: the short channel has the highest threshold of this kit's lv devices, so the
+* drains fall furthest before regeneration starts.
 XLNM outm outp drain_p VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLNP outp outm drain_n VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLPM outm outp VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLPP outp outm VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset
+* 0.5u restores every node to VDDA well within the 31 ns low phase.
 XRSM outm CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRSP outp CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRDP drain_p CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRDN drain_n CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * integration capacitance
+* About 180 fF a side, with the pair and latch junctions about 230 fF, sets the integration time
+* and with it the noise (noise bench).
 XCDP drain_p VSS cap_cmim w=11u l=11u
 XCDN drain_n VSS cap_cmim w=11u l=11u
 
@@ -75,16 +88,14 @@ XWOP outp VSS cparasitic c=1f
 XWCK CLK VSS cparasitic c=2f
 
 * output stage
-XIUP outm up VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
-XIDN outp down VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
-XIDB down down_n VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
-XDMP up down_n DUMP_N VDDA VSS sar_comparator_nand2 wn=1u wp=1u
+* outp drives the nand itself, and the inverter on outm matches that gate load
+XIUP outm up VDDA VSS sar_comparator_inv wn=1u wp=1u
+XDMP up outp DUMP_N VDDA VSS sar_comparator_nand2 wn=1u wp=1u
 XWDM DUMP_N VSS cparasitic c=2f
 
 * clear pulse at the start of evaluation
-XCD1 CLK clk_d1 VDDA VSS sar_comparator_slowinv
-XCD2 clk_d1 clk_d2 VDDA VSS sar_comparator_slowinv
-XCD3 clk_d2 clk_late_n VDDA VSS sar_comparator_slowinv
+* One long-channel inverter delays CLK by a few hundred ps, enough to reset the decision latch.
+XCD1 CLK clk_late_n VDDA VSS sar_comparator_slowinv
 XCLR CLK clk_late_n clear_n VDDA VSS sar_comparator_nand2 wn=0.3u wp=0.3u
 
 * decision latch
@@ -94,6 +105,7 @@ XDEC held_n DEC VDDA VSS sar_comparator_inv wn=0.5u wp=1u
 XWDC DEC VSS cparasitic c=2f
 
 * trim code, both polarities at VDDA
+* Minimum inverters: each drives a 1 MOhm ladder leg, so its on-resistance is under 1% of it.
 
 XIC0 OFS0 ofs_n0 VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
 XIC1 OFS1 ofs_n1 VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
@@ -113,15 +125,22 @@ XIT6 ofs_n6 ofs_t6 VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
 XIT7 ofs_n7 ofs_t7 VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
 
 * trim ladders
+* The true code drives trim_p's ladder and the complement trim_n's, so the two move in
+* opposite directions around VDD/2. The complement ladder ends at VDDA and the true one at
+* VSS, which makes code 128 give equal voltages.
 XLDP ofs_t0 ofs_t1 ofs_t2 ofs_t3 ofs_t4 ofs_t5 ofs_t6 ofs_t7 VSS ladder_p VSS sar_comparator_ladder
 XLDN ofs_n0 ofs_n1 ofs_n2 ofs_n3 ofs_n4 ofs_n5 ofs_n6 ofs_n7 VDDA ladder_n VSS sar_comparator_ladder
 
 * trim attenuator
+* The bridge against the ladders' 500 kOhm output sets the gate difference to 0.17 times
+* the ladders' difference, about 0.21 mV a code at the input at tt.
 XRAP ladder_p trim_p VSS rhigh w=0.5u l=1u
 XRAN ladder_n trim_n VSS rhigh w=0.5u l=1u
-XRBR trim_p trim_n VSS rhigh w=0.5u l=15u
+XRBR trim_p trim_n VSS rhigh w=0.5u l=33u
 
 * trim decoupling
+* About 300 fF holds the trim gates against the tail's kick at the clock edge, about
+* 13 mV at ss_cold and 20 mV at tt, alike on both gates.
 XCTP trim_p VSS cap_cmim w=14u l=14u
 XCTN trim_n VSS cap_cmim w=14u l=14u
 
