@@ -132,8 +132,8 @@ XLDP ofs_t0 ofs_t1 ofs_t2 ofs_t3 ofs_t4 ofs_t5 ofs_t6 ofs_t7 VSS ladder_p VSS sa
 XLDN ofs_n0 ofs_n1 ofs_n2 ofs_n3 ofs_n4 ofs_n5 ofs_n6 ofs_n7 VDDA ladder_n VSS sar_comparator_ladder
 
 * trim attenuator
-* The bridge against the ladders' 500 kOhm output sets the gate difference to 0.17 times
-* the ladders' difference, about 0.21 mV a code at the input at tt.
+* The bridge against the ladders' 500 kOhm output sets the gate difference to about 0.1 of
+* the ladders' difference, 0.22 mV a code at the input at tt (trim bench).
 XRAP ladder_p trim_p VSS rhigh w=0.5u l=1u
 XRAN ladder_n trim_n VSS rhigh w=0.5u l=1u
 XRBR trim_p trim_n VSS rhigh w=0.5u l=33u
