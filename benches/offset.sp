@@ -51,9 +51,9 @@ XWDEC dec vss cparasitic c=5f
 .control
 save dec xdut.outm xdut.outp
 
-* A step counts only once the latch outputs have split to 90% of the supply. An undecided
-* step leaves the measure empty, and reading it stops the run with an error instead of
-* counting the step as S < R.
+* A step counts only once the latch outputs have split to 90% of the supply. In an undecided
+* step the measure fails, and because its value is used below, the whole run is void instead
+* of counting the step as S < R.
 let settled = 0.9 * supply
 let slowest = 0
 * The window sits 30 uV off centre, so that no step lands exactly on the balance point of a

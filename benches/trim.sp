@@ -61,9 +61,9 @@ save dec xdut.outm xdut.outp
 * slightly off centre, so that no step lands exactly on the balance point of a mismatch-free
 * run, where the latch would never split. A figure beyond its window reads as the window's
 * edge: 0.32 mV for a step or a residual, 8 and 40 mV for the range.
-* A step counts only once the latch outputs have split to 90% of the supply. An undecided
-* step leaves the measure empty, and reading it stops the run with an error instead of
-* counting the step as S < R.
+* A step counts only once the latch outputs have split to 90% of the supply. In an undecided
+* step the measure fails, and because its value is used below, the whole run is void instead
+* of counting the step as S < R.
 let settled = 0.9 * supply
 let slowest = 0
 

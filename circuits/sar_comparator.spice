@@ -144,4 +144,13 @@ XRBR trim_p trim_n VSS rhigh w=0.5u l=33u
 XCTP trim_p VSS cap_cmim w=14u l=14u
 XCTN trim_n VSS cap_cmim w=14u l=14u
 
+* kick cancellation
+* CLK rises as the tail falls. About 13 fF onto each input and 2 fF onto each trim gate return
+* most of the charge that the pair's channels draw at the clock edge, so the input and trim
+* gates start evaluation near their reset levels and the trim ratio holds over temperature.
+XKCP CLK INP cap_cmim w=2.9u l=2.9u
+XKCN CLK INN cap_cmim w=2.9u l=2.9u
+XKTP CLK trim_p cap_cmim w=1.1u l=1.1u
+XKTN CLK trim_n cap_cmim w=1.1u l=1.1u
+
 .ends

@@ -109,7 +109,8 @@ the largest code whose offset still exceeds the planted 15 mV, which can leave a
 nearest code.
 
 **Decision time 5.4 ns at ss_cold (open against the 5 ns aim, within the 8 ns limit).** The
-`decision` bench at ss_cold gives 5.38 ns at 0 C and 5.34 ns at 85 C. The integration takes
+`decision` bench gives 5.38 ns at ss_cold (0 C) and 2.95 ns at tt (85 C) as the slower of the
+two temperatures. The integration takes
 about 2.9 ns of it, and the latch regenerates slowly because its NMOS sources sit on the
 drain capacitors.
 
@@ -127,8 +128,11 @@ offset at code 128 at -0.12 / -0.07 / -0.20 mV.
 at 100 ps steps, about 0.8 s of CPU at tt, and the bench needs 56 steps. It takes 40, 42 and
 46 s of CPU at tt, ss_cold and ff_hot.
 
-**Trim ladders draw a static current.** The two ladders and the bridge take 1.09 uA from VDDA
-at tt (operating point, 1.3 uW).
+**Energy per decision nearly doubled.** The `decision` bench (comparator and drivers from
+VDDA) gives 941 fJ per decision at tt, 0 C, against 506 fJ for the first cut. Most of it charges
+the drain capacitors. With about ten decisions a conversion that is roughly 4 to 5 uW more at
+1 MS/s, and the two ladders and the bridge add 1.09 uA from VDDA at tt (operating point,
+1.3 uW). The `power` bench has not been rerun with this comparator.
 
 ## Drivers
 
