@@ -57,9 +57,9 @@ echo "inoise_total_uv = $&total_uv"
 
 * integration time: clock at half supply to the latch outputs leaving VDDA by 5%
 alter vclk dc = 0
-* The timing transient runs at reltol = 1e-3, because at 1e-4 it stops at its first step
-* (timestep too small on sum_p). Both settings give 1.23 to 1.24 ns on the netlist that ran at both.
-option reltol=1e-3
+* The timing transient runs at abstol = 1e-10. At the default 1e-12 it can stop at its first
+* step (timestep too small on sum_p), and where both run they agree within 0.01 ns.
+option abstol=1e-10
 save vdda clk xdut.outm xdut.outp
 tran 20p 15n
 let vsupply = v(vdda)[0]

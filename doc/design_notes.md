@@ -52,53 +52,74 @@ and gate overlap on the node. 530 DAC transistors became 451.
 The comparator is a StrongARM latch whose drains carry about 180 fF of MIM each, so the input
 pair integrates for 1.7 ns (tt) to 2.9 ns (ss_cold) before the latch takes over. The offset trim
 is a pair of the input pair's own fingers on the same tail, with gates driven by two 8-bit R-2R
-ladders through a resistive bridge. It has 67 MOS devices (111 in the first cut).
+ladders through a resistive bridge. Small capacitors from CLK onto the inputs and the trim gates
+return the charge that the pair draws at the clock edge. The block has 67 MOS devices (111 in
+the first cut).
 
 | Device | Size | Reason |
 |---|---|---|
-| Input pair | 16u / 0.4u, 8 fingers | 6.4 um2 a device for about 2.2 mV of pair offset; long channel for a high gm/I |
+| Input pair | 16u / 0.4u, 8 fingers | 6.4 um2 a device for about 2.2 mV of pair offset, long channel for a high gm/I |
 | Trim pair | 4u / 0.4u, 2 of the same fingers | a quarter of the pair, at its current density |
-| Latch NMOS, PMOS | 2u / 0.13u | highest lv threshold, so the drains fall furthest before regeneration |
+| Latch NMOS and PMOS | 2u / 0.13u | highest lv threshold, so the drains fall furthest before regeneration |
 | Tail | 1.4u / 0.5u | sets the integration time |
 | Drain capacitors | cap_cmim 11u x 11u | integration time and noise |
-| Trim gate capacitors | cap_cmim 14u x 14u | hold the trim gates against the tail's kick |
+| Trim gate capacitors | cap_cmim 14u x 14u | about r C(S), so the trim gates hold like the inputs |
+| Kick cancellation | cap_cmim 2.9u x 2.9u (inputs), 1.1u x 1.1u (trim gates) | charge returned at the clock edge |
+| Ladders | rhigh 0.5u x 170u (R), 340u (2R) | 500 kOhm keeps both ladders near 1 uA |
 
-The input presents the following load at VDD/2 (AC run of the comparator alone, INN at AC
-ground, trim code 128), which the reference DAC's R-load replica must copy.
+The trim is a width ratio (1/4) times the bridge ratio times VDDA/128 a code, so it follows
+neither I/gm nor temperature. The code moves the two trim gates in opposite directions around
+VDD/2, which cancels the pair's even-order error, and code 128 leaves them equal.
+
+The input presents the following load to each summing node at VDD/2 (AC run of the comparator
+alone at 1 MHz, INN and CLK at AC ground, trim code 128). It includes the 13 fF kick
+cancellation capacitor. The reference DAC's R-load replica must copy it.
 
 | Corner | Reset (CLK low) | Start of evaluation (CLK high, drains at VDDA) |
 |---|---|---|
-| tt | 18.3 fF | 31.9 fF |
-| ss_cold | 18.1 fF | 29.1 fF |
-| ff_hot | 17.9 fF | 33.3 fF |
+| tt | 31.4 fF | 44.9 fF |
+| ss_cold | 32.5 fF | 43.4 fF |
+| ff_hot | 29.7 fF | 45.1 fF |
+
+In evaluation, INP also couples to INN through the shared tail by -8.4 fF at tt.
 
 **Offset sigma 15 to 20 mV in the first cut (fixed).** The 4u / 0.13u pair alone gave about
 7.7 mV, and the narrow auxiliary fingers tripled the variance. A second attempt with 10u / 0.5u
 input devices reached 7.4 mV at tt, of which about 5 mV came from the latch and the cascodes.
 Fix: a 16u / 0.4u pair without cascodes, one fixed trim pair instead of switched segments, and
-integration long enough that the latch's own offset is divided by a gain of about ten. The
-`offset` bench (30 samples, schematic) gives 2.77, 2.65 and 3.00 mV at tt, ss_cold and ff_hot.
+integration long enough that the latch's own offset is divided by a gain of about ten.
 
 **Trim gain followed the narrow fingers' threshold, and the taps sagged at each clock edge
-(fixed).** The trim pair is now two fingers of the input pair's own 2u / 0.4u on the same tail,
-so it carries the pair's current density, and the trim is a width ratio (1/4) times a resistor
-ratio times VDDA. The code moves the two trim gates in opposite directions around VDD/2, so
-the pair's even-order error cancels. A 300 fF capacitor on each gate keeps the tail's kick to
-13 to 20 mV, alike on both gates.
+(fixed).** The trim pair is built from the input pair's own finger, and each trim gate carries
+300 fF, close to a quarter of the summing node's capacitance, so both see a similar kick.
 
 **Trim pair at half the input pair's width (attempt).** With 8u and a 150 fF gate capacitor
-the noise bench gave 210 uV, and its `.noise` showed the bridge resistor as the largest single
-contributor: the trim gates carry their own kT/C, which reaches the input times the width
-ratio. A quarter of the pair with 300 fF brought 210 to 182 uV, and its gates still swing only
-+-13 mV, which keeps the residual over temperature within 0.16 mV at tt (`trim` bench).
+the `.noise` of the noise deck showed the bridge resistor as the largest single contributor,
+because the trim gates carry their own kT/C, which reaches the input times the width ratio.
+A quarter of the pair with 300 fF lowered the comparator noise from 210 to 182 uV (noise deck
+by hand at ff, 85 C, 1.08 V, before the drain capacitors grew to 11u x 11u).
 
 **Wider latch NMOS made the integration shorter (attempt).** At 4u the latch NMOS conducts
-earlier, the integration time at ff_hot, 1.08 V fell from 1.18 to 0.86 ns and the noise rose
-from 182 to 210 uV. The latch stays at 2u.
+earlier, the integration time at ff, 1.08 V fell from 1.18 to 0.86 ns and the noise rose from
+182 to 210 uV (same hand runs). The latch stays at 2u.
 
-**An undecided step read as S < R (fixed, second review DR18).** The `offset` and `trim` benches
-stopped each step at 6 ns. Each step now runs to 30 ns with CLK still high, and a measure of
-the latch outputs splitting to 90% of the supply must succeed, or the run ends with an error.
+**Trim residual followed the input's kick (fixed).** Without kick cancellation the `trim` bench
+left 0.03, 0.22 and at least 0.32 mV at tt, ss_cold and ff_hot against 0.21 mV. The pair draws
+about 17 fC from each input at the clock edge at ff_hot (16 mV), and the bench's 2 kOhm source
+restores the input within the integration while the trim gates keep their own kick. The trim
+pair then runs at a current density several mV of gate voltage away from the input pair's,
+and in weak inversion the ratio error changes with temperature. Hand runs of the `trim` deck
+at ff_hot showed the cause: with 20 Ohm sources and ideal 10 pF on the trim gates the
+residual spread between 0 and 85 C was 0.02 mV. Changing the trim gate capacitor alone moved
+ss_cold and ff_hot in opposite directions (75 fF to 870 fF), and a wider trim pair (3/8 and
+1/2 of the input pair) did not narrow the spread. Fix: cancellation capacitors from CLK, which
+rises as the tail falls. The inputs get 13 fF and the trim gates 2 fF, tuned on the `trim`
+deck at tt, ss_cold and ff_hot. Note that the summing nodes float during the conversion,
+without the bench's 2 kOhm, so the whole-converter runs must confirm the trim there.
+
+**An undecided step read as S < R (fixed, second review DR18).** The `offset` and `trim`
+benches stopped each step at 6 ns. Each step now runs to 30 ns with CLK still high, and a
+measure of the latch outputs splitting to 90% of the supply must succeed, or the run is void.
 Two traps came up on the way. A mismatch-free run is balanced exactly at zero input, so the
 bisection windows sit slightly off centre. A 1 ns time step let the implicit integration hold
 a balanced latch at 0.62 V for 30 ns, so the steps stay at 100 ps.
@@ -108,31 +129,25 @@ the largest code whose offset still exceeds the planted 15 mV, which can leave a
 (0.21 mV) before any drift. It now searches against half a measured step, so it rounds to the
 nearest code.
 
-**Decision time 5.4 ns at ss_cold (open against the 5 ns aim, within the 8 ns limit).** The
-`decision` bench gives 5.38 ns at ss_cold (0 C) and 2.95 ns at tt (85 C) as the slower of the
-two temperatures. The integration takes
-about 2.9 ns of it, and the latch regenerates slowly because its NMOS sources sit on the
-drain capacitors.
+**Decision time 5.3 ns at ss_cold (open against the 5 ns aim, within the 8 ns limit).** The
+integration takes about 2.9 ns of it, and the latch regenerates slowly because its NMOS
+sources sit on the drain capacitors.
 
-**Trim residual over temperature 0.22 mV at ss_cold and 0.32 mV or more at ff_hot (open).**
-The `trim` bench gives 0.03 mV at tt, 0.22 mV at ss_cold (85 C) and at least 0.32 mV at ff_hot
-(0 C, the edge of the bench's window) against 0.21 mV. Cancelling the planted 15 mV takes
-+-30 mV on each trim gate, and the weak-inversion curvature of the trim pair at that swing
-changes with temperature. The swing falls with a wider trim pair (3/8 or 1/2 of the input
-pair), which in turn needs two to four times the trim gate capacitance to keep the gates'
-kT/C out of the noise budget. That is the next step. Step and range pass at every corner:
-0.224 / 0.173 / 0.244 mV and 27.75 / 23.75 / 31.75 mV at tt / ss_cold / ff_hot, with the
-offset at code 128 at -0.12 / -0.07 / -0.20 mV.
-
-**Trim bench costs more than its 20 s target (open).** Each step is one evaluation of 30 ns
-at 100 ps steps, about 0.8 s of CPU at tt, and the bench needs 56 steps. It takes 40, 42 and
-46 s of CPU at tt, ss_cold and ff_hot.
+**Trim bench costs about three times its 20 s target (open).** Each step is one evaluation of
+30 ns at 100 ps steps, about 1 s of CPU, and the bench needs 56 steps.
 
 **Energy per decision nearly doubled.** The `decision` bench (comparator and drivers from
-VDDA) gives 941 fJ per decision at tt, 0 C, against 506 fJ for the first cut. Most of it charges
-the drain capacitors. With about ten decisions a conversion that is roughly 4 to 5 uW more at
+VDDA) gives 984 fJ per decision at tt, 0 C, against 506 fJ for the first cut. Most of it charges
+the drain capacitors. With about ten decisions a conversion that is roughly 5 uW more at
 1 MS/s, and the two ladders and the bridge add 1.09 uA from VDDA at tt (operating point,
 1.3 uW). The `power` bench has not been rerun with this comparator.
+
+### Results
+
+Schematic runs of `signoff sim signoff/sar.toml BENCH --corner CORNER -j 2`, with the CPU time
+of each run (user and system, all processes).
+
+RESULTS_TABLE
 
 ## Drivers
 
