@@ -55,7 +55,7 @@ XINN drain_n INN tail VSS sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23
 * trim pair
 * Two fingers of the input pair's own 2u / 0.4u on the same tail, so each carries the pair's
 * current density and the trim is a quarter of its gate difference at every corner. A quarter
-* keeps its share of offset and noise small while its gates stay within +-13 mV of VDD/2.
+* keeps its share of offset and noise small, and its gates stay within 60 mV of VDD/2.
 XAUP drain_p trim_p tail VSS sg13_lv_nmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XAUN drain_n trim_n tail VSS sg13_lv_nmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
@@ -75,8 +75,7 @@ XRDP drain_p CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 XRDN drain_n CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * integration capacitance
-* About 180 fF a side, with the pair and latch junctions about 230 fF, sets the integration time
-* and with it the noise (noise bench).
+* About 180 fF a side sets the integration time and with it the noise (noise bench).
 XCDP drain_p VSS cap_cmim w=11u l=11u
 XCDN drain_n VSS cap_cmim w=11u l=11u
 
@@ -106,7 +105,6 @@ XWDC DEC VSS cparasitic c=2f
 
 * trim code, both polarities at VDDA
 * Minimum inverters: each drives a 1 MOhm ladder leg, so its on-resistance is under 1% of it.
-
 XIC0 OFS0 ofs_n0 VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
 XIC1 OFS1 ofs_n1 VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
 XIC2 OFS2 ofs_n2 VDDA VSS sar_comparator_inv wn=0.3u wp=0.6u
@@ -133,14 +131,15 @@ XLDN ofs_n0 ofs_n1 ofs_n2 ofs_n3 ofs_n4 ofs_n5 ofs_n6 ofs_n7 VDDA ladder_n VSS s
 
 * trim attenuator
 * The bridge against the ladders' 500 kOhm output sets the gate difference to about 0.1 of
-* the ladders' difference, 0.22 mV a code at the input at tt (trim bench).
+* the ladders' difference, 0.22 mV a code at the input at tt (trim bench). The 1u pieces join
+* each ladder to its trim gate and add about 3 kOhm to the ladder's output.
 XRAP ladder_p trim_p VSS rhigh w=0.5u l=1u
 XRAN ladder_n trim_n VSS rhigh w=0.5u l=1u
 XRBR trim_p trim_n VSS rhigh w=0.5u l=33u
 
 * trim decoupling
-* About 300 fF holds the trim gates against the tail's kick at the clock edge, about
-* 13 mV at ss_cold and 20 mV at tt, alike on both gates.
+* About 300 fF, near a quarter of the summing node's capacitance, so the trim gates take the
+* tail's kick at the clock edge much as the inputs do.
 XCTP trim_p VSS cap_cmim w=14u l=14u
 XCTN trim_n VSS cap_cmim w=14u l=14u
 

@@ -147,7 +147,29 @@ the drain capacitors. With about ten decisions a conversion that is roughly 5 uW
 Schematic runs of `signoff sim signoff/sar.toml BENCH --corner CORNER -j 2`, with the CPU time
 of each run (user and system, all processes).
 
-RESULTS_TABLE
+| Bench | Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| offset, 30 samples | offset_mv, sigma | 2.77 mV | 2.65 mV | 2.98 mV | at most 5 mV |
+| decision, 0 and 85 C | decision_ns, slower | 2.94 ns | 5.32 ns | 1.84 ns | at most 8 ns |
+| decision, 0 C | energy_fj | 984 fJ | 809 fJ | 1193 fJ | |
+| noise, 85 C, 1.08 V | noise_lsb | 0.321 | 0.290 | 0.352 | at most 0.4 LSB |
+| noise, 85 C, 1.08 V | comparator_noise_uv (estimate) | 147 uV | 131 uV | 163 uV | |
+| trim | trim_step_mv | 0.213 | 0.193 | 0.244 | at most 0.3 mV |
+| trim | trim_range_min_mv | 28.25 | 25.25 | 31.25 | at least 20 mV |
+| trim | trim_residual_signed_0c_mv | +0.101 | +0.051 | -0.031 | |
+| trim | trim_residual_signed_85c_mv | +0.061 | +0.132 | -0.183 | |
+| trim | trim_residual_mv | 0.101 | 0.132 | 0.183 | at most 0.21 mV |
+| trim | offset_nominal_mv | -0.134 | -0.071 | -0.196 | near zero |
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset (30 samples) | 346 s | 359 s | 363 s |
+| trim | 59 s | 56 s | 60 s |
+| decision (both temperatures) | 159 s | 158 s | 155 s |
+| noise (model with its block runs) | 64 s | 66 s | 67 s |
+
+The noise row's margin at ff_hot is small (0.352 against 0.4 LSB), and the trim residual at
+ff_hot leaves 0.03 mV.
 
 ## Drivers
 
