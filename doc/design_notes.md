@@ -49,38 +49,127 @@ and gate overlap on the node. 530 DAC transistors became 451.
 
 ## Comparator
 
-**Offset of 2.5 mV at the nominal trim code.** The 0.15 um single-finger trim segments carried
-more current per um than wider ones. Fix: every segment is built from 0.15 um fingers.
+The comparator is a StrongARM latch whose drains carry about 180 fF of MIM each, so the input
+pair integrates for 1.7 ns (tt) to 2.9 ns (ss_cold) before the latch takes over. The offset trim
+is a pair of the input pair's own fingers on the same tail, with gates driven by two 8-bit R-2R
+ladders through a resistive bridge. Small capacitors from CLK onto the inputs and the trim gates
+return the charge that the pair draws at the clock edge. The block has 67 MOS devices (111 in
+the first cut).
 
-**Trim step of 9.8 mV at the 127/128 carry.** Auxiliary gates switched through pass devices
-floated during evaluation, and the tail swing kicked them by about 80 mV, differently for each
-bit. Fix: the auxiliary gates sit on the divider taps permanently and the code steers each
-segment's drain, with a matching cascode on the main pair so main and auxiliary devices see the
-same drain voltage.
+| Device | Size | Reason |
+|---|---|---|
+| Input pair | 16u / 0.4u, 8 fingers | 6.4 um2 a device for about 2.2 mV of pair offset, long channel for a high gm/I |
+| Trim pair | 4u / 0.4u, 2 of the same fingers | a quarter of the pair, at its current density |
+| Latch NMOS and PMOS | 2u / 0.13u | highest lv threshold, so the drains fall furthest before regeneration |
+| Tail | 1.4u / 0.5u | sets the integration time |
+| Drain capacitors | cap_cmim 11u x 11u | integration time and noise |
+| Trim gate capacitors | cap_cmim 14u x 14u | about r C(S), so the trim gates hold like the inputs |
+| Kick cancellation | cap_cmim 2.9u x 2.9u (inputs), 1.1u x 1.1u (trim gates) | charge returned at the clock edge |
+| Ladders | rhigh 0.5u x 170u (R), 340u (2R) | 500 kOhm keeps both ladders near 1 uA |
 
-**DEC race at the end of an evaluation.** A clear term gated by CLK and the latch outputs can
-glitch DEC when CLK falls. Fix: DEC is cleared by a short pulse at the rising edge of CLK only.
+The trim is a width ratio (1/4) times the bridge ratio times VDDA/128 a code, so it follows
+neither I/gm nor temperature. The code moves the two trim gates in opposite directions around
+VDD/2, which cancels the pair's even-order error, and code 128 leaves them equal.
 
-**Offset sigma over budget (open).** The first cut gives 15.4, 10.3 and 18.2 mV at tt, ss_cold
-and ff_hot over 30 samples (limit 5 mV). The 4 um / 0.13 um input pair alone accounts for about
-7.7 mV, and the auxiliary pair roughly triples the variance. A second attempt with 10 um /
-0.5 um input devices built from the same finger as the trim segments reached 7.4 mV at tt, of
-which about 5 mV comes from the latch devices and cascodes, and its decision at -0.5 mV failed
-through kickback into the bench's 2 kOhm sources. Both attempts are recorded here; the row stays
-in `signoff/pending`.
+The input presents the following load to each summing node at VDD/2 (AC run of the comparator
+alone at 1 MHz, INN and CLK at AC ground, trim code 128). It includes the 13 fF kick
+cancellation capacitor. The reference DAC's R-load replica must copy it.
 
-**Trim gain varies about 5 times between ss_cold and ff_hot (open).** In the first cut the
-0.15 um auxiliary fingers see a narrow-width threshold shift that the 4 um main pair does not.
-In the second attempt the trim taps sagged about 50 mV at each clock edge, because the trim
-fingers draw their channel charge from the taps. A charge-cancelling capacitor from CLK to the
-taps, or more decoupling, is the next step.
+| Corner | Reset (CLK low) | Start of evaluation (CLK high, drains at VDDA) |
+|---|---|---|
+| tt | 31.4 fF | 44.9 fF |
+| ss_cold | 32.5 fF | 43.4 fF |
+| ff_hot | 29.7 fF | 45.1 fF |
 
-**Comparator noise four times its budget (open).** The `noise` bench (comparator `.noise` frozen
-at the start of evaluation, integrated over the integration time, an estimate) gives 471 uV at
-tt, 85 C and 1.08 V against 0.17 mV. The thermal floor is about 15.7 nV/sqrt(Hz) and the
-integration time only 0.63 ns. The total is 0.95 LSB against 0.4, and the model's SNDR 53.3 dB
-against 55. The next step is a longer integration (more drain capacitance or a smaller tail),
-checked against the decision time.
+In evaluation, INP also couples to INN through the shared tail by -8.4 fF at tt.
+
+**Offset sigma 15 to 20 mV in the first cut (fixed).** The 4u / 0.13u pair alone gave about
+7.7 mV, and the narrow auxiliary fingers tripled the variance. A second attempt with 10u / 0.5u
+input devices reached 7.4 mV at tt, of which about 5 mV came from the latch and the cascodes.
+Fix: a 16u / 0.4u pair without cascodes, one fixed trim pair instead of switched segments, and
+integration long enough that the latch's own offset is divided by a gain of about ten.
+
+**Trim gain followed the narrow fingers' threshold, and the taps sagged at each clock edge
+(fixed).** The trim pair is built from the input pair's own finger, and each trim gate carries
+300 fF, close to a quarter of the summing node's capacitance, so both see a similar kick.
+
+**Trim pair at half the input pair's width (attempt).** With 8u and a 150 fF gate capacitor
+the `.noise` of the noise deck showed the bridge resistor as the largest single contributor,
+because the trim gates carry their own kT/C, which reaches the input times the width ratio.
+A quarter of the pair with 300 fF lowered the comparator noise from 210 to 182 uV (noise deck
+by hand at ff, 85 C, 1.08 V, before the drain capacitors grew to 11u x 11u).
+
+**Wider latch NMOS made the integration shorter (attempt).** At 4u the latch NMOS conducts
+earlier, the integration time at ff, 1.08 V fell from 1.18 to 0.86 ns and the noise rose from
+182 to 210 uV (same hand runs). The latch stays at 2u.
+
+**Trim residual followed the input's kick (fixed).** Without kick cancellation the `trim` bench
+left 0.03, 0.22 and at least 0.32 mV at tt, ss_cold and ff_hot against 0.21 mV. The pair draws
+about 17 fC from each input at the clock edge at ff_hot (16 mV), and the bench's 2 kOhm source
+restores the input within the integration while the trim gates keep their own kick. The trim
+pair then runs at a current density several mV of gate voltage away from the input pair's,
+and in weak inversion the ratio error changes with temperature. Hand runs of the `trim` deck
+at ff_hot showed the cause: with 20 Ohm sources and ideal 10 pF on the trim gates the
+residual spread between 0 and 85 C was 0.02 mV. Changing the trim gate capacitor alone moved
+ss_cold and ff_hot in opposite directions (75 fF to 870 fF), and a wider trim pair (3/8 and
+1/2 of the input pair) did not narrow the spread. Fix: cancellation capacitors from CLK, which
+rises as the tail falls. The inputs get 13 fF and the trim gates 2 fF, tuned on the `trim`
+deck at tt, ss_cold and ff_hot. Note that the summing nodes float during the conversion,
+without the bench's 2 kOhm, so the whole-converter runs must confirm the trim there.
+
+**An undecided step read as S < R (fixed, second review DR18).** The `offset` and `trim`
+benches stopped each step at 6 ns. Each step now runs to 30 ns with CLK still high, and a
+measure of the latch outputs splitting to 90% of the supply must succeed, or the run is void.
+Two traps came up on the way. A mismatch-free run is balanced exactly at zero input, so the
+bisection windows sit slightly off centre. A 1 ns time step let the implicit integration hold
+a balanced latch at 0.62 V for 30 ns, so the steps stay at 100 ps.
+
+**Trim search kept the code above the planted offset (fixed).** The code search at 27 C took
+the largest code whose offset still exceeds the planted 15 mV, which can leave a whole step
+(0.21 mV) before any drift. It now searches against half a measured step, so it rounds to the
+nearest code.
+
+**Decision time 5.3 ns at ss_cold (open against the 5 ns aim, within the 8 ns limit).** The
+integration takes about 2.9 ns of it, and the latch regenerates slowly because its NMOS
+sources sit on the drain capacitors.
+
+**Trim bench costs about three times its 20 s target (open).** Each step is one evaluation of
+30 ns at 100 ps steps, about 1 s of CPU, and the bench needs 56 steps.
+
+**Energy per decision nearly doubled.** The `decision` bench (comparator and drivers from
+VDDA) gives 984 fJ per decision at tt, 0 C, against 506 fJ for the first cut. Most of it charges
+the drain capacitors. With about ten decisions a conversion that is roughly 5 uW more at
+1 MS/s, and the two ladders and the bridge add 1.09 uA from VDDA at tt (operating point,
+1.3 uW). The `power` bench has not been rerun with this comparator.
+
+### Results
+
+Schematic runs of `signoff sim signoff/sar.toml BENCH --corner CORNER -j 2`, with the CPU time
+of each run (user and system, all processes).
+
+| Bench | Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| offset, 30 samples | offset_mv, sigma | 2.77 mV | 2.65 mV | 2.98 mV | at most 5 mV |
+| decision, 0 and 85 C | decision_ns, slower | 2.94 ns | 5.32 ns | 1.84 ns | at most 8 ns |
+| decision, 0 C | energy_fj | 984 fJ | 809 fJ | 1193 fJ | |
+| noise, 85 C, 1.08 V | noise_lsb | 0.321 | 0.290 | 0.352 | at most 0.4 LSB |
+| noise, 85 C, 1.08 V | comparator_noise_uv (estimate) | 147 uV | 131 uV | 163 uV | |
+| trim | trim_step_mv | 0.213 | 0.193 | 0.244 | at most 0.3 mV |
+| trim | trim_range_min_mv | 28.25 | 25.25 | 31.25 | at least 20 mV |
+| trim | trim_residual_signed_0c_mv | +0.101 | +0.051 | -0.031 | |
+| trim | trim_residual_signed_85c_mv | +0.061 | +0.132 | -0.183 | |
+| trim | trim_residual_mv | 0.101 | 0.132 | 0.183 | at most 0.21 mV |
+| trim | offset_nominal_mv | -0.134 | -0.071 | -0.196 | near zero |
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset (30 samples) | 346 s | 359 s | 363 s |
+| trim | 59 s | 56 s | 60 s |
+| decision (both temperatures) | 159 s | 158 s | 155 s |
+| noise (model with its block runs) | 64 s | 66 s | 67 s |
+
+The noise row's margin at ff_hot is small (0.352 against 0.4 LSB), and the trim residual at
+ff_hot leaves 0.03 mV.
 
 ## Drivers
 
