@@ -1,7 +1,7 @@
 tie of the reference DAC to half supply
 
-.param tcyc=62.5n thigh=31.25n tedge=100p
-.param trise3={4*tcyc}
+* tie as in cycle 3, half a clock period after the precharge opens
+.param ttie=6n thigh=31.25n tedge=100p
 .options method=gear reltol=1e-4
 
 VDDA vdda 0 {vdd}
@@ -14,11 +14,10 @@ XP out mid vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 RS in mid 1k
 .ends
 
-* precharge and clear until the rising edge of cycle 3
-VCLR clr_src 0 PULSE(0 {vdd} {trise3} {tedge} {tedge} 1 2)
-VPRE pre_src 0 PULSE({vdd} 0 {trise3} {tedge} {tedge} 1 2)
-* tie from 2 ns after rising 3 to falling 3
-VTIE tie_src 0 PULSE({vdd} 0 {trise3+2n} {tedge} {tedge} {thigh-2n} 1)
+* precharge and clear open at 4 ns, the tie closes 2 ns later for the rest of the high phase
+VCLR clr_src 0 PULSE(0 {vdd} 4n {tedge} {tedge} 1 2)
+VPRE pre_src 0 PULSE({vdd} 0 4n {tedge} {tedge} 1 2)
+VTIE tie_src 0 PULSE({vdd} 0 {ttie} {tedge} {tedge} {thigh-2n} 1)
 XBCLR clr_src clr vdda vss bench_buf
 XBPRE pre_src rpre_b vdda vss bench_buf
 XBTIE tie_src tie vdda vss bench_buf
@@ -41,20 +40,22 @@ RHV4 halve4 vss 1k
 XDUT r rpre_b tie share2 share3 share4 share5 share6 share7 share8 share9 share10
 + halve1 halve2 halve3 halve4 clr vdda vss sar_refdac
 
-* next stages on R: comparator input, off sampler with its dummies, route
-XCMP vss r vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* next stages on R: the comparator in reset (clock low, trim code 128), the off sampler, the route
+XCMP s r vss vss vss vss vss vss vss vss vdda dec dump_n vdda vss sar_comparator
 XSMP vin s r vss vdda vdda vss sar_sampler
 XWR r vss cparasitic c=4f
+* S holds a mid-scale sample
 VIN vin_src 0 {vdd/2}
 RIN vin_src vin 2k
-VS s 0 {vdd/2}
+VS s_src 0 {vdd/2}
+RS s_src s 2k
 
-.save v(r) v(tie) v(vdda)
+.save v(r) v(vdda)
 .control
-tran 50p 300n
-meas tran vtie find v(r) at=290n
-meas tran vend find v(r) at=281n
-meas tran vsup find v(vdda) at=290n
+tran 0.1n 40n
+meas tran vtie find v(r) at=39n
+meas tran vend find v(r) at=37n
+meas tran vsup find v(vdda) at=39n
 let lsb = vsup/1024
 let err = (vtie - vsup/2)/lsb
 let settle = (vend - vtie)/lsb

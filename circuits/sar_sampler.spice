@@ -2,25 +2,27 @@
 .subckt sar_sampler VIN S R SAMPLE SAMPLE_B VDDA VSS
 
 * sampling TG
-* TG 80.7 kOhm um worst (0.55 V, ss_cold, ron_ss_cold.csv): 20 kOhm, tau 24 ns with 2 kOhm and 1.1 pF
-XTN VIN SAMPLE S VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* equal to XTN, as in the TG column of ron_ss_cold.csv
-XTP VIN SAMPLE_B S VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 16u/0.35u in 1u fingers. L 0.35u lowers the mid-rail resistance at ss_cold about six times
+* against 0.13u; wider or shorter devices gain no distortion, because the channel charge that a
+* device gives up as it turns off near a rail flows through the other one (sampler_thd bench).
+XTN VIN SAMPLE S VSS sg13_lv_nmos w=16u l=0.35u as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XTP VIN SAMPLE_B S VDDA sg13_lv_pmos w=16u l=0.35u as=5.44p ad=5.44p ps=42.88u pd=42.88u
 
 * injection dummies on S
-* half of XTN, takes back the half channel that XTN leaves on S
-XDN S SAMPLE_B S VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* half of XTP
-XDP S SAMPLE S VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 13.5u against 16u: with the drivers' edges most of XTN's channel stays on S, and this size
+* leaves the injection flat against VIN (sampler bench at tt, 12u and 14u tried)
+XDN S SAMPLE_B S VSS sg13_lv_nmos w=13.5u l=0.35u as=4.59p ad=4.59p ps=33.12u pd=33.12u
+* same ratio to XTP
+XDP S SAMPLE S VDDA sg13_lv_pmos w=13.5u l=0.35u as=4.59p ad=4.59p ps=33.12u pd=33.12u
 
 * off TG on R
-* copies of XTN and XTP, so R leaks toward VIN as S does (ioff_ff_hot.csv, 1.9 and 4.3 nA/um)
-XRTN VIN VSS R VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRTP VIN VDDA R VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* copies of XTN and XTP, so R leaks toward VIN as S does and carries the same junctions
+XRTN VIN VSS R VSS sg13_lv_nmos w=16u l=0.35u as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XRTP VIN VDDA R VDDA sg13_lv_pmos w=16u l=0.35u as=5.44p ad=5.44p ps=42.88u pd=42.88u
 
-* off dummies on R
-* copies of XDN and XDP for the same junction and overlap load as S
-XRDN R VSS R VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRDP R VDDA R VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dummies on R
+* copies of XDN and XDP, held on, so R carries the same channels as S after sampling
+XRDN R VDDA R VSS sg13_lv_nmos w=13.5u l=0.35u as=4.59p ad=4.59p ps=33.12u pd=33.12u
+XRDP R VSS R VDDA sg13_lv_pmos w=13.5u l=0.35u as=4.59p ad=4.59p ps=33.12u pd=33.12u
 
 .ends

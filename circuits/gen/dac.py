@@ -8,32 +8,58 @@ STEP = 2 * CU / 15                                  # slope step, 15 steps = 2 u
 
 # per unit weight (um) and lengths
 W_TG, L_TG = 0.15, 0.35        # share, halving, tie
-W_PRE, L_PRE = 0.15, 0.35
-W_CLR, L_CLR = 0.15, 0.13
-W_DMP, L_DMP = 0.30, 0.13
+# One minimum precharge PMOS per unit, whatever its weight. A PMOS scaled with the unit left about
+# 0.29 fC per unit weight on every kept unit as it opened (injection bench at tt); this one charges
+# u2 from 0 to 0.1 mV below VDD in 65 ns at ss_cold. The junction it lacks against a scaled device is
+# padded with cparasitic, so every node keeps its parasitic in proportion to its weight.
+W_PRE, L_PRE = 0.15, 0.13
+C_PRE = 0.13                   # fF, drain of the precharge PMOS at VDD/2 (AC run)
+W_DIS, L_DIS = 0.30, 0.13      # discharge stack: dump on units, clear on twins and chain
+# The dump gate falls through a long-channel pull-down into a load made equal for every unit with a
+# MIM plate, so the discharge channel empties to VSS on every unit alike. What its overlap still
+# leaves is cancelled by a PMOS whose gate rises after the fall. That PMOS never inverts at a share
+# (its gate is at VDDA whenever the unit floats), and the twin carries the same PMOS with its gate at VDDA.
+SLOW_L = 2.0
+GATE_PER_WEIGHT = 1.5          # fF, discharge stack gates and overlaps per unit weight
+DUMP_GATE_LOAD = 25.0          # fF, every dump gate's load after its MIM plate
+W_COMP, L_COMP = 0.18, 0.13    # compensation PMOS per unit weight, sized with the injection bench
+C_COMP = 0.30                  # fF per unit weight of that PMOS at VDD/2 (AC run), as a pad where it is never switched
 W_WIRE = 0.3                   # fF of route per unit weight
+# An off TG at L 0.35u presents 1.85 fF per um of width at VDD/2 (1.79 to 1.92 over the corners,
+# AC run of one TG). Absent share, halving and tie terminals are this capacitance instead of a device.
+C_TERMINAL = 1.85 * W_TG       # fF per absent terminal per unit weight
 
 # sampling capacitor and C_R0, alike: whole units plus a trim plate in fF.
 # S samples VIN with 32 unit node capacitances at tt and slope code 8 (1116.6 fF, AC run).
-CS_UNITS = 31
-CS_TRIM = 9.2
+CS_UNITS = 26
+CS_TRIM = 17.1
 
 # tie balance, tuned with the tie bench at tt, ss_cold and ff_hot
 PARTNER_UNITS = 32
-REPLICA = dict(cmp_w=4.0, cmp_l=0.13, tg_w=4.0, tg_dummy_w=2.0, tie_w=1.0, wire=4.0, plate=85.7)
+# MIM plate (fF) on the replica that stands for the comparator's INN in reset. Retune it alone when
+# the comparator's input pair changes: the tie bench moves by about -0.2 LSB per fF. An NMOS gate
+# of the input pair's size tracked the corners worse than the plate (tie bench, 4 um tried).
+COMPARATOR_LOAD = 12.0
+REPLICA = dict(tie_w=1.0, wire=4.0)
+# MIM on the tie partner: C_R0 is smaller than the twins by the sampler and comparator load on R,
+# so the charged half gets the missing capacitor and the replica carries the missing devices
+PARTNER_PLATE = 96.8
+# the sampler's off copy on R, mirrored on the replica (circuits/sar_sampler.spice)
+SAMPLER = dict(w=16.0, l=0.35, dummy_w=13.5)
 
 SIZES = [
     "* sizes per unit weight",
     "* TG 0.15u/0.35u, mid-rail 12.7 kOhm um at ss_cold, PMOS off 0.43 nA/um at ff_hot (own sweep, the",
     "* tables stop at L 0.26u), against 76 kOhm um for L 0.13u (ron_ss_cold.csv)",
-    "* dump 0.3u/0.13u stacked, 1.75 kOhm um at ss_cold (twice 0.88, ron_ss_cold.csv), off 0.40 nA/um",
-    "* at ff_hot against 1.88 single (ioff_ff_hot.csv)",
-    "* precharge PMOS 0.15u/0.35u, clear NMOS 0.15u/0.13u stacked (0.40 nA/um, ioff_ff_hot.csv)",
-    "* absent share, halving and tie terminals merged into one dummy TG of the summed width",
+    "* discharge 0.3u/0.13u stacked, 1.75 kOhm um at ss_cold (twice 0.88, ron_ss_cold.csv), off 0.40 nA/um",
+    "* at ff_hot against 1.88 single (ioff_ff_hot.csv); it dumps a unit, clears a twin or a chain unit",
+    "* precharge PMOS 0.15u/0.13u for every unit, padded to its weight",
+    "* absent share, halving and tie terminals are cparasitic of an off TG's capacitance",
 ]
 
 UNITS = [("u2", 16), ("u3", 8), ("u4", 4), ("u5", 2), ("u6", 1),
          ("c0", 1), ("c1", 1), ("c2", 1), ("c3", 1), ("c4", 1)]
+WEIGHT = {2: 16, 3: 8, 4: 4, 5: 2, 6: 1, 7: 1, 8: 1, 9: 1, 10: 1}
 INDEX = {"u2": 2, "u3": 3, "u4": 4, "u5": 5, "u6": 6, "c0": 7, "c1": 8, "c2": 9, "c3": 10}
 
 
@@ -65,56 +91,64 @@ def cap_side(side):
     return (-0.16 + math.sqrt(0.16**2 + 4 * 1.5 * side)) / 3.0
 
 
+def discharge_gate(u, twin):
+    """Gate of the discharge stack: dump pulse, clear, or both for c1 to c3."""
+    base = u[1:] if twin else u
+    if twin or base == "c4":
+        return "CLR"
+    return f"dump_gate{INDEX[base]}"
+
+
 def unit_group(u, k, twin):
-    """Unit or twin u with weight k: caps, then the full switch set."""
+    """Unit or twin u with weight k: caps, then the switch set.
+
+    Unit and twin carry the same devices. The only dummies left are the precharge on twins and
+    chain units (gate at VDDA, off at every voltage the node takes) and the capacitance of
+    absent TG terminals, so no dummy changes its inversion state at a share.
+    """
     idx = INDEX.get(u[1:] if twin else u)
     base = u[1:] if twin else u
     n = u
-    dummy = f"{u}_dummy"
     out = [f"* {'twin' if twin else 'unit'} {u}"]
     for i in range(k):
         out.append(f"XC{u}_{i} {n} VSS cap_cmim w={UNIT_W}u l={UNIT_W}u")
-    out.append(f"XW{u} {n} VSS cparasitic c={fmt(W_WIRE * k)}f")
-    f = k
 
     chain = base.startswith("c")
     pos = int(base[1]) if chain else None
     # precharge to VDDA
     real_pre = (not twin) and (base in ("u2", "u3", "u4", "u5", "u6", "c0"))
-    out.append(mos(f"PRE_{u}", n, "PRE_B" if real_pre else "VDDA", "VDDA", "p", W_PRE * k, L_PRE, f))
-    # clear to VSS, stacked
-    real_clr = twin or (chain and pos >= 1)
-    g = "CLR" if real_clr else "VSS"
-    out.append(mos(f"CLR_{u}a", n, g, f"{u}_clr", "n", W_CLR * k, L_CLR, f))
-    out.append(mos(f"CLR_{u}b", f"{u}_clr", g, "VSS", "n", W_CLR * k, L_CLR, f))
-    # dump to VSS, stacked, with half-size complementary dummy
-    real_dump = (not twin) and idx is not None
-    gd = f"dump_gate{idx}" if real_dump else "VSS"
-    gc = f"dump_comp{idx}" if real_dump else "VDDA"
-    out.append(mos(f"DMP_{u}a", n, gd, f"{u}_dmp", "n", W_DMP * k, L_DMP, f))
-    out.append(mos(f"DMP_{u}b", f"{u}_dmp", gd, "VSS", "n", W_DMP * k, L_DMP, f))
-    out.append(mos(f"DMPD_{u}", n, gc, n, "n", W_DMP * k / 2, L_DMP, f))
-    # share, halving and tie; absent ones become one merged dummy TG towards a floating node
+    out.append(mos(f"PRE_{u}", n, "PRE_B" if real_pre else "VDDA", "VDDA", "p", W_PRE, L_PRE))
+    # discharge to VSS, stacked
+    gate = discharge_gate(u, twin)
+    out.append(mos(f"DIS_{u}a", n, gate, f"{u}_dis", "n", W_DIS * k, L_DIS, k))
+    out.append(mos(f"DIS_{u}b", f"{u}_dis", gate, "VSS", "n", W_DIS * k, L_DIS, k))
+    terminal_pads = 0.0
+    if W_COMP > 0:
+        if gate.startswith("dump_gate"):
+            out.append(mos(f"CMP_{u}", n, f"dump_comp{INDEX[base]}", n, "p", W_COMP * k, L_COMP, k))
+        else:
+            # junction and overlap of the same PMOS, never inverted
+            terminal_pads += C_COMP * k
+    # share, halving and tie
     node = "R" if twin else "S"
-    dummies = 0
+    absent = 0
     if idx is not None:
-        out += tg(f"SH_{u}", n, node, f"SHARE{idx}", f"share_b{idx}", W_TG * k, L_TG, f)
+        out += tg(f"SH_{u}", n, node, f"SHARE{idx}", f"share_b{idx}", W_TG * k, L_TG, k)
     else:
-        dummies += 1
+        absent += 1
     if chain and pos >= 1:
         prev = ("rc" if twin else "c") + str(pos - 1)
-        out += tg(f"HV_{u}", n, prev, f"HALVE{pos}", f"halve_b{pos}", W_TG * k, L_TG, f)
+        out += tg(f"HV_{u}", n, prev, f"HALVE{pos}", f"halve_b{pos}", W_TG * k, L_TG, k)
     else:
-        dummies += 1
+        absent += 1
     # second halving terminal, which c0 to c3 get from the next chain unit
     if not (chain and pos <= 3):
-        dummies += 1
-    real_tie = twin and base in ("u2", "u3", "u4", "u5", "u6", "c0")
-    if real_tie:
-        out += tg(f"TIE_{u}", n, "R", "TIE", "tie_b", W_TG * k, L_TG, f)
+        absent += 1
+    if twin and base in ("u2", "u3", "u4", "u5", "u6", "c0"):
+        out += tg(f"TIE_{u}", n, "R", "TIE", "tie_b", W_TG * k, L_TG, k)
     else:
-        dummies += 1
-    out += tg(f"DMY_{u}", n, dummy, "VSS", "VDDA", W_TG * k * dummies, L_TG, f * dummies)
+        absent += 1
+    out.append(f"XW{u} {n} VSS cparasitic c={fmt(W_WIRE * k + C_TERMINAL * k * absent + C_PRE * (k - 1) + terminal_pads)}f")
     return out
 
 
@@ -126,12 +160,15 @@ def slope_group(node, twin):
         for h, pre in (("a", True), ("b", False)):
             t = f"slope{i}{h}"
             out.append(f"XC{t} {t} VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
-            if pre:
-                out.append(mos(f"PRE_{t}1", f"{t}_pre", "VDDA" if twin else "PRE_B", "VDDA", "p", 0.15, 0.13))
-                out.append(mos(f"PRE_{t}2", t, "VDDA" if twin else f"SLOPE{i}", f"{t}_pre", "p", 0.15, 0.13))
+            if twin:
+                # the off precharge or clear drain on the twin, 0.15 and 0.13 fF (AC run at VDD/2)
+                out.append(f"XW{t} {t} VSS cparasitic c={'0.13f' if pre else '0.15f'}")
+            elif pre:
+                out.append(mos(f"PRE_{t}1", f"{t}_pre", "PRE_B", "VDDA", "p", 0.15, 0.13))
+                out.append(mos(f"PRE_{t}2", t, f"SLOPE{i}", f"{t}_pre", "p", 0.15, 0.13))
             else:
-                out.append(mos(f"CLR_{t}1", t, "VSS" if twin else "CLR", f"{t}_clr", "n", 0.15, 0.13))
-                out.append(mos(f"CLR_{t}2", f"{t}_clr", "VSS" if twin else f"select_b{i}", "VSS", "n", 0.15, 0.13))
+                out.append(mos(f"CLR_{t}1", t, "CLR", f"{t}_clr", "n", 0.15, 0.13))
+                out.append(mos(f"CLR_{t}2", f"{t}_clr", f"select_b{i}", "VSS", "n", 0.15, 0.13))
             if twin:
                 out += tg(f"JN_{t}", t, node, "VDDA", "VSS", 0.15, L_TG)
             else:
@@ -176,7 +213,7 @@ def sigdac():
         o += inverter(f"JOIN{i}", f"join_b{i}", f"join{i}")
     o.append("")
     o.append("* mirrors of the precharge and tie devices on R")
-    o.append(mos("PRE_S", "S", "VDDA", "VDDA", "p", 1.0, L_PRE))
+    o.append(mos("PRE_S", "S", "VDDA", "VDDA", "p", 0.3, L_PRE))
     tie_w, tie_f = tie_width()
     o += tg("TIE_S", "S", "tie_mirror", "VSS", "VDDA", tie_w, L_TG, tie_f)
     o.append("")
@@ -190,14 +227,26 @@ def sigdac():
     for k in range(1, 5):
         o += inverter(f"HVB{k}", f"HALVE{k}", f"halve_b{k}")
     o.append("")
-    o.append("* dump gates fall slowly so the channel charge drains to VSS, the dummy gate rises after them")
+    o.append("* dump gates fall slowly so the channel charge drains to VSS, their complements rise after them")
     for j in range(2, 11):
-        k = dict(UNITS)[[u for u, i in INDEX.items() if i == j][0]]
-        o += inverter(f"DMN{j}", f"DUMP{j}", f"dump_n{j}")
+        if j >= 8:
+            # c1 to c3 are cleared during track through the same stack
+            o.append(mos(f"DMN{j}p1", f"dump_n{j}_m", f"DUMP{j}", "VDDA", "p", 0.6, 0.13))
+            o.append(mos(f"DMN{j}p2", f"dump_n{j}", "CLR", f"dump_n{j}_m", "p", 0.6, 0.13))
+            o.append(mos(f"DMN{j}n1", f"dump_n{j}", f"DUMP{j}", "VSS", "n", 0.3, 0.13))
+            o.append(mos(f"DMN{j}n2", f"dump_n{j}", "CLR", "VSS", "n", 0.3, 0.13))
+        else:
+            o += inverter(f"DMN{j}", f"DUMP{j}", f"dump_n{j}")
         o.append(mos(f"DMG{j}p", f"dump_gate{j}", f"dump_n{j}", "VDDA", "p", 1.0, 0.13))
         o.append(mos(f"DMG{j}n", f"dump_gate{j}", f"dump_n{j}", "VSS", "n", 0.15, SLOW_L))
-        o.append(mos(f"DMC{j}n", f"dump_comp{j}", f"dump_gate{j}", "VSS", "n", 0.6, 0.13))
-        o.append(mos(f"DMC{j}p", f"dump_comp{j}", f"dump_gate{j}", "VDDA", "p", 0.15, SLOW_L))
+        plate = DUMP_GATE_LOAD - GATE_PER_WEIGHT * WEIGHT[j]
+        if plate >= 5:
+            side = cap_side(plate)
+            o.append(f"XCG{j} dump_gate{j} VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
+        if W_COMP > 0:
+            # complement rises once the gate is low: strong pull-down, weak pull-up
+            o.append(mos(f"DMC{j}n", f"dump_comp{j}", f"dump_gate{j}", "VSS", "n", 0.6, 0.13))
+            o.append(mos(f"DMC{j}p", f"dump_comp{j}", f"dump_gate{j}", "VDDA", "p", 0.15, 0.5))
     o.append("")
     o.append(".ends sar_sigdac")
     return o
@@ -211,7 +260,7 @@ def refdac():
     o.append("")
     o.append("* C_R0, precharged to VDDA")
     o += summing_caps("CR", "R")
-    o.append(mos("PRE_R", "R", "RPRE_B", "VDDA", "p", 1.0, L_PRE))
+    o.append(mos("PRE_R", "R", "RPRE_B", "VDDA", "p", 0.3, L_PRE))
     o.append("")
     o.append("* twin of the slope trim, held on R so both summing nodes carry the same devices")
     o += slope_group("R", True)
@@ -221,28 +270,27 @@ def refdac():
         o.append("* during the tie. It carries the junction load that the twins have beyond C_R0, while the replica")
         o.append("* plate carries the matching capacitor, so both halves of the tie track over corners.")
         k = PARTNER_UNITS
-        o.append(mos("PRE_P", "partner", "RPRE_B", "VDDA", "p", W_PRE * k, L_PRE, k))
-        o.append(mos("CLR_Pa", "partner", "VSS", "partner_clr", "n", W_CLR * k, L_CLR, k))
-        o.append(mos("CLR_Pb", "partner_clr", "VSS", "VSS", "n", W_CLR * k, L_CLR, k))
-        o.append(mos("DMP_Pa", "partner", "VSS", "partner_dmp", "n", W_DMP * k, L_DMP, k))
-        o.append(mos("DMP_Pb", "partner_dmp", "VSS", "VSS", "n", W_DMP * k, L_DMP, k))
-        o.append(mos("DMPD_P", "partner", "VDDA", "partner", "n", W_DMP * k / 2, L_DMP, k))
+        o.append(mos("PRE_P", "partner", "RPRE_B", "VDDA", "p", W_PRE, L_PRE))
+        o.append(mos("DIS_P", "partner", "VSS", "partner_dis", "n", W_DIS * k, L_DIS, k))
         o += tg("TIE_P", "partner", "R", "TIE", "tie_b", W_TG * k, L_TG, k)
-        o += tg("DMY_P", "partner", "partner_dummy", "VSS", "VDDA", W_TG * k * 3, L_TG, k * 3)
-        o.append(f"XWP partner VSS cparasitic c={fmt(W_WIRE * k)}f")
+        if PARTNER_PLATE > 0:
+            side = cap_side(PARTNER_PLATE)
+            o.append(f"XCP partner VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
+        o.append(f"XWP partner VSS cparasitic c={fmt((W_WIRE + 3 * C_TERMINAL + C_COMP) * k + C_PRE * (k - 1))}f")
         o.append("")
     r = REPLICA
     o.append("* R-load replica, cleared with the twins and joined to R during the tie")
     o.append(mos("LD_CLRa", "load", "CLR", "load_clr", "n", 0.15, 0.13))
     o.append(mos("LD_CLRb", "load_clr", "CLR", "VSS", "n", 0.15, 0.13))
     o += tg("LD_TIE", "load", "R", "TIE", "tie_b", r["tie_w"], L_TG)
-    o.append(mos("LD_CMP", "VSS", "load", "VSS", "n", r["cmp_w"], r["cmp_l"]))
-    o += tg("LD_SMP", "load", "load_vin", "VSS", "VDDA", r["tg_w"], 0.13)
-    o.append(mos("LD_SMPDn", "load", "VSS", "load", "n", r["tg_dummy_w"], 0.13))
-    o.append(mos("LD_SMPDp", "load", "VDDA", "load", "p", r["tg_dummy_w"], 0.13))
-    if r["plate"] > 0:
-        side = cap_side(r["plate"])
-        o.append(f"XCLD load VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
+    o.append("* comparator input, the one value to retune when the comparator changes")
+    side = cap_side(COMPARATOR_LOAD)
+    o.append(f"XCLD load VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
+    o.append("* sampler off copy on R")
+    smp = SAMPLER
+    o += tg("LD_SMP", "load", "load_vin", "VSS", "VDDA", smp["w"], smp["l"], int(smp["w"]))
+    o.append(mos("LD_SMPDn", "load", "VDDA", "load", "n", smp["dummy_w"], smp["l"], int(smp["dummy_w"])))
+    o.append(mos("LD_SMPDp", "load", "VSS", "load", "p", smp["dummy_w"], smp["l"], int(smp["dummy_w"])))
     o.append(f"XWLD load VSS cparasitic c={fmt(r['wire'])}f")
     o.append("")
     o += SIZES
@@ -259,8 +307,6 @@ def refdac():
     o.append(".ends sar_refdac")
     return o
 
-
-SLOW_L = 0.5
 
 
 if __name__ == "__main__":
