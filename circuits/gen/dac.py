@@ -31,21 +31,23 @@ C_TERMINAL = 1.85 * W_TG       # fF per absent terminal per unit weight
 
 # sampling capacitor and C_R0, alike: whole units plus a trim plate in fF.
 # S samples VIN with 32 unit node capacitances at tt and slope code 8 (1116.6 fF, AC run).
-CS_UNITS = 26
-CS_TRIM = 17.1
+CS_UNITS = 28
+CS_TRIM = 4.8
 
 # tie balance, tuned with the tie bench at tt, ss_cold and ff_hot
 PARTNER_UNITS = 32
-# MIM plate (fF) on the replica that stands for the comparator's INN in reset. Retune it alone when
-# the comparator's input pair changes: the tie bench moves by about -0.2 LSB per fF. An NMOS gate
-# of the input pair's size tracked the corners worse than the plate (tie bench, 4 um tried).
-COMPARATOR_LOAD = 12.0
+# The comparator's INN in reset, on the charged half of the tie, is mirrored on the replica by a
+# PMOS gate to VDDA of the same gate area: it takes up from 0 to VDD/2 what INN gives up from VDD
+# to VDD/2, at every corner. Retune this width alone (L 0.13u) when the input pair changes. With the
+# present comparator the corners spread least with none (tie bench: 4 um moved ss_cold by -1.2 LSB
+# and ff_hot by -1.5), and the partner plate holds the balance.
+COMPARATOR_LOAD_W = 0.0
 REPLICA = dict(tie_w=1.0, wire=4.0)
 # MIM on the tie partner: C_R0 is smaller than the twins by the sampler and comparator load on R,
 # so the charged half gets the missing capacitor and the replica carries the missing devices
-PARTNER_PLATE = 96.8
+PARTNER_PLATE = 37.2
 # the sampler's off copy on R, mirrored on the replica (circuits/sar_sampler.spice)
-SAMPLER = dict(w=16.0, l=0.35, dummy_w=13.5)
+SAMPLER = dict(wn=8.0, ln=0.13, wp=16.0, lp=0.35, dummy_n=9.0, dummy_p=14.0)
 
 SIZES = [
     "* sizes per unit weight",
@@ -284,13 +286,16 @@ def refdac():
     o.append(mos("LD_CLRb", "load_clr", "CLR", "VSS", "n", 0.15, 0.13))
     o += tg("LD_TIE", "load", "R", "TIE", "tie_b", r["tie_w"], L_TG)
     o.append("* comparator input, the one value to retune when the comparator changes")
-    side = cap_side(COMPARATOR_LOAD)
-    o.append(f"XCLD load VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
+    if COMPARATOR_LOAD_W > 0:
+        o.append(mos("LD_CMP", "VDDA", "load", "VDDA", "p", COMPARATOR_LOAD_W, 0.13))
     o.append("* sampler off copy on R")
     smp = SAMPLER
-    o += tg("LD_SMP", "load", "load_vin", "VSS", "VDDA", smp["w"], smp["l"], int(smp["w"]))
-    o.append(mos("LD_SMPDn", "load", "VDDA", "load", "n", smp["dummy_w"], smp["l"], int(smp["dummy_w"])))
-    o.append(mos("LD_SMPDp", "load", "VSS", "load", "p", smp["dummy_w"], smp["l"], int(smp["dummy_w"])))
+    o.append(mos("LD_SMPn", "load", "VSS", "load_vin", "n", smp["wn"], smp["ln"], int(smp["wn"])))
+    o.append(mos("LD_SMPp", "load", "VDDA", "load_vin", "p", smp["wp"], smp["lp"], int(smp["wp"])))
+    # R's dummies are on and give up channel charge from VDD to VDD/2; a device of the other type
+    # and the same gate area takes up the same charge from 0 to VDD/2 at every corner
+    o.append(mos("LD_SMPDn", "load", "VDDA", "load", "n", smp["dummy_p"], smp["lp"], int(smp["dummy_p"])))
+    o.append(mos("LD_SMPDp", "load", "VSS", "load", "p", smp["dummy_n"], smp["ln"], int(smp["dummy_n"])))
     o.append(f"XWLD load VSS cparasitic c={fmt(r['wire'])}f")
     o.append("")
     o += SIZES
