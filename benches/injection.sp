@@ -60,7 +60,7 @@ CQR qr 0 1p
 
 .save v(qs) v(qr) v(xsig.u2) v(xsig.u3) v(xsig.c0) v(xsig.c1) v(xsig.ru2) v(vdda)
 .control
-tran 0.1n 175n 0 1n uic
+tran 1n 175n 0 2n uic
 meas tran vsup find v(vdda) at=89n
 meas tran u2_before find v(xsig.u2) at=141n
 meas tran u3_left find v(xsig.u3) at=141n

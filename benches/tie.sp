@@ -52,7 +52,7 @@ RS s_src s 2k
 
 .save v(r) v(vdda)
 .control
-tran 0.1n 40n
+tran 0.5n 40n 0 2n
 meas tran vtie find v(r) at=39n
 meas tran vend find v(r) at=37n
 meas tran vsup find v(vdda) at=39n
