@@ -2,12 +2,14 @@
 
 import os
 import re
+
+import numpy as np
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from model.charge import SarModel, UNIT_NAMES, TWIN_NAMES
+from model.charge import Leakage, SarModel, UNIT_NAMES, UNIT_SIZES, TWIN_NAMES
 from model.netlist import NOMINAL_SLOPE, SLOPE_NODES, TOP, node_capacitance, parse_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -149,7 +151,71 @@ def build_model(header, netlist, folder, vdd, cap_corner):
                            (15 * vdd / 16, injection["injection_high_fc"] * 1e-15)])
     # the tie voltage is taken from the tie bench rather than from linear capacitances
     model.tie_error = vdd / 2 + tie * lsb - model.tie_voltage()
-    return model, {"offset_mv": offset_mv, "tie_error_lsb": tie, **injection,
+    dac = add_dac_effects(model, header, netlist, folder, vdd)
+    return model, {**dac, "offset_mv": offset_mv, "tie_error_lsb": tie, **injection,
                    "c_s_ff": caps["s"] * 1e15, "c_r_ff": caps["r"] * 1e15, "c_u2_ff": caps["u2"] * 1e15}
 
 
+
+
+# Charges and currents of the DAC switches, from the injection and leakage benches
+
+INJECTION_FIGURES = ["share_error_fc_per_unit", "share_error_chain_fc"]
+LEAKAGE_FIGURES = [f"{unit}_{branch}{path}_na" for unit in ("u2", "u6") for branch in ("kept", "dumped")
+                   for path in ("", "_onto_s")]
+LEAKAGE_FIGURES += [f"{node}_{point}_na" for node in ("s", "r") for point in ("vin0", "mid", "vin1")]
+TRACKING_HARMONICS = (2, 3, 4, 5)
+
+
+def share_charges(figures):
+    """Charge (C) a unit brings beyond C V at its share, the same on both branches.
+
+    The injection bench gives the sum of a kept and a dumped unit of equal weight, which needs no
+    capacitance to read; how it splits between the branches is not known, so each takes half.
+    Binary units scale with their weight, the chain units take the chain figure.
+    """
+    charge = [figures["share_error_fc_per_unit"] * size * 1e-15 for size in UNIT_SIZES[:5]]
+    charge += [figures["share_error_chain_fc"] * 1e-15] * (len(UNIT_NAMES) - 5)
+    return charge
+
+
+def weight_interpolated(at_one, at_sixteen):
+    """Per-unit values from u6 (weight 1) and u2 (weight 16), for u2 to u6 and c0.
+
+    The precharge PMOS is the same on every unit and the other switches scale with the weight.
+    The chain units below c0 sit at a quarter of VDD or less and are left at zero.
+    """
+    values = [at_one + (at_sixteen - at_one) * (size - 1) / 15 for size in UNIT_SIZES[:6]]
+    return values + [0.0] * (len(UNIT_NAMES) - 6)
+
+
+def leakage_from(figures, vdd):
+    """A Leakage of the waiting units, S and R, currents in A."""
+    def unit(branch, path=""):
+        return weight_interpolated(figures[f"u6_{branch}{path}_na"] * 1e-9, figures[f"u2_{branch}{path}_na"] * 1e-9)
+
+    def node(name):
+        return [(0.0, figures[f"{name}_vin0_na"] * 1e-9), (vdd / 2, figures[f"{name}_mid_na"] * 1e-9),
+                (vdd, figures[f"{name}_vin1_na"] * 1e-9)]
+
+    return Leakage(kept_unit=unit("kept"), kept_onto_s=unit("kept", "_onto_s"),
+                   dumped_unit=unit("dumped"), dumped_onto_s=unit("dumped", "_onto_s"),
+                   s_current=node("s"), r_current=node("r"))
+
+
+def add_dac_effects(model, header, netlist, folder, vdd):
+    """Share injection and leakage from their block benches at this corner, set on the model."""
+    injection = block_figures("injection", header, netlist, folder, INJECTION_FIGURES)
+    leakage = block_figures("leakage", header, netlist, folder, LEAKAGE_FIGURES)
+    charges = share_charges(injection)
+    model.kept_injection = np.array(charges)
+    model.dump_injection = np.array(charges)
+    model.leakage = leakage_from(leakage, vdd)
+    return {**injection, **leakage}
+
+
+def tracking_harmonics(header, netlist, folder):
+    """Harmonics of the sampler tracking the SNDR sine, in dBc, from the sampler_thd bench."""
+    names = [f"hd{order}_dbc" for order in TRACKING_HARMONICS] + ["thd_dbc"]
+    figures = block_figures("sampler_thd", header, netlist, folder, names)
+    return {order: figures[f"hd{order}_dbc"] for order in TRACKING_HARMONICS}, figures["thd_dbc"]

@@ -66,6 +66,68 @@ def halve_chain(capacitances, start):
     return voltages
 
 
+def current_function(spec, name):
+    """A current against VIN from a constant or (vin, current) points, linear between them."""
+    if spec is None:
+        return lambda vin: np.zeros_like(vin)
+    if callable(spec):
+        return lambda vin: np.broadcast_to(np.asarray(spec(vin), dtype=float), vin.shape)
+    array = np.asarray(spec, dtype=float)
+    if array.ndim == 0:
+        return lambda vin: np.full_like(vin, float(array))
+    if array.ndim == 2 and array.shape[1] == 2 and array.shape[0] >= 2 and np.all(np.diff(array[:, 0]) > 0):
+        return lambda vin: np.interp(vin, array[:, 0], array[:, 1])
+    raise ValueError(f"{name}: expected a constant, rising (vin, current) points or a callable")
+
+
+class Leakage:
+    """Leakage currents (A, positive charges the node) of the floating nodes of a conversion.
+
+    A waiting unit sits at its precharge until its decision. A kept one stays there until its
+    share; a dumped one sits at ground from its decision to its share. kept_unit and
+    dumped_unit are what the unit itself gains in those states, kept_onto_s and dumped_onto_s
+    what S gains because of it. s_current and r_current are the currents into S and R against
+    VIN. Timing follows the conversion table of the architecture: S and R float from the
+    sampling instant, decision n (from 0) falls (n + 1/2) clock periods later and unit n is
+    shared half a period after its decision.
+    """
+
+    def __init__(self, kept_unit=0.0, kept_onto_s=0.0, dumped_unit=0.0, dumped_onto_s=0.0,
+                 s_current=None, r_current=None):
+        self.kept_unit = per_unit(kept_unit, "kept_unit")
+        self.kept_onto_s = per_unit(kept_onto_s, "kept_onto_s")
+        self.dumped_unit = per_unit(dumped_unit, "dumped_unit")
+        self.dumped_onto_s = per_unit(dumped_onto_s, "dumped_onto_s")
+        self.s_current = current_function(s_current, "s_current")
+        self.r_current = current_function(r_current, "r_current")
+
+    @staticmethod
+    def decision_time(n, period):
+        return (n + 0.5) * period
+
+    def before_decision(self, n, vin, period):
+        """Charge that S and R gain between decision n - 1 (or sampling) and decision n.
+
+        A unit dumped at decision n - 1 waits half a period at ground before its share.
+        """
+        interval = period / 2 if n == 0 else period
+        waiting = self.kept_onto_s[n:SHARED].sum()
+        s = (self.s_current(vin) + waiting) * interval
+        r = self.r_current(vin) * interval
+        return s, r
+
+    def at_share(self, n, period):
+        """Charge that S and unit n together gain by the share, kept and dumped.
+
+        The kept unit's own loss runs from the sampling instant, and it still feeds S for the
+        half period after its decision. The dumped unit's charge before its dump is gone.
+        """
+        kept = (self.kept_unit[n] * (self.decision_time(n, period) + period / 2)
+                + self.kept_onto_s[n] * period / 2)
+        dumped = (self.dumped_unit[n] + self.dumped_onto_s[n]) * period / 2
+        return kept, dumped
+
+
 class SarModel:
     """Noise-free conversion of the charge-sharing SAR, capacitances in farad, voltages in volt.
 
@@ -79,13 +141,16 @@ class SarModel:
     sampler_injection (C onto S, against VIN), dump_injection (C left on a dumped unit),
     tie_error (V, added to the tie voltage), leakage_kept and leakage_dumped (C gained by a
     unit before its share, per branch), leakage_s and leakage_r (A into S and R from the
-    sampling instant). Per-unit effects take a scalar, 9 or 10 values or a mapping by unit name.
+    sampling instant). kept_injection (C brought by a kept unit beyond its capacitance) and
+    leakage (a Leakage of currents and floating times) come from the block benches. Per-unit
+    effects take a scalar, 9 or 10 values or a mapping by unit name.
     """
 
     def __init__(self, cs, units, twins, c_r0, vdd=1.2, c_r_parasitic=0.0, c_replica=0.0,
                  c_hold=0.0, offset=0.0, sampler_injection=None, dump_injection=0.0,
                  tie_error=0.0, leakage_kept=0.0, leakage_dumped=0.0,
-                 leakage_s=0.0, leakage_r=0.0, clock_period=CLOCK_PERIOD):
+                 leakage_s=0.0, leakage_r=0.0, clock_period=CLOCK_PERIOD,
+                 kept_injection=0.0, leakage=None):
         self.cs = float(cs)
         self.units = per_unit(units, "units")
         self.twins = per_unit(twins, "twins")
@@ -103,6 +168,8 @@ class SarModel:
         self.leakage_s = float(leakage_s)
         self.leakage_r = float(leakage_r)
         self.clock_period = float(clock_period)
+        self.kept_injection = per_unit(kept_injection, "kept_injection")
+        self.leakage = leakage
         if min(self.cs, self.c_r0) <= 0 or np.any(self.units <= 0) or np.any(self.twins <= 0):
             raise ValueError("every capacitance of the arrays must be positive")
 
@@ -138,6 +205,23 @@ class SarModel:
         c_s = self.cs + self.c_hold + np.concatenate(([0.0], np.cumsum(self.units[:SHARED])))
         return c_s / self.cs
 
+    # block-bench effects, shared with the noisy conversion
+    def drift(self, n, vin):
+        """Leakage charge gained by S and R before decision n."""
+        if self.leakage is None:
+            return 0.0, 0.0
+        return self.leakage.before_decision(n, vin, self.clock_period)
+
+    def share_extras(self, n):
+        """Charge that a kept and a dumped unit n bring to S beyond C V."""
+        kept = self.kept_injection[n]
+        dumped = 0.0
+        if self.leakage is not None:
+            leak_kept, leak_dumped = self.leakage.at_share(n, self.clock_period)
+            kept += leak_kept
+            dumped += leak_dumped
+        return kept, dumped
+
     # conversion
     def bits(self, vin):
         """Decisions, MSB first, shape (10, len(vin))."""
@@ -155,16 +239,18 @@ class SarModel:
 
         decisions = np.zeros((BITS, vin.size), dtype=bool)
         for n in range(BITS):
-            q_s = q_s + leak_s
-            q_r = q_r + leak_r
+            drift_s, drift_r = self.drift(n, vin)
+            q_s = q_s + leak_s + drift_s
+            q_r = q_r + leak_r + drift_r
             dump = q_s / c_s - q_r / c_r + self.offset > 0
             decisions[n] = dump
             if n == SHARED:
                 break
 
             # share unit n+1 and its twin
-            kept = self.units[n] * unit_v[n] + self.leakage_kept[n]
-            dumped = self.dump_injection[n] + self.leakage_dumped[n]
+            extra_kept, extra_dumped = self.share_extras(n)
+            kept = self.units[n] * unit_v[n] + self.leakage_kept[n] + extra_kept
+            dumped = self.dump_injection[n] + self.leakage_dumped[n] + extra_dumped
             q_s = q_s + np.where(dump, dumped, kept)
             c_s += self.units[n]
             q_r = q_r + self.twins[n] * twin_v[n]

@@ -142,15 +142,17 @@ def noisy_codes(model, vin, comparator_sigma, temperature_c, rng):
     weights = 1 << np.arange(BITS - 1, -1, -1)
     codes = np.zeros(vin.size, dtype=np.int64)
     for n in range(BITS):
-        q_s = q_s + leak_s
-        q_r = q_r + leak_r
+        drift_s, drift_r = model.drift(n, vin)
+        q_s = q_s + leak_s + drift_s
+        q_r = q_r + leak_r + drift_r
         dump = q_s / c_s - q_r / c_r + model.offset + comparator_sigma * rng.standard_normal(vin.size) > 0
         codes += weights[n] * dump
         if n == SHARED:
             break
 
-        kept = model.units[n] * unit_v[n] + model.leakage_kept[n] + charges[UNITS.start + n]
-        dumped = (model.dump_injection[n] + model.leakage_dumped[n]
+        extra_kept, extra_dumped = model.share_extras(n)
+        kept = model.units[n] * unit_v[n] + model.leakage_kept[n] + extra_kept + charges[UNITS.start + n]
+        dumped = (model.dump_injection[n] + model.leakage_dumped[n] + extra_dumped
                   + math.sqrt(kt * model.units[n]) * rng.standard_normal(vin.size))
         q_s = q_s + np.where(dump, dumped, kept)
         c_s += model.units[n]

@@ -45,7 +45,7 @@ COMPARATOR_LOAD_W = 0.0
 REPLICA = dict(tie_w=1.0, wire=4.0)
 # MIM on the tie partner: C_R0 is smaller than the twins by the sampler and comparator load on R,
 # so the charged half gets the missing capacitor and the replica carries the missing devices
-PARTNER_PLATE = 37.2
+PARTNER_PLATE = 37.5
 # the sampler's off copy on R, mirrored on the replica (circuits/sar_sampler.spice)
 SAMPLER = dict(wn=8.0, ln=0.13, wp=16.0, lp=0.35, dummy_n=9.0, dummy_p=14.0)
 
