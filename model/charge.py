@@ -87,9 +87,10 @@ class Leakage:
     share; a dumped one sits at ground from its decision to its share. kept_unit and
     dumped_unit are what the unit itself gains in those states, kept_onto_s and dumped_onto_s
     what S gains because of it. s_current and r_current are the currents into S and R against
-    VIN. Timing follows the conversion table of the architecture: S and R float from the
-    sampling instant, decision n (from 0) falls (n + 1/2) clock periods later and unit n is
-    shared half a period after its decision.
+    VIN. Timing follows the converter's conversion table: S floats from the sampling instant
+    (rising edge of cycle 3), R from the end of the tie half a period later, decision n (from 0)
+    falls in the high phase n + 1 periods after sampling and unit n is shared at the next falling
+    edge. Decisions are taken at the start of their high phase.
     """
 
     def __init__(self, kept_unit=0.0, kept_onto_s=0.0, dumped_unit=0.0, dumped_onto_s=0.0,
@@ -103,17 +104,13 @@ class Leakage:
 
     @staticmethod
     def decision_time(n, period):
-        return (n + 0.5) * period
+        return (n + 1) * period
 
     def before_decision(self, n, vin, period):
-        """Charge that S and R gain between decision n - 1 (or sampling) and decision n.
-
-        A unit dumped at decision n - 1 waits half a period at ground before its share.
-        """
-        interval = period / 2 if n == 0 else period
+        """Charge that S and R gain between decision n - 1 (or their floating) and decision n."""
         waiting = self.kept_onto_s[n:SHARED].sum()
-        s = (self.s_current(vin) + waiting) * interval
-        r = self.r_current(vin) * interval
+        s = (self.s_current(vin) + waiting) * period
+        r = self.r_current(vin) * (period / 2 if n == 0 else period)
         return s, r
 
     def at_share(self, n, period):

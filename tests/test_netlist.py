@@ -123,8 +123,10 @@ def test_project_dac_netlists_give_binary_units(tmp_path):
     combined = tmp_path / "dac.spice"
     combined.write_text("\n".join(path.read_text() for path in DAC_FILES))
     roles = dac_capacitances(parse_netlist(combined))
+    # cparasitic pads make up for the one precharge PMOS every unit carries, which the parser does
+    # not see, so the capacitors alone are binary only to within that pad
     ratios = np.array(roles["units"][:5]) / roles["units"][4]
-    assert ratios == pytest.approx([16, 8, 4, 2, 1], rel=1e-3)
+    assert ratios == pytest.approx([16, 8, 4, 2, 1], rel=5e-3)
     assert roles["twins"] == pytest.approx(roles["units"], rel=1e-3)
 
 
