@@ -10,8 +10,8 @@ XTN VIN SAMPLE S VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=21.44u pd=21
 XTP VIN SAMPLE_B S VDDA sg13_lv_pmos w=16u l=0.35u as=5.44p ad=5.44p ps=42.88u pd=42.88u
 
 * injection dummies on S
-* 1.12 of XTN and XTP: with the drivers' edges most of the channel stays on S, and this ratio
-* leaves the injection flat against VIN (sampler bench at tt)
+* 9u against XTN's 8u and 14u against XTP's 16u: with the drivers' edges most of the channel
+* stays on S, and these sizes leave the injection flat against VIN (sampler bench at tt)
 XDN S SAMPLE_B S VSS sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=24.12u pd=24.12u
 XDP S SAMPLE S VDDA sg13_lv_pmos w=14u l=0.35u as=4.76p ad=4.76p ps=37.52u pd=37.52u
 

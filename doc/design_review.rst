@@ -23,7 +23,9 @@ covering run does not exist yet says so, and stands in ``signoff/pending``.
      - Precharge held until the sampling instant. Share switches at L = 0.35 um (lower
        leakage times on-resistance than a stack) and stacked dump and clear switches. Short
        dump pulse. Leakage per unit in the model.
-     - Not yet: the unit-leakage block bench and the linearity rows at ff_hot are still to come.
+     - ``leakage`` bench at every corner (ff_hot is the one that matters): currents of a waiting
+       kept and dumped unit, what each puts on S, and S and R against VIN, in nA. The model
+       integrates them over each node's floating time; linearity rows at ff_hot.
    * - DR2
      - high
      - R's own load is charged to VDD with C_R0 and has no discharged partner, so the tie lands
@@ -42,8 +44,10 @@ covering run does not exist yet says so, and stands in ``signoff/pending``.
      - high
      - Twins are never dumped, so the charge a dump switch leaves on its unit reaches S only on
        codes whose bit is 1 (about 1 LSB at 511/512 with a minimum device).
-     - Small stacked dump devices with a slow gate fall and a complementary dummy gate.
-     - Not yet: the dump-injection block bench is still to come.
+     - Stacked dump devices with a slow gate fall into a load equal for every unit, and a PMOS
+       whose overlap cancels what is left (see DR14 for why not an NMOS dummy).
+     - ``injection`` bench at every corner (row ``dump_injection``, within 0.02 fC per unit
+       weight); its figure goes into the model on both branches.
    * - DR5
      - high
      - Switch pairs on a common node changed at one edge; 20 ps of overlap moves about 2 fC.
@@ -131,3 +135,43 @@ Second review
      - ``drivers`` bench: the spread of the sampling switch, precharge and clear openings at the
        sampling edge (row ``sampling_edge_skew``, at most 0.5 ns). A converter bench with a shared
        supply impedance is still to come.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR14
+     - high
+     - The dump dummy on each unit (an NMOS with its gate high at rest) inverted only when a kept
+       unit was shared from VDD to about VDD/2, while its twin's dummy had been inverted since
+       the tie.
+     - No MOS dummy on a unit or twin changes its state at a share. Absent TG terminals are
+       cparasitic, the twins' dump dummies are gone, and the dump is compensated by a PMOS that
+       is off whenever the unit floats.
+     - ``injection`` bench at every corner (row ``dump_injection``), its figure in the model.
+   * - DR15
+     - high
+     - The sampler's TG resistance varied over the swing; THD -38.7 dBc at ss_cold for a
+       -0.5 dBFS sine near fs/2.
+     - The SNDR sine is 497.8 kHz at 1 MS/s. The sampler PMOS is 16 um at L = 0.35 um, the
+       NMOS 8 um at 0.13 um.
+     - ``sampler_thd`` bench at every corner; its harmonics go into the ``sndr`` bench. The
+       -65 dBc bound is not met (see the design notes).
+   * - DR16
+     - medium
+     - The tie bench loaded R with a grounded NMOS instead of the comparator in reset.
+     - The tie bench carries ``sar_comparator`` in reset; the replica was retuned against it.
+     - ``tie`` bench (row ``tie_error``).
+   * - DR17
+     - medium
+     - The sampler's off copy on R leaked about 15 nA toward VIN at ff_hot from the tie onward.
+     - PMOS at L = 0.35 um (0.43 nA/um), NMOS kept at 0.13 um (1.2 nA/um).
+     - ``leakage`` bench: S and R against VIN, in the model.

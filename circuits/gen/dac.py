@@ -18,7 +18,7 @@ W_DIS, L_DIS = 0.30, 0.13      # discharge stack: dump on units, clear on twins 
 # The dump gate falls through a long-channel pull-down into a load made equal for every unit with a
 # MIM plate, so the discharge channel empties to VSS on every unit alike. What its overlap still
 # leaves is cancelled by a PMOS whose gate rises after the fall. That PMOS never inverts at a share
-# (its gate is at VDDA whenever the unit floats), and the twin carries the same PMOS with its gate at VDDA.
+# (its gate is at VDDA whenever the unit floats); twins and c4 carry its capacitance as a pad.
 SLOW_L = 2.0
 GATE_PER_WEIGHT = 1.5          # fF, discharge stack gates and overlaps per unit weight
 DUMP_GATE_LOAD = 25.0          # fF, every dump gate's load after its MIM plate
@@ -30,7 +30,7 @@ W_WIRE = 0.3                   # fF of route per unit weight
 C_TERMINAL = 1.85 * W_TG       # fF per absent terminal per unit weight
 
 # sampling capacitor and C_R0, alike: whole units plus a trim plate in fF.
-# S samples VIN with 32 unit node capacitances at tt and slope code 8 (1116.6 fF, AC run).
+# S samples VIN with 32 unit node capacitances at tt and slope code 8 (1106.9 fF, capacitance run).
 CS_UNITS = 28
 CS_TRIM = 4.8
 
@@ -43,8 +43,9 @@ PARTNER_UNITS = 32
 # and ff_hot by -1.5), and the partner plate holds the balance.
 COMPARATOR_LOAD_W = 0.0
 REPLICA = dict(tie_w=1.0, wire=4.0)
-# MIM on the tie partner: C_R0 is smaller than the twins by the sampler and comparator load on R,
-# so the charged half gets the missing capacitor and the replica carries the missing devices
+# MIM on the tie partner (fF): C_R0 is smaller than the twins by the sampler and comparator load on
+# R, so the charged half gets the missing capacitor and the replica carries the missing devices.
+# The tie bench moves by about +0.2 LSB per fF.
 PARTNER_PLATE = 37.5
 # the sampler's off copy on R, mirrored on the replica (circuits/sar_sampler.spice)
 SAMPLER = dict(wn=8.0, ln=0.13, wp=16.0, lp=0.35, dummy_n=9.0, dummy_p=14.0)
@@ -268,9 +269,9 @@ def refdac():
     o += slope_group("R", True)
     o.append("")
     if PARTNER_UNITS:
-        o.append("* tie partner: a twin's switch set without capacitors, charged with C_R0 and joined to R only")
-        o.append("* during the tie. It carries the junction load that the twins have beyond C_R0, while the replica")
-        o.append("* plate carries the matching capacitor, so both halves of the tie track over corners.")
+        o.append("* tie partner: a twin's switch set and a MIM plate, charged with C_R0 and joined to R only")
+        o.append("* during the tie. It carries the junction load that the twins have beyond C_R0 and the MIM that")
+        o.append("* C_R0 lacks against the twins, while the replica carries R's devices.")
         k = PARTNER_UNITS
         o.append(mos("PRE_P", "partner", "RPRE_B", "VDDA", "p", W_PRE, L_PRE))
         o.append(mos("DIS_P", "partner", "VSS", "partner_dis", "n", W_DIS * k, L_DIS, k))

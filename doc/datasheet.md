@@ -41,3 +41,16 @@ exists yet, so no figure is extracted.
 | 14 | DOUT and DVALID update |
 
 The latency from the sampling instant to DOUT is 11 clock cycles (688 ns at 16 MHz).
+
+## Dynamic performance
+
+SNDR is given for a -0.5 dBFS sine at 497.8 kHz (2039 cycles in 4096 samples at 1 MS/s), near
+fs/2 where the sampler tracks worst, driven from 2 kOhm. The figure comes from the charge model
+with kT/C and comparator noise and with the sampler's tracking harmonics from a transistor run
+(`sampler_thd` bench) at the same corner.
+
+| Corner | Sampler THD at 497.8 kHz (schematic) |
+|---|---|
+| tt | -59.1 dBc |
+| ss_cold | -49.7 dBc |
+| ff_hot | -63.8 dBc |

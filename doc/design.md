@@ -22,7 +22,7 @@ discharged half so the tie lands at VDD/2.
 
 | Block | File | Contents |
 |---|---|---|
-| sar_sampler | circuits/sar_sampler.spice | 4 um TG from VIN to S, half-size anti-phase dummies on S, the same devices switched off on R |
+| sar_sampler | circuits/sar_sampler.spice | TG from VIN to S (NMOS 8 um / 0.13 um, PMOS 16 um / 0.35 um), anti-phase dummies on S, the same TG off and the dummies on on R |
 | sar_sigdac | circuits/sar_sigdac.spice | Cs with the 4-bit slope array, u2 to u6, the c0 to c4 chain, precharge, clear, dump, share and halving switches |
 | sar_refdac | circuits/sar_refdac.spice | C_R0, the twins, the tie switches and the R-load replica |
 | sar_comparator | circuits/sar_comparator.spice | StrongARM latch, DEC latch cleared at each evaluation, DUMP_N, offset trim by a ratioed auxiliary pair |
@@ -31,8 +31,29 @@ discharged half so the tie lands at VDD/2.
 | sar10 | circuits/sar10.spice | the top level |
 
 Both DAC netlists are written by `circuits/gen/dac.py`, which keeps every unit and its twin
-electrically identical and gives every unit the same set of switch terminals (dummies where a
-function is absent) so their parasitic fraction is equal.
+electrically identical and gives every unit the same set of switch terminals, so their parasitic
+fraction is equal. A terminal that a unit lacks is a cparasitic of an off TG's capacitance rather
+than a device, and so is the junction that the one minimum precharge PMOS of every unit lacks
+against a scaled one.
+
+No MOS device on a unit or twin changes its inversion state when the unit is shared, whether the
+unit was kept or dumped. A dummy that does (an NMOS with its gate high sits without a channel at
+VDD and inverts at VDD/2) brings charge to S that its twin does not bring to R. The dump stack on
+each unit and the clear stack on each twin are one discharge stack of the same size. The dump gate
+falls through a long-channel pull-down into a load made equal for every unit by a MIM plate, so the
+channel drains to ground, and a PMOS on the unit, whose gate rises after the dump, cancels the
+overlap charge that is left. That PMOS is off at every voltage a floating unit takes.
+
+| Effect | Figure at tt / ss_cold / ff_hot | Bench |
+|---|---|---|
+| Share error per unit weight, kept plus dumped | -0.009 / -0.010 / +0.011 fC | `injection` |
+| Same, chain unit c0 with c1 | +0.067 / +0.045 / +0.28 fC | `injection` |
+| Sampler injection on S at VDD/16 and 15 VDD/16 | +0.03 and +0.13 / +0.14 and +0.26 / +0.24 and +0.41 fC | `sampler` |
+| Tie against VDD/2 | +0.44 / +0.98 / -0.98 LSB | `tie` |
+
+The chain figure holds c0's own precharge injection (about 0.11 fC, because c0 carries the same
+precharge PMOS as u2 at a sixteenth of the capacitance) and, at ff_hot, leakage while c1 waits at
+ground. All are schematic figures from `signoff sim` runs of these benches.
 
 ## Conversion
 

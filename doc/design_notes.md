@@ -5,13 +5,39 @@ schematic runs named in each note.
 
 ## Sampler
 
-**Half-size dummies leave -1.2 to -2.2 fC on S.** The `sampler` bench at tt, ss_cold and ff_hot
-gives -1.65, -1.15 and -2.15 fC, more than the plan's estimate without dummies. Cause: each
-device's overlap capacitance is large (about 0.46 fF/um), how much of its coupling reaches S
-depends on when that device turns off, and the channel charge does not split evenly into 1 pF.
-A 3 um NMOS dummy with a 1.75 um PMOS dummy gave +0.35 to +1.35 fC in trial runs. Kept at half
-size for now; the residual is a near-constant offset that the offset trim and the model absorb,
-and its dependence on VIN (about 0.8 fC from VDD/16 to 15 VDD/16 at tt) goes to the model.
+**Half-size dummies leave -1.2 to -2.2 fC on S.** The `sampler` bench of the first cut (4 um TG at
+0.13 um) gave -1.65, -1.15 and -2.15 fC at tt, ss_cold and ff_hot. Cause: with the drivers' edges
+most of the TG's channel stays on S, not half. Fix: the dummies are sized against the TG at tt
+until the injection is flat against VIN. With the present TG the NMOS dummy is 9 um at 0.13 um and
+the PMOS dummy 14 um at 0.35 um; the `sampler` bench gives +0.03 and +0.13 fC at VDD/16 and
+15 VDD/16 at tt, +0.14 and +0.26 at ss_cold, +0.24 and +0.41 at ff_hot (8 and 6.75 um NMOS dummies
+gave -1.4 and -3.8 fC at VDD/16).
+
+**R carried fewer channels than S.** After sampling, S's dummies are on (that is how they take
+charge back), while R's copies had their gates at the off rails, so S carried about 140 fF more
+channel than R once the TG was 16 um at 0.35 um. Fix: R's dummy copies are held on.
+
+**Tracking distortion stays above -65 dBc (open).** The `sampler_thd` bench tracks a -0.5 dBFS,
+497.8 kHz sine through 2 kOhm into S's track load (1116 fF of cap_cmim, the comparator, the route),
+with 1024 points of one period after 200 ns. Trials at ss_cold (THD, HD2, HD3 in dBc):
+
+| NMOS | PMOS | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| 4 um / 0.13 um | 4 um / 0.13 um | -39.5 | | |
+| 8 / 0.35 | 8 / 0.35 | -51.6 | | |
+| 16 / 0.35 | 16 / 0.35 | -57.5 (HD2 -59.5) | -63.4 | -67.4 |
+| 24 / 0.35, 64 / 0.35 | same | -57.0, -55.2 | | |
+| 16 / 0.25, 20 / 0.3 | same | -58.2, -58.1 | | |
+| 16 / 0.13 | 16 / 0.35 | -52.4 | | |
+| 8 / 0.13 (chosen) | 16 / 0.35 | -49.7 | -59.1 | -63.8 |
+
+Beyond 16 um at 0.35 um HD2 stops falling with width: as each device turns off near one rail its
+channel charge (proportional to W L) flows through the other device (resistance proportional to
+L / W), so that error depends on L only. A plain TG at this supply does not reach -65 dBc at
+ss_cold. The 16 um NMOS at 0.35 um was given up for leakage: the reverse short-channel effect that
+lowers its on-resistance raises its off current at ff_hot to 7.7 nA/um against 1.2 at 0.13 um (own
+sweep, VDS 0.66 V), and its off TG put 124 nA on R and S toward VIN. The tracking harmonics go
+into the `sndr` bench at each corner.
 
 ## Reference DAC
 
@@ -43,9 +69,44 @@ over corners. Fix: a junction-only tie partner on the charged half (a twin's swi
 unit weights, no capacitor) and a MIM plate on the replica. The `tie` bench gives +0.51, +0.22
 and -0.30 LSB at tt, ss_cold and ff_hot.
 
+**Kept units came out about 0.28 fC per unit weight high.** The `injection` bench on the first
+cut put u2 8.3 mV above VDD when its precharge PMOS (0.15 um per unit weight at 0.35 um) opened,
+and left dumped units 4 to 6 mV below ground with the dump dummy in place. Kept units then carried
+about 4.5 fC more than the model at u2, and dumped ones 0.13 fC per unit weight less, which reads
+as codes several LSB high near 0 and low near full scale with a gain error, as the first converter
+runs showed. Fix: one minimum precharge PMOS (0.15 um / 0.13 um) on every unit, padded to its
+weight with cparasitic. It charges u2 from 0 to within 0.1 mV of VDD in 65 ns at ss_cold, and u2
+now ends 0.18 mV above VDD at tt.
+
+**The dump dummy changed state at a share (DR14).** A kept unit's dummy (gate high) had no
+channel at VDD and inverted at VDD/2; the twin's had been inverted since the tie. Fix: the dummy is
+gone. Without it a dumped unit kept -0.44 fC per unit weight (0.5 um pull-down on the dump gate,
+`injection` bench at tt). A 4 um pull-down into a dump-gate load equalled by MIM plates gave
+-0.20, and the rest is cancelled by a 0.18 um PMOS per unit weight whose gate rises after the fall;
+0.15 and 0.22 um gave -0.026 and +0.014 fC. The pull-down is now 2 um long, so the gate is below
+0.1 V about 8 ns after the pulse at ss_cold, well before the share.
+
+**Tie spread over corners.** With the comparator in reset on R (DR16) the tie moved by about
+2.5 LSB between ss_cold and ff_hot. Three causes were found with the `tie` bench: the replica's
+dummy copies of the sampler were of R's own type, while a dummy that gives up channel charge from
+VDD to VDD/2 is mirrored from 0 to VDD/2 by the other type with the same gate area (spread 2.55 to
+2.08 LSB); the replica's MIM and the partner's MIM were unequal, so the cap corner moved them apart;
+an NMOS or PMOS gate standing for the comparator's input widened the spread by 0.3 LSB per 4 um.
+The comparator part of the replica is now empty, the partner carries a 37.5 fF plate, and the
+tie reads +0.44, +0.98 and -0.98 LSB at tt, ss_cold and ff_hot. Of the remaining spread about
+0.7 LSB comes from temperature (ff at 27 C gives 0.7 LSB more than at 85 C). The aim of 0.3 LSB is
+not met.
+
+**Leakage of a dumped unit (open).** The `leakage` bench at ff_hot gives 21 nA from S into a
+dumped u2 waiting at ground, through its share TG's NMOS (L 0.35 um, 7.7 nA/um). It flows for about
+half a period before the share, about 0.6 fC. Share TGs at a shorter NMOS length would cut it
+sixfold but raise the share's on-resistance at ss_cold; not tried yet.
+
 **Too many devices.** Each unit's missing share, halving and tie switches were separate dummies.
-They are now one dummy TG of the summed width per unit and twin, which keeps the junction area
-and gate overlap on the node. 530 DAC transistors became 451.
+They became one dummy TG of the summed width per unit and twin (530 DAC transistors to 451), and
+are now cparasitic. The dump and clear stacks are one stack on every unit and twin, the slope
+twin's off precharge and clear devices are cparasitic, and the dump dummies and their drivers are
+gone: 451 PSP devices became 343 (218 in sar_sigdac, 125 in sar_refdac).
 
 ## Comparator
 
