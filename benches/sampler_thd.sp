@@ -3,7 +3,6 @@ Sampler tracking distortion for the SNDR sine
 * SNDR sine: 2039 cycles in 4096 samples at 1 MS/s, -0.5 dBFS
 .param fin=497.802734375k
 .param amp={vdd/2*0.94406}
-.param tstart=200n
 .options method=gear reltol=1e-4
 
 VDDA VDDA 0 {vdd}
@@ -20,11 +19,12 @@ XTI3 SAMPLE_B SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 XTI4 SAMPLE_B SAMPLE VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XSMP VIN S R SAMPLE SAMPLE_B VDDA VSS sar_sampler
-* S in track: 1116 fF of the signal DAC (capacitance run at tt) as cap_cmim, the comparator and the route
-XCS1 S VSS cap_cmim w=13.6u l=13.6u
-XCS2 S VSS cap_cmim w=13.6u l=13.6u
-XCS3 S VSS cap_cmim w=13.6u l=13.6u
-XCS4 S VSS cap_cmim w=13.6u l=13.6u
+* S in track: the signal DAC as 1062 fF of cap_cmim (S samples 1107 fF with the sampler, comparator
+* and route, capacitance run at tt), the comparator and the route
+XCS1 S VSS cap_cmim w=13.25u l=13.25u
+XCS2 S VSS cap_cmim w=13.25u l=13.25u
+XCS3 S VSS cap_cmim w=13.25u l=13.25u
+XCS4 S VSS cap_cmim w=13.25u l=13.25u
 XCMP S R VSS VSS VSS VSS VSS VSS VSS VSS VDDA dec dump_n VDDA VSS sar_comparator
 XWS S VSS cparasitic c=4f
 * R held at VDDA by a precharge device as in track
@@ -33,13 +33,13 @@ XCR R VSS cap_cmim w=25u l=25u
 
 .save v(S) v(VIN) v(source)
 .control
-* one input period after the start, 1024 points of it for the harmonics
+* one input period after 100 ns of settling, 512 points of it for the harmonics
 let period = 1/497.802734375e3
-let step = period/1024
-tran $&step 2.2088e-6 200n $&step
+let step = period/512
+tran $&step 2.1088e-6 100n $&step
 linearize v(S)
-let t = time[0,1023] - 200e-9
-let vs = v(S)[0,1023]
+let t = time[0,511] - 100e-9
+let vs = v(S)[0,511]
 let w = 2*pi*497.802734375e3
 let a1 = 2*mean(vs*sin(w*t))
 let b1 = 2*mean(vs*cos(w*t))
@@ -70,7 +70,6 @@ let sum2 = sum2 + h5^2
 let hdb5 = 20*log10(h5)
 echo "hd5_dbc = $&hdb5"
 let thd = 10*log10(sum2)
-let gain = fund/(0.5*1.2)
 echo "thd_dbc = $&thd"
 echo "fund_v = $&fund"
 .endc

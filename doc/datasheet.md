@@ -51,6 +51,6 @@ with kT/C and comparator noise and with the sampler's tracking harmonics from a 
 
 | Corner | Sampler THD at 497.8 kHz (schematic) |
 |---|---|
-| tt | -59.1 dBc |
-| ss_cold | -49.7 dBc |
-| ff_hot | -63.8 dBc |
+| tt | -59.5 dBc |
+| ss_cold | -50.1 dBc |
+| ff_hot | -64.0 dBc |

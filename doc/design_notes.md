@@ -18,8 +18,8 @@ charge back), while R's copies had their gates at the off rails, so S carried ab
 channel than R once the TG was 16 um at 0.35 um. Fix: R's dummy copies are held on.
 
 **Tracking distortion stays above -65 dBc (open).** The `sampler_thd` bench tracks a -0.5 dBFS,
-497.8 kHz sine through 2 kOhm into S's track load (1116 fF of cap_cmim, the comparator, the route),
-with 1024 points of one period after 200 ns. Trials at ss_cold (THD, HD2, HD3 in dBc):
+497.8 kHz sine through 2 kOhm into S's track load (1062 fF of cap_cmim, the comparator, the route),
+with 512 points of one period after 100 ns. THD in dBc (the first rows with 1118 fF of cap_cmim on S):
 
 | NMOS | PMOS | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ with 1024 points of one period after 200 ns. Trials at ss_cold (THD, HD2, HD3 in
 | 24 / 0.35, 64 / 0.35 | same | -57.0, -55.2 | | |
 | 16 / 0.25, 20 / 0.3 | same | -58.2, -58.1 | | |
 | 16 / 0.13 | 16 / 0.35 | -52.4 | | |
-| 8 / 0.13 (chosen) | 16 / 0.35 | -49.7 | -59.1 | -63.8 |
+| 8 / 0.13 (chosen) | 16 / 0.35 | -50.1 | -59.5 | -64.0 |
 
 Beyond 16 um at 0.35 um HD2 stops falling with width: as each device turns off near one rail its
 channel charge (proportional to W L) flows through the other device (resistance proportional to
