@@ -40,13 +40,17 @@ PARTNER_UNITS = 32
 # PMOS gate to VDDA of the same gate area: it takes up from 0 to VDD/2 what INN gives up from VDD
 # to VDD/2, at every corner. Retune this width alone (L 0.13u) when the input pair changes. With the
 # present comparator the corners spread least with none (tie bench: 4 um moved ss_cold by -1.2 LSB
-# and ff_hot by -1.5), and the partner plate holds the balance.
+# and ff_hot by -1.5), and the replica plate holds the balance.
 COMPARATOR_LOAD_W = 0.0
 REPLICA = dict(tie_w=1.0, wire=4.0)
-# MIM on the tie partner (fF): C_R0 is smaller than the twins by the sampler and comparator load on
-# R, so the charged half gets the missing capacitor and the replica carries the missing devices.
-# The tie bench moves by about +0.2 LSB per fF.
-PARTNER_PLATE = 37.5
+# The charged half of the tie was heavy in MIM and the discharged half in junctions, which move
+# apart over process and temperature. Off TG fingers (L 0.35u) on the partner give the charged half
+# junctions in place of a MIM plate: 180 of them took the spread of the tie bench between ss_cold and
+# ff_hot from 1.96 to 0.51 LSB. The replica's MIM plate (fF) then trims the tie, about -0.2 LSB per fF,
+# and the partner's plate, about +0.2 LSB per fF, is not needed.
+PARTNER_JUNCTION = 180
+REPLICA_PLATE = 13.6
+PARTNER_PLATE = 0.0
 # the sampler's off copy on R, mirrored on the replica (circuits/sar_sampler.spice)
 SAMPLER = dict(wn=8.0, ln=0.13, wp=16.0, lp=0.35, dummy_n=9.0, dummy_p=14.0)
 
@@ -269,13 +273,16 @@ def refdac():
     o += slope_group("R", True)
     o.append("")
     if PARTNER_UNITS:
-        o.append("* tie partner: a twin's switch set and a MIM plate, charged with C_R0 and joined to R only")
-        o.append("* during the tie. It carries the junction load that the twins have beyond C_R0 and the MIM that")
-        o.append("* C_R0 lacks against the twins, while the replica carries R's devices.")
+        o.append("* tie partner: a twin's switch set and junction fingers, charged with C_R0 and joined to R only")
+        o.append("* during the tie. It carries the junction load that the twins have beyond C_R0, while the replica")
+        o.append("* carries R's devices.")
         k = PARTNER_UNITS
         o.append(mos("PRE_P", "partner", "RPRE_B", "VDDA", "p", W_PRE, L_PRE))
         o.append(mos("DIS_P", "partner", "VSS", "partner_dis", "n", W_DIS * k, L_DIS, k))
         o += tg("TIE_P", "partner", "R", "TIE", "tie_b", W_TG * k, L_TG, k)
+        if PARTNER_JUNCTION:
+            j = PARTNER_JUNCTION
+            o += tg("JN_P", "partner", "partner_junction", "VSS", "VDDA", W_TG * j, L_TG, j)
         if PARTNER_PLATE > 0:
             side = cap_side(PARTNER_PLATE)
             o.append(f"XCP partner VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
@@ -286,6 +293,7 @@ def refdac():
     o.append(mos("LD_CLRa", "load", "CLR", "load_clr", "n", 0.15, 0.13))
     o.append(mos("LD_CLRb", "load_clr", "CLR", "VSS", "n", 0.15, 0.13))
     o += tg("LD_TIE", "load", "R", "TIE", "tie_b", r["tie_w"], L_TG)
+
     o.append("* comparator input, the one value to retune when the comparator changes")
     if COMPARATOR_LOAD_W > 0:
         o.append(mos("LD_CMP", "VDDA", "load", "VDDA", "p", COMPARATOR_LOAD_W, 0.13))
@@ -297,6 +305,9 @@ def refdac():
     # and the same gate area takes up the same charge from 0 to VDD/2 at every corner
     o.append(mos("LD_SMPDn", "load", "VDDA", "load", "n", smp["dummy_p"], smp["lp"], int(smp["dummy_p"])))
     o.append(mos("LD_SMPDp", "load", "VSS", "load", "p", smp["dummy_n"], smp["ln"], int(smp["dummy_n"])))
+    if REPLICA_PLATE > 0:
+        side = cap_side(REPLICA_PLATE)
+        o.append(f"XCLD load VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
     o.append(f"XWLD load VSS cparasitic c={fmt(r['wire'])}f")
     o.append("")
     o += SIZES

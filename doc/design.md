@@ -49,7 +49,7 @@ overlap charge that is left. That PMOS is off at every voltage a floating unit t
 | Share error per unit weight, kept plus dumped | -0.009 / -0.010 / +0.011 fC | `injection` |
 | Same, chain unit c0 with c1 | +0.067 / +0.045 / +0.28 fC | `injection` |
 | Sampler injection on S at VDD/16 and 15 VDD/16 | +0.03 and +0.13 / +0.14 and +0.26 / +0.24 and +0.41 fC | `sampler` |
-| Tie against VDD/2 | +0.44 / +0.98 / -0.98 LSB | `tie` |
+| Tie against VDD/2 | +0.30 / +0.21 / -0.30 LSB | `tie` |
 
 The chain figure holds c0's own precharge injection (about 0.11 fC, because c0 carries the same
 precharge PMOS as u2 at a sixteenth of the capacitance) and, at ff_hot, leakage while c1 waits at

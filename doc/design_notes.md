@@ -87,15 +87,16 @@ gone. Without it a dumped unit kept -0.44 fC per unit weight (0.5 um pull-down o
 0.1 V about 8 ns after the pulse at ss_cold, well before the share.
 
 **Tie spread over corners.** With the comparator in reset on R (DR16) the tie moved by about
-2.5 LSB between ss_cold and ff_hot. Three causes were found with the `tie` bench: the replica's
-dummy copies of the sampler were of R's own type, while a dummy that gives up channel charge from
-VDD to VDD/2 is mirrored from 0 to VDD/2 by the other type with the same gate area (spread 2.55 to
-2.08 LSB); the replica's MIM and the partner's MIM were unequal, so the cap corner moved them apart;
-an NMOS or PMOS gate standing for the comparator's input widened the spread by 0.3 LSB per 4 um.
-The comparator part of the replica is now empty, the partner carries a 37.5 fF plate, and the
-tie reads +0.44, +0.98 and -0.98 LSB at tt, ss_cold and ff_hot. Of the remaining spread about
-0.7 LSB comes from temperature (ff at 27 C gives 0.7 LSB more than at 85 C). The aim of 0.3 LSB is
-not met.
+2.5 LSB between ss_cold and ff_hot. The `tie` bench found three causes. The replica's dummy copies
+of the sampler were of R's own type, while a dummy that gives up channel charge from VDD to VDD/2
+is mirrored from 0 to VDD/2 by the other type with the same gate area (spread 2.55 to 2.08 LSB).
+The charged half carried its balance as MIM on the partner and the discharged half its own as
+junctions, which move apart over process and temperature (ff_hot at 27 C read 0.7 LSB above ff_hot
+at 85 C). A gate standing for the comparator's input widened the spread by 0.3 LSB per 4 um.
+Fix: the replica's dummies are of the other type, the partner carries 180 off TG fingers instead
+of its plate, the replica a 13.6 fF plate, and the comparator part of the replica is empty (its
+width is the one value to retune for a new comparator). The tie reads +0.30, +0.21 and -0.30 LSB at
+tt, ss_cold and ff_hot. Junction fingers on the replica instead (36) widened the spread by 0.4 LSB.
 
 **Leakage of a dumped unit (open).** The `leakage` bench at ff_hot gives 21 nA from S into a
 dumped u2 waiting at ground, through its share TG's NMOS (L 0.35 um, 7.7 nA/um). It flows for about
@@ -106,7 +107,7 @@ sixfold but raise the share's on-resistance at ss_cold; not tried yet.
 They became one dummy TG of the summed width per unit and twin (530 DAC transistors to 451), and
 are now cparasitic. The dump and clear stacks are one stack on every unit and twin, the slope
 twin's off precharge and clear devices are cparasitic, and the dump dummies and their drivers are
-gone: 451 PSP devices became 343 (218 in sar_sigdac, 125 in sar_refdac).
+gone: 451 PSP devices became 345 (218 in sar_sigdac, 127 in sar_refdac).
 
 ## Comparator
 
