@@ -159,3 +159,29 @@ def test_command_line_prints_one_code_per_line():
     codes = [int(line) for line in lines]
     assert codes == sorted(codes)
     assert all(0 <= code <= 1023 for code in codes)
+
+
+def test_r_leakage_moves_the_msb_transition_by_its_charge():
+    from model.charge import Leakage
+    current = -20e-9
+    model = SarModel.ideal(UNIT, VDD, leakage=Leakage(r_current=current))
+    base = SarModel.ideal(UNIT, VDD).transitions()[511]
+    # R floats from the end of the tie, half a period before the first decision
+    expected = current * model.clock_period / 2 / (32 * UNIT)
+    assert model.transitions()[511] - base == pytest.approx(expected, rel=1e-6)
+
+
+def test_waiting_unit_leakage_onto_s_reaches_the_first_decision():
+    from model.charge import Leakage
+    onto_s = {"u3": 10e-9}
+    model = SarModel.ideal(UNIT, VDD, leakage=Leakage(kept_onto_s=onto_s))
+    base = SarModel.ideal(UNIT, VDD).transitions()[511]
+    expected = -10e-9 * model.clock_period / (32 * UNIT)
+    assert model.transitions()[511] - base == pytest.approx(expected, rel=1e-6)
+
+
+def test_kept_injection_matches_kept_leakage():
+    charge = -32 * UNIT * LSB
+    by_injection = SarModel.ideal(UNIT, VDD, kept_injection={"u2": charge}).transitions()
+    by_leakage = SarModel.ideal(UNIT, VDD, leakage_kept={"u2": charge}).transitions()
+    assert np.allclose(by_injection, by_leakage)
