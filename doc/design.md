@@ -90,6 +90,24 @@ which has one input vector {dec, rst_n, clk} and one 27-bit output vector. The n
 indexes vectors MSB first and shifts a 32-bit integer, so no vector may reach 32 bits. Bridges
 switch at VDDD/2 with 20 ps input delay, 100 ps model delay and 100 ps output edges.
 
+## Charge model
+
+The model benches (`linearity`, `sndr`, `noise`) build the charge model at their corner from the
+capacitance run and from block benches run on the same netlist. Besides the tie, the sampler
+injection and the comparator offset, it takes:
+
+| Bench | Figures | In the model |
+|---|---|---|
+| `injection` | share error per unit weight (binary units) and of a chain unit | the same charge on the kept and the dumped branch of each unit |
+| `leakage` | currents of a waiting kept and dumped u2 and u6 and what they put on S, S and R at VIN = 0, VDD/2, VDD | per unit, interpolated over the weight; S and R against VIN, over each node's floating time |
+| `sampler_thd` | HD2 to HD5 of the SNDR sine | added to the sampled sine (`sndr` only) |
+
+Timing follows the conversion table above: S floats from the sampling instant, R from the end of
+the tie, decision n falls n periods after sampling and its unit is shared half a period later. The
+injection bench gives only the sum of a kept and a dumped unit, so how that charge splits between
+the branches, which acts like a weight error, is not in the model. Chain units below c0 get no
+leakage.
+
 ## Simulation time
 
 The kit's PSP model costs about 16 us per device per Newton iteration, and the whole converter
