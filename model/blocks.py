@@ -172,11 +172,11 @@ def share_charges(figures):
 
     The injection bench gives the sum of a kept and a dumped unit of equal weight, which needs no
     capacitance to read; how it splits between the branches is not known, so each takes half.
-    Binary units scale with their weight, the chain units take the chain figure.
+    Every unit scales the binary figure with its weight. The chain figure is not used: its kept
+    unit starts from VDD rather than VDD/2, and at ff_hot it holds the leakage of its waits, which
+    the leakage bench already gives.
     """
-    charge = [figures["share_error_fc_per_unit"] * size * 1e-15 for size in UNIT_SIZES[:5]]
-    charge += [figures["share_error_chain_fc"] * 1e-15] * (len(UNIT_NAMES) - 5)
-    return charge
+    return [figures["share_error_fc_per_unit"] * size * 1e-15 for size in UNIT_SIZES]
 
 
 def weight_interpolated(at_one, at_sixteen):
