@@ -6,7 +6,8 @@ Leakage of waiting units, S and R during a conversion
 * S, R and the units are held by sources, so each source's current is the leakage that node
 * would integrate while it floats (positive charges it). A unit at VDD is a kept unit waiting
 * for its share, a unit at 0 a dumped one; what it puts on S is the change of the S current
-* against the unit at VDD/2. u2 and u6 give the two ends of the weight range.
+* against the unit at VDD/2. u2 and u6 give the two ends of the weight range; their twins wait
+* at VDD/2.
 .options reltol=1e-4 gmin=1e-15
 
 VDDA vdda 0 {vdd}
@@ -59,6 +60,10 @@ let x = i(vs)*1e9
 set s_mid = "$&x"
 let x = i(vr)*1e9
 set r_mid = "$&x"
+let x = i(vru2)*1e9
+set ru2 = "$&x"
+let x = i(vru6)*1e9
+set ru6 = "$&x"
 alter vu2 dc = $vsup
 alter vu6 dc = $vsup
 op
@@ -106,6 +111,8 @@ echo "u6_kept_na = $u6_kept"
 echo "u6_kept_onto_s_na = $u6_kept_s"
 echo "u6_dumped_na = $u6_dumped"
 echo "u6_dumped_onto_s_na = $u6_dumped_s"
+echo "ru2_na = $ru2"
+echo "ru6_na = $ru6"
 echo "s_vin0_na = $s_vin0"
 echo "s_mid_na = $s_mid"
 echo "s_vin1_na = $s_vin1"

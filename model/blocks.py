@@ -164,6 +164,7 @@ INJECTION_FIGURES = ["share_error_fc_per_unit", "share_error_chain_fc"]
 LEAKAGE_FIGURES = [f"{unit}_{branch}{path}_na" for unit in ("u2", "u6") for branch in ("kept", "dumped")
                    for path in ("", "_onto_s")]
 LEAKAGE_FIGURES += [f"{node}_{point}_na" for node in ("s", "r") for point in ("vin0", "mid", "vin1")]
+LEAKAGE_FIGURES += ["ru2_na", "ru6_na"]
 TRACKING_HARMONICS = (2, 3, 4, 5)
 
 
@@ -200,7 +201,8 @@ def leakage_from(figures, vdd):
 
     return Leakage(kept_unit=unit("kept"), kept_onto_s=unit("kept", "_onto_s"),
                    dumped_unit=unit("dumped"), dumped_onto_s=unit("dumped", "_onto_s"),
-                   s_current=node("s"), r_current=node("r"))
+                   s_current=node("s"), r_current=node("r"),
+                   twin=weight_interpolated(figures["ru6_na"] * 1e-9, figures["ru2_na"] * 1e-9))
 
 
 def add_dac_effects(model, header, netlist, folder, vdd):

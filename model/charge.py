@@ -86,7 +86,8 @@ class Leakage:
     A waiting unit sits at its precharge until its decision. A kept one stays there until its
     share; a dumped one sits at ground from its decision to its share. kept_unit and
     dumped_unit are what the unit itself gains in those states, kept_onto_s and dumped_onto_s
-    what S gains because of it. s_current and r_current are the currents into S and R against
+    what S gains because of it. twin is what a twin gains waiting at the tie voltage from the end
+    of the tie to its share. s_current and r_current are the currents into S and R against
     VIN. Timing follows the converter's conversion table: S floats from the sampling instant
     (rising edge of cycle 3), R from the end of the tie half a period later, decision n (from 0)
     falls in the high phase n + 1 periods after sampling and unit n is shared at the next falling
@@ -94,13 +95,14 @@ class Leakage:
     """
 
     def __init__(self, kept_unit=0.0, kept_onto_s=0.0, dumped_unit=0.0, dumped_onto_s=0.0,
-                 s_current=None, r_current=None):
+                 s_current=None, r_current=None, twin=0.0):
         self.kept_unit = per_unit(kept_unit, "kept_unit")
         self.kept_onto_s = per_unit(kept_onto_s, "kept_onto_s")
         self.dumped_unit = per_unit(dumped_unit, "dumped_unit")
         self.dumped_onto_s = per_unit(dumped_onto_s, "dumped_onto_s")
         self.s_current = current_function(s_current, "s_current")
         self.r_current = current_function(r_current, "r_current")
+        self.twin = per_unit(twin, "twin")
 
     @staticmethod
     def decision_time(n, period):
@@ -122,7 +124,8 @@ class Leakage:
         kept = (self.kept_unit[n] * (self.decision_time(n, period) + period / 2)
                 + self.kept_onto_s[n] * period / 2)
         dumped = (self.dumped_unit[n] + self.dumped_onto_s[n]) * period / 2
-        return kept, dumped
+        twin = self.twin[n] * self.decision_time(n, period)
+        return kept, dumped, twin
 
 
 class SarModel:
@@ -210,14 +213,15 @@ class SarModel:
         return self.leakage.before_decision(n, vin, self.clock_period)
 
     def share_extras(self, n):
-        """Charge that a kept and a dumped unit n bring to S beyond C V."""
+        """Charge that a kept and a dumped unit n bring to S beyond C V, and its twin to R."""
         kept = self.kept_injection[n]
         dumped = 0.0
+        twin = 0.0
         if self.leakage is not None:
-            leak_kept, leak_dumped = self.leakage.at_share(n, self.clock_period)
+            leak_kept, leak_dumped, twin = self.leakage.at_share(n, self.clock_period)
             kept += leak_kept
             dumped += leak_dumped
-        return kept, dumped
+        return kept, dumped, twin
 
     # conversion
     def bits(self, vin):
@@ -245,12 +249,12 @@ class SarModel:
                 break
 
             # share unit n+1 and its twin
-            extra_kept, extra_dumped = self.share_extras(n)
+            extra_kept, extra_dumped, extra_twin = self.share_extras(n)
             kept = self.units[n] * unit_v[n] + self.leakage_kept[n] + extra_kept
             dumped = self.dump_injection[n] + self.leakage_dumped[n] + extra_dumped
             q_s = q_s + np.where(dump, dumped, kept)
             c_s += self.units[n]
-            q_r = q_r + self.twins[n] * twin_v[n]
+            q_r = q_r + self.twins[n] * twin_v[n] + extra_twin
             c_r += self.twins[n]
         return decisions
 

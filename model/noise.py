@@ -150,13 +150,13 @@ def noisy_codes(model, vin, comparator_sigma, temperature_c, rng):
         if n == SHARED:
             break
 
-        extra_kept, extra_dumped = model.share_extras(n)
+        extra_kept, extra_dumped, extra_twin = model.share_extras(n)
         kept = model.units[n] * unit_v[n] + model.leakage_kept[n] + extra_kept + charges[UNITS.start + n]
         dumped = (model.dump_injection[n] + model.leakage_dumped[n] + extra_dumped
                   + math.sqrt(kt * model.units[n]) * rng.standard_normal(vin.size))
         q_s = q_s + np.where(dump, dumped, kept)
         c_s += model.units[n]
-        q_r = q_r + model.twins[n] * twin_v[n] + charges[TWINS.start + n]
+        q_r = q_r + model.twins[n] * twin_v[n] + extra_twin + charges[TWINS.start + n]
         c_r += model.twins[n]
     return codes
 

@@ -99,7 +99,7 @@ injection and the comparator offset, it takes:
 | Bench | Figures | In the model |
 |---|---|---|
 | `injection` | share error per unit weight (binary units) and of a chain unit | the binary figure times the weight, the same on the kept and the dumped branch of each unit |
-| `leakage` | currents of a waiting kept and dumped u2 and u6 and what they put on S, S and R at VIN = 0, VDD/2, VDD | per unit, interpolated over the weight; S and R against VIN, over each node's floating time |
+| `leakage` | currents of a waiting kept and dumped u2 and u6 and what they put on S, of their waiting twins, and of S and R at VIN = 0, VDD/2, VDD | per unit, interpolated over the weight; S and R against VIN, over each node's floating time |
 | `sampler_thd` | HD2 to HD5 of the SNDR sine | added to the sampled sine (`sndr` only) |
 
 Timing follows the conversion table above: S floats from the sampling instant, R from the end of

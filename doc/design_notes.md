@@ -102,8 +102,8 @@ tt, ss_cold and ff_hot. Junction fingers on the replica instead (36) widened the
 3.6 nA lost by a kept u2 waiting at VDD (most of it through the dump stack, 1 nA of it onto S)
 and 21 nA drawn from S by a dumped u2 waiting at ground, through its share TG's NMOS (L 0.35 um,
 7.7 nA/um). With these currents alone the ideal model at ff_hot (no mismatch, python run of
-model.charge) gives 0.53 LSB DNL and 0.48 LSB INL against the 0.25 LSB leakage budget; the kept
-branch gives the DNL, the dumped branch 0.24 LSB, S and R together 0.02. A dump stack of half the
+model.charge, twins included) gives 0.56 LSB DNL and 0.51 LSB INL against the 0.25 LSB leakage budget; the kept
+branch alone gives 0.53 LSB, the dumped branch 0.24 LSB, S and R together 0.02. A dump stack of half the
 width (0.15 um per unit weight) halves the kept loss but left u3 17 mV above ground after the dump
 at ss_cold (`injection` bench), so it was not kept. Share TGs with the NMOS at 0.13 um would cut
 the dumped branch sixfold at a higher share resistance at ss_cold; not tried yet.
