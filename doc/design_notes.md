@@ -98,15 +98,16 @@ of its plate, the replica a 13.6 fF plate, and the comparator part of the replic
 width is the one value to retune for a new comparator). The tie reads +0.30, +0.21 and -0.30 LSB at
 tt, ss_cold and ff_hot. Junction fingers on the replica instead (36) widened the spread by 0.4 LSB.
 
-**Leakage of waiting units over budget at ff_hot (open).** The `leakage` bench at ff_hot gives
-3.6 nA lost by a kept u2 waiting at VDD (most of it through the dump stack, 1 nA of it onto S)
-and 21 nA drawn from S by a dumped u2 waiting at ground, through its share TG's NMOS (L 0.35 um,
-7.7 nA/um). With these currents alone the ideal model at ff_hot (no mismatch, python run of
-model.charge, twins included) gives 0.56 LSB DNL and 0.51 LSB INL against the 0.25 LSB leakage budget; the kept
-branch alone gives 0.53 LSB, the dumped branch 0.24 LSB, S and R together 0.02. A dump stack of half the
-width (0.15 um per unit weight) halves the kept loss but left u3 17 mV above ground after the dump
-at ss_cold (`injection` bench), so it was not kept. Share TGs with the NMOS at 0.13 um would cut
-the dumped branch sixfold at a higher share resistance at ss_cold; not tried yet.
+**Leakage of waiting units over budget at ff_hot (open).** The `leakage` bench at ff_hot gives 3.6
+nA lost by a kept u2 waiting at VDD (most of it through the dump stack, 1 nA of it onto S) and 21
+nA drawn from S by a dumped u2 waiting at ground, through its share TG's NMOS (L 0.35 um, 7.7
+nA/um). With these currents alone the ideal model at ff_hot (no mismatch, python run of
+model.charge, twins included) gives 0.56 LSB DNL and 0.51 LSB INL against the 0.25 LSB leakage
+budget. The kept branch alone gives 0.53 LSB, the dumped branch 0.24 LSB, S and R together 0.02. A
+dump stack of half the width (0.15 um per unit weight) halves the kept loss but left u3 17 mV above
+ground after the dump at ss_cold (`injection` bench), so it was not kept. Share TGs with the NMOS
+at 0.13 um would cut the dumped branch sixfold at a higher share resistance at ss_cold. That is not
+tried yet.
 
 **Too many devices.** Each unit's missing share, halving and tie switches were separate dummies.
 They became one dummy TG of the summed width per unit and twin (530 DAC transistors to 451), and
