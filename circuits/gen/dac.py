@@ -294,8 +294,8 @@ def refdac():
     o.append(mos("LD_CLRb", "load_clr", "CLR", "VSS", "n", 0.15, 0.13))
     o += tg("LD_TIE", "load", "R", "TIE", "tie_b", r["tie_w"], L_TG)
 
-    o.append("* comparator input, the one value to retune when the comparator changes")
     if COMPARATOR_LOAD_W > 0:
+        o.append("* comparator input, the one value to retune when the comparator changes")
         o.append(mos("LD_CMP", "VDDA", "load", "VDDA", "p", COMPARATOR_LOAD_W, 0.13))
     o.append("* sampler off copy on R")
     smp = SAMPLER
@@ -306,6 +306,7 @@ def refdac():
     o.append(mos("LD_SMPDn", "load", "VDDA", "load", "n", smp["dummy_p"], smp["lp"], int(smp["dummy_p"])))
     o.append(mos("LD_SMPDp", "load", "VSS", "load", "p", smp["dummy_n"], smp["ln"], int(smp["dummy_n"])))
     if REPLICA_PLATE > 0:
+        o.append("* tie trim plate")
         side = cap_side(REPLICA_PLATE)
         o.append(f"XCLD load VSS cap_cmim w={fmt(side)}u l={fmt(side)}u")
     o.append(f"XWLD load VSS cparasitic c={fmt(r['wire'])}f")
