@@ -5,6 +5,17 @@ schematic runs named in each note.
 
 ## Sampler
 
+**S and R leak apart with mismatch at ff_hot (open).** The sampler's off TG toward VIN and its copy
+on R leak alike at the nominal corner (`leakage` bench at ff_hot, VIN = 0: -15.3 and -15.4 nA), but
+with the kit's MOS mismatch they part: in sample 17 of `signoff sim signoff/sar.toml linearity
+--corner ff_hot` the bench gave -21.0 nA on S and -15.7 on R. Replayed in the model without
+capacitor mismatch, that sample's S and R leakage alone give 1.37 LSB DNL and 1.78 LSB INL with 6
+missing codes, against 0.74 and 0.54 from the units and twins. Over the 20 samples the linearity
+run gave DNL 0.64 to 1.74 LSB, up to 14 missing codes and INL up to 2.14 LSB (model). The off
+current has to come down several times to fit, which a plain TG cannot do without losing the
+tracking figure above. The model takes S and R as leaking at VDD/2 from the sampling instant, while
+S starts at VIN.
+
 **Half-size dummies leave -1.2 to -2.2 fC on S.** The `sampler` bench of the first cut (4 um TG at
 0.13 um) gave -1.65, -1.15 and -2.15 fC at tt, ss_cold and ff_hot. Cause: with the drivers' edges
 most of the TG's channel stays on S, not half. Fix: the dummies are sized against the TG at tt
