@@ -13,7 +13,7 @@ capacitor mismatch, that sample's S and R leakage alone give 1.37 LSB DNL and 1.
 missing codes, against 0.74 and 0.54 from the units and twins. Over the 20 samples the linearity
 run gave DNL 0.64 to 1.74 LSB, up to 14 missing codes and INL up to 2.14 LSB (model). The off
 current has to come down several times to fit, which a plain TG cannot do without losing the
-tracking figure above. The model takes S and R as leaking at VDD/2 from the sampling instant, while
+tracking figure below. The model takes S and R as leaking at VDD/2 from the sampling instant, while
 S starts at VIN.
 
 **Half-size dummies leave -1.2 to -2.2 fC on S.** The `sampler` bench of the first cut (4 um TG at
