@@ -22,7 +22,7 @@ discharged half so the tie lands at VDD/2.
 
 | Block | File | Contents |
 |---|---|---|
-| sar_sampler | circuits/sar_sampler.spice | TG from VIN to S (NMOS 8 um / 0.13 um, PMOS 16 um / 0.35 um), anti-phase dummies on S, the same TG off and the dummies on on R |
+| sar_sampler | circuits/sar_sampler.spice | TG from VIN to S (NMOS 8 um / 0.13 um, PMOS 16 um / 0.35 um), anti-phase dummies on S, an off copy of the TG and dummies held on, on R |
 | sar_sigdac | circuits/sar_sigdac.spice | Cs with the 4-bit slope array, u2 to u6, the c0 to c4 chain, precharge, clear, dump, share and halving switches |
 | sar_refdac | circuits/sar_refdac.spice | C_R0, the twins, the tie switches and the R-load replica |
 | sar_comparator | circuits/sar_comparator.spice | StrongARM latch, DEC latch cleared at each evaluation, DUMP_N, offset trim by a ratioed auxiliary pair |
