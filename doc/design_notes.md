@@ -111,11 +111,11 @@ tt, ss_cold and ff_hot. Junction fingers on the replica instead (36) widened the
 
 **The tie varies with MOS mismatch (open).** A tie error moves the DNL at the major transitions by
 about its own size, because every twin carries the tie voltage. In the 20 mismatch samples of
-`signoff sim signoff/sar.toml linearity --corner tt` the tie bench ranged around its nominal +0.30
-LSB (sample 10: +0.52), and that sample's model without capacitor mismatch gives 0.49 LSB DNL from
-the tie and 0.03 with the tie exact. That run gave DNL 0.30 to 1.52 LSB (3 of 20 above 0.99), no
-missing code and INL 0.37 to 1.19 LSB; at ff_hot DNL 0.64 to 1.74 LSB. The first cut gave 0.998 LSB
-at tt as its worst draw.
+`signoff sim signoff/sar.toml linearity --corner tt` the tie bench ranged from +0.18 to +0.53 LSB
+(nominal +0.30, sample 10 +0.52), and that sample's model without capacitor mismatch gives 0.49 LSB
+DNL from the tie and 0.03 with the tie exact. That run gave DNL 0.30 to 1.52 LSB (3 of 20 above
+0.99), no missing code and INL 0.37 to 1.19 LSB; at ff_hot DNL 0.64 to 1.74 LSB. The first cut gave
+0.998 LSB at tt as its worst draw.
 
 **Leakage of waiting units over budget at ff_hot (open).** The `leakage` bench at ff_hot gives 3.6
 nA lost by a kept u2 waiting at VDD (most of it through the dump stack, 1 nA of it onto S) and 21
