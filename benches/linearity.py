@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import build_model, corner_from_environment, run_bench  # noqa: E402
+from model.blocks import after_trim, build_model, corner_from_environment, run_bench  # noqa: E402
 from model.linearity import from_transitions  # noqa: E402
 from model.mismatch import mismatched  # noqa: E402
 from model.netlist import parse_netlist  # noqa: E402
@@ -33,20 +33,15 @@ def main():
     header = nominal_cap_header(corner.header, corner.folder)
     model, inputs = build_model(header, corner.netlist, corner.folder, corner.vdd, corner.cap)
 
-    # systematic part first: no draw and no offset
-    model.offset = 0.0
-    systematic = from_transitions(model.transitions())
+    # systematic part first: no draw, trimmed at 27 C with no residual
+    systematic = from_transitions(after_trim(model, inputs, 0).transitions())
     print(f"dnl_draw_free_lsb = {abs(systematic.worst_dnl):.4f}")
     print(f"inl_draw_free_lsb = {abs(systematic.worst_inl):.4f}")
 
-    # The static trim leaves the residual of a 27 C trim at 0 C or 85 C, of either sign, and
-    # the growing C(S)/Cs turns it into DNL, so the worse sign is the figure.
-    residual = inputs["offset_residual_mv"] * 1e-3
+    # The trim's residual at 0 C or 85 C may have either sign, and the growing C(S)/Cs turns
+    # it into DNL, so the worse sign is the figure.
     drawn = mismatched(model, parse_netlist(corner.netlist), corner.cap, corner.seed)
-    results = []
-    for sign in (1, -1):
-        drawn.offset = sign * residual
-        results.append(from_transitions(drawn.transitions()))
+    results = [from_transitions(after_trim(drawn, inputs, sign).transitions()) for sign in (1, -1)]
 
     print(f"offset_residual_mv = {inputs['offset_residual_mv']:.4f}")
     print(f"dnl_lsb = {max(abs(result.worst_dnl) for result in results):.4f}")

@@ -1,5 +1,6 @@
 """Block runs at one corner that give the charge model its parameters, through ngspice."""
 
+import copy
 import os
 import re
 import subprocess
@@ -7,10 +8,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from model.charge import SarModel, UNIT_NAMES, TWIN_NAMES
+import numpy as np
+
+from model.charge import Leakage, SarModel, UNIT_NAMES, UNIT_SIZES, TWIN_NAMES
 from model.netlist import NOMINAL_SLOPE, SLOPE_NODES, TOP, node_capacitance, parse_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+RESIDUAL_WINDOW_MV = 0.3
 
 
 class BenchError(RuntimeError):
@@ -136,6 +142,9 @@ def comparator_offsets(header, netlist, folder):
     names = ["offset_nominal_mv", "trim_residual_0c_mv", "trim_residual_85c_mv"]
     figures = block_figures("trim", header, netlist, folder, names)
     residual = max(abs(figures["trim_residual_0c_mv"]), abs(figures["trim_residual_85c_mv"]))
+    # the trim bench bisects the residual within -0.32 to +0.33 mV and reads the edge beyond it
+    if residual > RESIDUAL_WINDOW_MV:
+        raise BenchError(f"offset left after trim ({residual:.3f} mV) reached the trim bench's window")
     return figures["offset_nominal_mv"], residual
 
 
@@ -153,7 +162,8 @@ def build_model(header, netlist, folder, vdd, cap_corner):
     # unselected slope halves join S after sampling, at VDD/2
     c_hold = caps["s"] - caps["s_track"]
 
-    tie = block_figures("tie", header, netlist, folder, ["tie_error_lsb"])["tie_error_lsb"]
+    ties = block_figures("tie", header, netlist, folder, ["tie_error_lsb", "tie_error_27c_lsb"])
+    tie = ties["tie_error_lsb"]
     injection = block_figures("sampler", header, netlist, folder, ["injection_low_fc", "injection_high_fc"])
     offset_mv, residual_mv = comparator_offsets(header, netlist, folder)
     lsb = vdd / 1024
@@ -165,7 +175,88 @@ def build_model(header, netlist, folder, vdd, cap_corner):
                            (15 * vdd / 16, injection["injection_high_fc"] * 1e-15)])
     # the tie voltage is taken from the tie bench rather than from linear capacitances
     model.tie_error = vdd / 2 + tie * lsb - model.tie_voltage()
-    return model, {"offset_mv": offset_mv, "offset_residual_mv": residual_mv, "tie_error_lsb": tie, **injection,
+    dac = add_dac_effects(model, header, netlist, folder, vdd)
+    return model, {**dac, "offset_mv": offset_mv, "offset_residual_mv": residual_mv, "tie_error_lsb": tie,
+                   "tie_error_27c_lsb": ties["tie_error_27c_lsb"], **injection,
                    "c_s_ff": caps["s"] * 1e15, "c_r_ff": caps["r"] * 1e15, "c_u2_ff": caps["u2"] * 1e15}
 
 
+
+
+# Charges and currents of the DAC switches, from the injection and leakage benches
+
+INJECTION_FIGURES = ["share_error_fc_per_unit", "share_error_chain_fc"]
+LEAKAGE_FIGURES = [f"{unit}_{branch}{path}_na" for unit in ("u2", "u6") for branch in ("kept", "dumped")
+                   for path in ("", "_onto_s")]
+LEAKAGE_FIGURES += [f"{node}_{point}_na" for node in ("s", "r") for point in ("vin0", "mid", "vin1")]
+LEAKAGE_FIGURES += ["ru2_na", "ru6_na"]
+TRACKING_HARMONICS = (2, 3, 4, 5)
+
+
+def share_charges(figures):
+    """Charge (C) a unit brings beyond C V at its share, the same on both branches.
+
+    The injection bench gives the sum of a kept and a dumped unit of equal weight, which needs no
+    capacitance to read; how it splits between the branches is not known, so each takes half.
+    Every unit scales the binary figure with its weight. The chain figure is not used: its kept
+    unit starts from VDD rather than VDD/2, and at ff_hot it holds the leakage of its waits, which
+    the leakage bench already gives.
+    """
+    return [figures["share_error_fc_per_unit"] * size * 1e-15 for size in UNIT_SIZES]
+
+
+def weight_interpolated(at_one, at_sixteen):
+    """Per-unit values from u6 (weight 1) and u2 (weight 16), for u2 to u6 and c0.
+
+    The precharge PMOS is the same on every unit and the other switches scale with the weight.
+    The chain units below c0 sit at a quarter of VDD or less and are left at zero.
+    """
+    values = [at_one + (at_sixteen - at_one) * (size - 1) / 15 for size in UNIT_SIZES[:6]]
+    return values + [0.0] * (len(UNIT_NAMES) - 6)
+
+
+def leakage_from(figures, vdd):
+    """A Leakage of the waiting units, S and R, currents in A."""
+    def unit(branch, path=""):
+        return weight_interpolated(figures[f"u6_{branch}{path}_na"] * 1e-9, figures[f"u2_{branch}{path}_na"] * 1e-9)
+
+    def node(name):
+        return [(0.0, figures[f"{name}_vin0_na"] * 1e-9), (vdd / 2, figures[f"{name}_mid_na"] * 1e-9),
+                (vdd, figures[f"{name}_vin1_na"] * 1e-9)]
+
+    return Leakage(kept_unit=unit("kept"), kept_onto_s=unit("kept", "_onto_s"),
+                   dumped_unit=unit("dumped"), dumped_onto_s=unit("dumped", "_onto_s"),
+                   s_current=node("s"), r_current=node("r"),
+                   twin=weight_interpolated(figures["ru6_na"] * 1e-9, figures["ru2_na"] * 1e-9))
+
+
+def add_dac_effects(model, header, netlist, folder, vdd):
+    """Share injection and leakage from their block benches at this corner, set on the model."""
+    injection = block_figures("injection", header, netlist, folder, INJECTION_FIGURES)
+    leakage = block_figures("leakage", header, netlist, folder, LEAKAGE_FIGURES)
+    charges = share_charges(injection)
+    model.kept_injection = np.array(charges)
+    model.dump_injection = np.array(charges)
+    model.leakage = leakage_from(leakage, vdd)
+    return {**injection, **leakage}
+
+
+def tracking_harmonics(header, netlist, folder):
+    """Harmonics of the sampler tracking the SNDR sine, in dBc, from the sampler_thd bench."""
+    names = [f"hd{order}_dbc" for order in TRACKING_HARMONICS] + ["thd_dbc"]
+    figures = block_figures("sampler_thd", header, netlist, folder, names)
+    return {order: figures[f"hd{order}_dbc"] for order in TRACKING_HARMONICS}, figures["thd_dbc"]
+
+
+def after_trim(model, inputs, sign):
+    """The model as a part whose static offset trim was set at 27 C.
+
+    The tie error enters every decision as a comparator offset does, so the trim code that
+    centres the converter at 27 C cancels the tie error at 27 C with the comparator's own
+    offset. What is left is the tie's drift to the corner's temperature and the comparator's
+    residual at 0 C or 85 C, taken here with the sign given.
+    """
+    trimmed = copy.copy(model)
+    trimmed.tie_error = model.tie_error - inputs["tie_error_27c_lsb"] * model.lsb
+    trimmed.offset = sign * inputs["offset_residual_mv"] * 1e-3
+    return trimmed

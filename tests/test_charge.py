@@ -187,3 +187,42 @@ def test_command_line_prints_one_code_per_line():
     codes = [int(line) for line in lines]
     assert codes == sorted(codes)
     assert all(0 <= code <= 1023 for code in codes)
+
+
+def test_r_leakage_moves_the_msb_transition_by_its_charge():
+    from model.charge import Leakage
+    current = -20e-9
+    model = SarModel.ideal(UNIT, VDD, leakage=Leakage(r_current=current))
+    base = SarModel.ideal(UNIT, VDD).transitions()[511]
+    # R floats from the end of the tie, half a period before the first decision
+    expected = current * model.clock_period / 2 / (32 * UNIT)
+    assert model.transitions()[511] - base == pytest.approx(expected, rel=1e-6)
+
+
+def test_waiting_unit_leakage_onto_s_reaches_the_first_decision():
+    from model.charge import Leakage
+    onto_s = {"u3": 10e-9}
+    model = SarModel.ideal(UNIT, VDD, leakage=Leakage(kept_onto_s=onto_s))
+    base = SarModel.ideal(UNIT, VDD).transitions()[511]
+    expected = -10e-9 * model.clock_period / (32 * UNIT)
+    assert model.transitions()[511] - base == pytest.approx(expected, rel=1e-6)
+
+
+def test_kept_injection_matches_kept_leakage():
+    charge = -32 * UNIT * LSB
+    by_injection = SarModel.ideal(UNIT, VDD, kept_injection={"u2": charge}).transitions()
+    by_leakage = SarModel.ideal(UNIT, VDD, leakage_kept={"u2": charge}).transitions()
+    assert np.allclose(by_injection, by_leakage)
+
+
+def test_trim_at_27_c_leaves_the_tie_drift_and_the_residual():
+    from model.blocks import after_trim
+
+    model = SarModel.ideal(UNIT, VDD, tie_error=1.5 * LSB)
+    inputs = {"tie_error_27c_lsb": 1.0, "offset_residual_mv": 0.2}
+    plus = after_trim(model, inputs, 1)
+    minus = after_trim(model, inputs, -1)
+
+    assert plus.tie_voltage() == pytest.approx(VDD / 2 + 0.5 * LSB)
+    assert (plus.offset, minus.offset) == pytest.approx((0.2e-3, -0.2e-3))
+    assert model.offset == 0 and model.tie_error == pytest.approx(1.5 * LSB)

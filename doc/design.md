@@ -22,7 +22,7 @@ discharged half so the tie lands at VDD/2.
 
 | Block | File | Contents |
 |---|---|---|
-| sar_sampler | circuits/sar_sampler.spice | 4 um TG from VIN to S, half-size anti-phase dummies on S, the same devices switched off on R |
+| sar_sampler | circuits/sar_sampler.spice | TG from VIN to S (NMOS 8 um / 0.13 um, PMOS 16 um / 0.35 um), anti-phase dummies on S, an off copy of the TG and dummies held on, on R |
 | sar_sigdac | circuits/sar_sigdac.spice | Cs with the 4-bit slope array, u2 to u6, the c0 to c4 chain, precharge, clear, dump, share and halving switches |
 | sar_refdac | circuits/sar_refdac.spice | C_R0, the twins, the tie switches and the R-load replica |
 | sar_comparator | circuits/sar_comparator.spice | StrongARM latch, DEC latch cleared at each evaluation, DUMP_N, offset trim by a ratioed auxiliary pair |
@@ -31,8 +31,29 @@ discharged half so the tie lands at VDD/2.
 | sar10 | circuits/sar10.spice | the top level |
 
 Both DAC netlists are written by `circuits/gen/dac.py`, which keeps every unit and its twin
-electrically identical and gives every unit the same set of switch terminals (dummies where a
-function is absent) so their parasitic fraction is equal.
+electrically identical and gives every unit the same set of switch terminals, so their parasitic
+fraction is equal. A terminal that a unit lacks is a cparasitic of an off TG's capacitance rather
+than a device, and so is the junction that the one minimum precharge PMOS of every unit lacks
+against a scaled one.
+
+No MOS device on a unit or twin changes its inversion state when the unit is shared, whether the
+unit was kept or dumped. A dummy that does (an NMOS with its gate high sits without a channel at
+VDD and inverts at VDD/2) brings charge to S that its twin does not bring to R. The dump stack on
+each unit and the clear stack on each twin are one discharge stack of the same size. The dump gate
+falls through a long-channel pull-down into a load made equal for every unit by a MIM plate, so the
+channel drains to ground, and a PMOS on the unit, whose gate rises after the dump, cancels the
+overlap charge that is left. That PMOS is off at every voltage a floating unit takes.
+
+| Effect | Figure at tt / ss_cold / ff_hot | Bench |
+|---|---|---|
+| Share error per unit weight, kept plus dumped | -0.009 / -0.010 / +0.011 fC | `injection` |
+| Same, chain unit c0 with c1 | +0.067 / +0.045 / +0.28 fC | `injection` |
+| Sampler injection on S at VDD/16 and 15 VDD/16 | +0.03 and +0.13 / +0.14 and +0.26 / +0.24 and +0.41 fC | `sampler` |
+| Tie against VDD/2 | +0.30 / +0.21 / -0.30 LSB | `tie` |
+
+The chain figure holds c0's own precharge injection (about 0.11 fC, because c0 carries the same
+precharge PMOS as u2 at a sixteenth of the capacitance) and, at ff_hot, leakage while c1 waits at
+ground. All are schematic figures from `signoff sim` runs of these benches.
 
 ## Conversion
 
@@ -68,6 +89,24 @@ In ngspice the logic runs through d_cosim with Verilator. `make logic` builds
 which has one input vector {dec, rst_n, clk} and one 27-bit output vector. The ngspice shim
 indexes vectors MSB first and shifts a 32-bit integer, so no vector may reach 32 bits. Bridges
 switch at VDDD/2 with 20 ps input delay, 100 ps model delay and 100 ps output edges.
+
+## Charge model
+
+The model benches (`linearity`, `sndr`, `noise`) build the charge model at their corner from the
+capacitance run and from block benches run on the same netlist. Besides the tie, the sampler
+injection and the comparator offset, it takes:
+
+| Bench | Figures | In the model |
+|---|---|---|
+| `injection` | share error per unit weight (binary units) and of a chain unit | the binary figure times the weight, the same on the kept and the dumped branch of each unit |
+| `leakage` | currents of a waiting kept and dumped u2 and u6 and what they put on S, of their waiting twins, and of S and R at VIN = 0, VDD/2, VDD | per unit, interpolated over the weight; S and R against VIN, over each node's floating time |
+| `sampler_thd` | HD2 to HD5 of the SNDR sine | added to the sampled sine (`sndr` only) |
+
+Timing follows the conversion table above: S floats from the sampling instant, R from the end of
+the tie, decision n falls n periods after sampling and its unit is shared half a period later. The
+injection bench gives only the sum of a kept and a dumped unit, so how that charge splits between
+the branches, which acts like a weight error, is not in the model. Chain units below c0 get no
+leakage.
 
 ## Simulation time
 
