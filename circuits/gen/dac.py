@@ -31,25 +31,31 @@ C_TERMINAL = 1.85 * W_TG       # fF per absent terminal per unit weight
 
 # sampling capacitor and C_R0, alike: whole units plus a trim plate in fF.
 # S samples VIN with 32 unit node capacitances at tt and slope code 8 (1106.9 fF, capacitance run).
-CS_UNITS = 28
-CS_TRIM = 4.8
+# The comparator's inputs carry about 31 fF each (16u / 0.4u pair and its kick capacitor), which
+# took one unit less and a larger plate on both S and R.
+CS_UNITS = 27
+CS_TRIM = 9.83
 
 # tie balance, tuned with the tie bench at tt, ss_cold and ff_hot
 PARTNER_UNITS = 32
-# The comparator's INN in reset, on the charged half of the tie, is mirrored on the replica by a
-# PMOS gate to VDDA of the same gate area: it takes up from 0 to VDD/2 what INN gives up from VDD
-# to VDD/2, at every corner. Retune this width alone (L 0.13u) when the input pair changes. With the
-# present comparator the corners spread least with none (tie bench: 4 um moved ss_cold by -1.2 LSB
-# and ff_hot by -1.5), and the replica plate holds the balance.
+# The comparator's INN in reset, on the charged half of the tie, is mirrored on the replica. Its
+# kick capacitor (cap_cmim, CLK low during the tie) gets a copy of the same size. Its input gate
+# could be mirrored by a PMOS gate to VDDA of the same area, but that widens the corner spread
+# (1 um at L 0.4u moved tt by -1.0 LSB and ff_hot by -1.1 LSB, tie bench), so the gate's charge
+# is taken off C_R0 with Cs instead (above).
 COMPARATOR_LOAD_W = 0.0
+COMPARATOR_LOAD_L = 0.4
+COMPARATOR_LOAD_FINGERS = 8
+COMPARATOR_KICK = 2.9
 REPLICA = dict(tie_w=1.0, wire=4.0)
 # The charged half of the tie was heavy in MIM and the discharged half in junctions, which move
 # apart over process and temperature. Off TG fingers (L 0.35u) on the partner give the charged half
 # junctions in place of a MIM plate: 180 of them took the spread of the tie bench between ss_cold and
-# ff_hot from 1.96 to 0.51 LSB. The replica's MIM plate (fF) then trims the tie, about -0.2 LSB per fF,
-# and the partner's plate, about +0.2 LSB per fF, is not needed.
+# ff_hot from 1.96 to 0.51 LSB. A MIM plate on the replica (fF) trims the tie by about -0.2 LSB per fF
+# and one on the partner by about +0.2 LSB per fF. Neither is needed with the present comparator:
+# the tie bench gives +0.28, -0.05 and -0.14 LSB at tt, ss_cold and ff_hot.
 PARTNER_JUNCTION = 180
-REPLICA_PLATE = 13.6
+REPLICA_PLATE = 0.0
 PARTNER_PLATE = 0.0
 # the sampler's off copy on R, mirrored on the replica (circuits/sar_sampler.spice)
 SAMPLER = dict(wn=8.0, ln=0.13, wp=16.0, lp=0.35, dummy_n=9.0, dummy_p=14.0)
@@ -295,8 +301,12 @@ def refdac():
     o += tg("LD_TIE", "load", "R", "TIE", "tie_b", r["tie_w"], L_TG)
 
     if COMPARATOR_LOAD_W > 0:
-        o.append("* comparator input, the one value to retune when the comparator changes")
-        o.append(mos("LD_CMP", "VDDA", "load", "VDDA", "p", COMPARATOR_LOAD_W, 0.13))
+        o.append("* comparator input gate, retuned when the comparator changes")
+        o.append(mos("LD_CMP", "VDDA", "load", "VDDA", "p", COMPARATOR_LOAD_W, COMPARATOR_LOAD_L,
+                     COMPARATOR_LOAD_FINGERS))
+    if COMPARATOR_KICK > 0:
+        o.append("* copy of the comparator's kick capacitor on INN, whose CLK end is low during the tie")
+        o.append(f"XCLK load VSS cap_cmim w={fmt(COMPARATOR_KICK)}u l={fmt(COMPARATOR_KICK)}u")
     o.append("* sampler off copy on R")
     smp = SAMPLER
     o.append(mos("LD_SMPn", "load", "VSS", "load_vin", "n", smp["wn"], smp["ln"], int(smp["wn"])))
