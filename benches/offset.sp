@@ -54,7 +54,13 @@ save dec xdut.outm xdut.outp
 * A step counts only once the latch outputs have split to 90% of the supply. In an undecided
 * step the measure fails, and because its value is used below, the whole run is void instead
 * of counting the step as S < R.
+* Each step stops as soon as one latch output is below 5% of the supply, which takes 4 to 6 ns,
+* and otherwise runs to 30 ns. The decision is read from the latch outputs at that point, since
+* DEC follows them a few hundred ps later.
 let settled = 0.9 * supply
+let floor = 0.05 * supply
+stop when v(xdut.outm) < $&floor
+stop when v(xdut.outp) < $&floor
 let slowest = 0
 * The window sits 30 uV off centre, so that no step lands exactly on the balance point of a
 * mismatch-free run, where the latch would never split.
@@ -74,7 +80,7 @@ while step < 11
   if decided > slowest
     let slowest = decided
   end
-  if v(dec)[last] > supply / 2
+  if v(xdut.outp)[last] > v(xdut.outm)[last]
     let high = middle
   else
     let low = middle
