@@ -7,14 +7,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import build_model, corner_from_environment, run_bench  # noqa: E402
+from model.blocks import capacitance_model, corner_from_environment, run_bench  # noqa: E402
 from model.noise import comparator_noise, ktc_sigma, root_sum_square  # noqa: E402
 
 
 def main():
     corner = corner_from_environment("noise")
 
-    model, _ = build_model(corner.header, corner.netlist, corner.folder, corner.vdd, corner.cap)
+    # A static offset does not change the noise, so only the arrays' capacitances are needed.
+    model, _ = capacitance_model(corner.header, corner.netlist, corner.folder, corner.vdd, corner.cap)
     comparator, integration = comparator_noise(corner.header, corner.netlist, corner.folder)
 
     # the last decision has the largest referral factor

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.charge import Leakage, SarModel, UNIT_NAMES, UNIT_SIZES, TWIN_NAMES
+from model.charge import Leakage, SarModel, UNIT_NAMES, UNIT_SIZES, TWIN_NAMES, injection_function
 from model.netlist import NOMINAL_SLOPE, SLOPE_NODES, TOP, node_capacitance, parse_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,39 +148,39 @@ def comparator_offsets(header, netlist, folder):
     return figures["offset_nominal_mv"], residual
 
 
-def build_model(header, netlist, folder, vdd, cap_corner):
-    """The charge model with this corner's capacitances, tie, sampler injection and offset.
-
-    The model's offset is the comparator's at the nominal trim code, as in a converter run
-    without mismatch. The offset left after trim is returned with the other inputs.
-    """
+def capacitance_model(header, netlist, folder, vdd, cap_corner):
+    """The charge model from the node capacitances of the arrays alone, with those capacitances."""
     subcircuits = parse_netlist(netlist)
     route = node_capacitance(subcircuits[TOP], cap_corner) if TOP in subcircuits else {}
     route = {"s": route.get("s", 0.0), "r": route.get("r", 0.0)}
     caps = node_capacitances(header, netlist, folder, vdd, route)
 
     # unselected slope halves join S after sampling, at VDD/2
-    c_hold = caps["s"] - caps["s_track"]
+    model = SarModel(cs=caps["s_track"], c_hold=caps["s"] - caps["s_track"],
+                     units=[caps[name] for name in UNIT_NAMES], twins=[caps[name] for name in TWIN_NAMES],
+                     c_r0=caps["r"], vdd=vdd)
+    return model, caps
 
+
+def build_model(header, netlist, folder, vdd, cap_corner):
+    """The charge model with this corner's capacitances, tie, sampler injection and offset.
+
+    The model's offset is the comparator's at the nominal trim code, as in a converter run
+    without mismatch. The offset left after trim is returned with the other inputs.
+    """
+    model, caps = capacitance_model(header, netlist, folder, vdd, cap_corner)
     ties = block_figures("tie", header, netlist, folder, ["tie_error_lsb", "tie_error_27c_lsb"])
-    tie = ties["tie_error_lsb"]
     injection = block_figures("sampler", header, netlist, folder, ["injection_low_fc", "injection_high_fc"])
     offset_mv, residual_mv = comparator_offsets(header, netlist, folder)
-    lsb = vdd / 1024
-    model = SarModel(
-        cs=caps["s_track"], c_hold=c_hold,
-        units=[caps[name] for name in UNIT_NAMES], twins=[caps[name] for name in TWIN_NAMES],
-        c_r0=caps["r"], vdd=vdd, offset=-offset_mv * 1e-3,
-        sampler_injection=[(vdd / 16, injection["injection_low_fc"] * 1e-15),
-                           (15 * vdd / 16, injection["injection_high_fc"] * 1e-15)])
+
+    model.offset = -offset_mv * 1e-3
+    model.sampler_injection = injection_function([(vdd / 16, injection["injection_low_fc"] * 1e-15),
+                                                  (15 * vdd / 16, injection["injection_high_fc"] * 1e-15)])
     # the tie voltage is taken from the tie bench rather than from linear capacitances
-    model.tie_error = vdd / 2 + tie * lsb - model.tie_voltage()
+    model.tie_error = vdd / 2 + ties["tie_error_lsb"] * model.lsb - model.tie_voltage()
     dac = add_dac_effects(model, header, netlist, folder, vdd)
-    return model, {**dac, "offset_mv": offset_mv, "offset_residual_mv": residual_mv, "tie_error_lsb": tie,
-                   "tie_error_27c_lsb": ties["tie_error_27c_lsb"], **injection,
+    return model, {**dac, **ties, **injection, "offset_mv": offset_mv, "offset_residual_mv": residual_mv,
                    "c_s_ff": caps["s"] * 1e15, "c_r_ff": caps["r"] * 1e15, "c_u2_ff": caps["u2"] * 1e15}
-
-
 
 
 # Charges and currents of the DAC switches, from the injection and leakage benches
