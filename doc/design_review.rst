@@ -148,6 +148,21 @@ Review of the first cut
      - Failing case
      - Fix
      - Covered by
+   * - DR13
+     - high
+     - C(S)/Cs grows from 1.00 at the MSB decision to 2.09 at the last, so a comparator offset
+       moves the last bit's transitions 2.09 times as far as the mid-scale one. The ideal model
+       at 1.08 V gives 0.52 LSB of DNL for 0.5 mV and a missing code for 1 mV. The linearity and
+       sndr benches set the offset to zero.
+     - The offset trim holds the residual to 0.21 mV over temperature. The linearity and sndr
+       benches run the ``trim`` bench on the same netlist and take the worse residual at 0 C and
+       85 C with both signs. The tie error enters every decision as an offset does, so the model
+       trims it at 27 C with the comparator's own and keeps its drift to the corner's
+       temperature.
+     - pytest of the factor (1 mV gives 1.037 LSB of DNL and one missing code, 0.5 mV half of
+       it) and of the tie acting as an offset; ``linearity`` and ``sndr`` benches (they print
+       ``offset_residual_mv``). The ``noise`` bench does not use the offset, which does not
+       change noise.
    * - DR14
      - high
      - The dump dummy on each unit (an NMOS with its gate high at rest) inverted only when a kept
@@ -175,3 +190,33 @@ Review of the first cut
      - The sampler's off copy on R leaked about 15 nA toward VIN at ff_hot from the tie onward.
      - PMOS at L = 0.35 um (0.43 nA/um), NMOS kept at 0.13 um (1.2 nA/um).
      - ``leakage`` bench: S and R against VIN, in the model.
+   * - DR18
+     - medium
+     - The offset and trim benches stopped each bisection step 6 ns after the clock edge, so an
+       undecided comparator read as S < R.
+     - Every step runs until one latch output is below 5% of the supply, at most 30 ns. A step
+       whose outputs have not split to 90% by then fails a measure that the figures use, which
+       voids the run.
+     - ``offset`` and ``trim`` benches. An undecided step was seen to void the run when the
+       integration step was lengthened to 1 ns.
+   * - DR19
+     - high
+     - One conversion of sar10 from reset cost 256 s of CPU and the whole ``.ci/run`` about 450
+       CPU-minutes.
+     - xtrtol = 7 in every whole-converter deck, fewer devices (comparator 111 to 67 MOS, DACs
+       451 to 345, drivers 260 to 202), the ramp's conversions as parallel runs from reset, a
+       cheaper capacitance and tie run, offset and trim steps that stop at the decision.
+     - ``make benchmark`` (one conversion at tt, CPU and MOS count) and the CPU total that
+       ``.ci/run`` prints, both in the README. The 60 s and 150 CPU-minute budgets are not met
+       yet.
+   * - DR20
+     - medium
+     - Capacitor mismatch alone leaves little room under the DNL row; the first cut's model was
+       already at 0.998 LSB at tt with about 0.2 to 0.5 LSB of systematic DNL.
+     - The ``linearity`` bench prints the model's draw-free DNL at its corner
+       (``dnl_draw_free_lsb``). The tie error, the largest systematic term at first, is now
+       trimmed with the offset. The next term is the share error of about -0.01 fC per unit
+       weight (``injection`` bench), which gives 0.29 LSB at code 511 at tt; the unit is not
+       resized until that is removed.
+     - ``linearity`` bench at every corner.
+
