@@ -4,7 +4,7 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/sar_logic.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all deps dac logic logic-bench tables test signoff ramp plots clean
+.PHONY: all deps dac logic logic-bench tables test signoff ramp benchmark plots clean
 
 all: logic tables
 
@@ -44,6 +44,12 @@ deps:
 ramp: logic
 	signoff sim signoff/sar.toml ramp --corner tt
 	cat build/signoff/sar.sim.ramp/spec/ramp/tt/codes.txt
+
+# simulator benchmark: one conversion from reset at tt, its CPU time and the converter's MOS count
+benchmark: logic
+	/usr/bin/time -o $(BUILD)/benchmark.time -f "%U %S" signoff sim signoff/sar.toml one_conversion --corner tt -j 2
+	@awk '{ printf "cpu_s = %.1f (signoff and ngspice, user plus system)\n", $$1 + $$2 }' $(BUILD)/benchmark.time
+	@python3 circuits/mos_count.py sar10 | tail -1
 
 # pytest exits 5 when it collects nothing: said plainly, and a failure like any other
 test: logic

@@ -1,0 +1,71 @@
+* One sar10 conversion from reset: the simulator benchmark
+.model sar_logic_cosim d_cosim simulation="$ROOT/build/logic/sar_logic.so" delay=100p
+* input at the centre of code 341 (0101010101), so every bit toggles against its neighbour
+.param vx={vdd*341.5/1024}
+
+* supplies ramp up from zero, and the run starts from there rather than an operating point
+VDDA vdda 0 pwl(0 0 5n {vdd})
+VDDD vddd 0 pwl(0 0 5n {vddd})
+
+* 16 MHz clock and reset, through 1 kOhm with 200 ps edges
+VCLK clk_src 0 pulse(0 {vddd} 10n 200p 200p 31.05n 62.5n)
+RCLK clk_src clk 1k
+VRST rst_src 0 pwl(0 0 40n 0 40.5n {vddd})
+RRST rst_src rst_n 1k
+
+* input through 2 kOhm
+VIN vin_src 0 {vx}
+RIN vin_src vin 2k
+
+* trims at their nominal codes (offset 128, slope 8)
+RT0 ofs0 0 1k
+RT1 ofs1 0 1k
+RT2 ofs2 0 1k
+RT3 ofs3 0 1k
+RT4 ofs4 0 1k
+RT5 ofs5 0 1k
+RT6 ofs6 0 1k
+RT7 ofs7 vdda 1k
+RS0 slp0 0 1k
+RS1 slp1 0 1k
+RS2 slp2 0 1k
+RS3 slp3 vdda 1k
+
+XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
+
+* xtrtol=7 keeps the truncation tolerance that the XSPICE devices would otherwise lower to 1
+.options method=gear reltol=1e-4 xtrtol=7
+.tran 4n 1044n uic
+.control
+save vdda xadc.s xadc.r xadc.cmpclk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid
+run
+meas tran vdd_run find v(vdda) at=10n
+let h = vdd_run/2
+
+* S - R as each of the ten decisions is clocked
+foreach k 1 2 3 4 5 6 7 8 9 10
+  meas tran s_$k find v(xadc.s) when v(xadc.cmpclk)=h rise=$k
+  meas tran r_$k find v(xadc.r) when v(xadc.cmpclk)=h rise=$k
+  let mv = (s_$k - r_$k)*1e3
+  echo "sr{$k}_mv = $&mv"
+end
+
+* the first code after reset is out with DVALID low at the next cycle 14
+meas tran b0 find v(d0) at=1040n
+meas tran b1 find v(d1) at=1040n
+meas tran b2 find v(d2) at=1040n
+meas tran b3 find v(d3) at=1040n
+meas tran b4 find v(d4) at=1040n
+meas tran b5 find v(d5) at=1040n
+meas tran b6 find v(d6) at=1040n
+meas tran b7 find v(d7) at=1040n
+meas tran b8 find v(d8) at=1040n
+meas tran b9 find v(d9) at=1040n
+meas tran bv find v(dvalid) at=1040n
+let code = (b0 gt h) + 2*(b1 gt h) + 4*(b2 gt h) + 8*(b3 gt h) + 16*(b4 gt h) + 32*(b5 gt h) + 64*(b6 gt h) + 128*(b7 gt h) + 256*(b8 gt h) + 512*(b9 gt h)
+let valid = bv gt h
+echo "code = $&code"
+echo "dvalid = $&valid"
+.endc
+.end
