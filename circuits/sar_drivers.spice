@@ -35,6 +35,28 @@ XMNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends sar_drv_nor2
 
+* dump gate of one unit: high while the pulse is on, the previous unit is shared and this one is not
+.subckt sar_drv_dump PULSEB PREVB SHARE_EN DUMP VDDA VSS
+* three PMOS in series at 2 um rise DUMP in about 0.15 ns; the pulse's device sits at the output
+XMPA N1 SHARE_EN VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB N2 PREVB N1 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPC DUMP PULSEB N2 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* minimum pull-downs: DUMP falls in about 0.5 ns, to limit the charge the dump device leaves on its unit
+XMNA DUMP SHARE_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNB DUMP PREVB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNC DUMP PULSEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends sar_drv_dump
+
+* share gate of one unit, driving its line directly
+.subckt sar_drv_share SEB DUMP SHARE VDDA VSS
+* two PMOS in series at 3 um match the 2 um output inverter they replace; DUMP sits at the output
+* so the share follows the dump gate's own fall
+XMPA N1 SEB VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPB SHARE DUMP N1 VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNA SHARE SEB VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNB SHARE DUMP VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+.ends sar_drv_share
+
 * one-shot delay: a weak long-channel pull-down ramps a 31 fF cap_cmim
 .subckt sar_drv_ramp A Y VDDA VSS
 XMP Y A VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -54,17 +76,12 @@ XI2 N1 Y VDDA VSS sar_drv_inv wp=2u wn=1u
 * dump and share of one unit
 * The unit is armed while the previous unit is shared and this one is not. Its share waits for
 * the dump gate itself to fall, so the two never overlap even when a late decision is cut short
-* by the end of the high phase.
-.subckt sar_drv_unit PULSE PREV SHARE_EN DUMP SHARE VDDA VSS
-XIS SHARE_EN SEB VDDA VSS sar_drv_inv
-XNA PULSE PREV SEB DB VDDA VSS sar_drv_nand3
-* slow fall to limit the charge the dump device leaves on its unit
-* minimum NMOS pull-down: DUMP falls in about 0.5 ns, PMOS 1 um rises it in about 0.1 ns
-XID DB DUMP VDDA VSS sar_drv_inv wp=1u wn=0.15u l=0.13u
+* by the end of the high phase. SEB also arms the next unit.
+.subckt sar_drv_unit PULSEB PREVB SHARE_EN SEB DUMP SHARE VDDA VSS
+XIS SHARE_EN SEB VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+XD PULSEB PREVB SHARE_EN DUMP VDDA VSS sar_drv_dump
 XWD DUMP VSS cparasitic c=3f
-XNS SEB DUMP SB VDDA VSS sar_drv_nor2
-XBS SB SHB VDDA VSS sar_drv_inv
-XBO SHB SHARE VDDA VSS sar_drv_inv wp=2u wn=1u
+XS SEB DUMP SHARE VDDA VSS sar_drv_share
 XWS SHARE VSS cparasitic c=5f
 .ends sar_drv_unit
 
@@ -85,14 +102,15 @@ XC2 CLKB CLKI VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
 * driven gate line, so the sampling switch, precharges and clears all open at the sampling edge
 * before hold and tie can close, and hold opens before any of them close again
 XTN TRACK HOLDN TONB VDDA VSS sar_drv_nand2
-XTS1 TONB SB1 VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+* SB1 and SBX are the two polarities of the track window: each line takes one inverter from
+* the polarity it needs, so all four open within one stage of each other
+XTS1 TONB SB1 VDDA VSS sar_drv_inv wp=2.4u wn=1.2u
 XTS2 SB1 SAMPLE_B VDDA VSS sar_drv_inv wp=2u wn=1u
-XTS3 SB1 SBX VDDA VSS sar_drv_inv
+XTS3 SB1 SBX VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
 XTS4 SBX SAMPLE VDDA VSS sar_drv_inv wp=2u wn=1u
-XTP TONB PRE_B VDDA VSS sar_drv_buf
-XTR TONB RPRE_B VDDA VSS sar_drv_buf
-XTC1 TONB TON VDDA VSS sar_drv_inv
-XTC2 TON CLR VDDA VSS sar_drv_buf
+XTP SB1 PRE_B VDDA VSS sar_drv_inv wp=2u wn=1u
+XTR SB1 RPRE_B VDDA VSS sar_drv_inv wp=2u wn=1u
+XTC SBX CLR VDDA VSS sar_drv_inv wp=2u wn=1u
 XH1 TRACK CLR HOLDB VDDA VSS sar_drv_nor2
 XH3 HOLDB HOLD VDDA VSS sar_drv_buf
 XH4 HOLD HOLDN VDDA VSS sar_drv_inv
@@ -123,18 +141,21 @@ XP0 DUMP_N DECI VDDA VSS sar_drv_inv
 XP1 DECI PR VDDA VSS sar_drv_ramp
 XP2 PR PD2 VDDA VSS sar_drv_inv
 XP3 PD2 PDB VDDA VSS sar_drv_inv
-XPN DECI PDB K1 PULSEB VDDA VSS sar_drv_nand3
-XPI PULSEB PULSE VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+XPN DECI PDB K1 PULSEB1 VDDA VSS sar_drv_nand3
+XPI PULSEB1 PULSE VDDA VSS sar_drv_inv wp=1.2u wn=0.6u
+* PULSEB fans out to the nine dump gates, about 20 um of gate
+XPB PULSE PULSEB VDDA VSS sar_drv_inv wp=4u wn=2u
 
 * dump and share of each unit
-XU2 PULSE CMP_EN SHARE_EN2 DUMP2 SHARE2 VDDA VSS sar_drv_unit
-XU3 PULSE SHARE_EN2 SHARE_EN3 DUMP3 SHARE3 VDDA VSS sar_drv_unit
-XU4 PULSE SHARE_EN3 SHARE_EN4 DUMP4 SHARE4 VDDA VSS sar_drv_unit
-XU5 PULSE SHARE_EN4 SHARE_EN5 DUMP5 SHARE5 VDDA VSS sar_drv_unit
-XU6 PULSE SHARE_EN5 SHARE_EN6 DUMP6 SHARE6 VDDA VSS sar_drv_unit
-XU7 PULSE SHARE_EN6 SHARE_EN7 DUMP7 SHARE7 VDDA VSS sar_drv_unit
-XU8 PULSE SHARE_EN7 SHARE_EN8 DUMP8 SHARE8 VDDA VSS sar_drv_unit
-XU9 PULSE SHARE_EN8 SHARE_EN9 DUMP9 SHARE9 VDDA VSS sar_drv_unit
-XU10 PULSE SHARE_EN9 SHARE_EN10 DUMP10 SHARE10 VDDA VSS sar_drv_unit
+XCE CMP_EN CMP_ENB VDDA VSS sar_drv_inv
+XU2 PULSEB CMP_ENB SHARE_EN2 SEB2 DUMP2 SHARE2 VDDA VSS sar_drv_unit
+XU3 PULSEB SEB2 SHARE_EN3 SEB3 DUMP3 SHARE3 VDDA VSS sar_drv_unit
+XU4 PULSEB SEB3 SHARE_EN4 SEB4 DUMP4 SHARE4 VDDA VSS sar_drv_unit
+XU5 PULSEB SEB4 SHARE_EN5 SEB5 DUMP5 SHARE5 VDDA VSS sar_drv_unit
+XU6 PULSEB SEB5 SHARE_EN6 SEB6 DUMP6 SHARE6 VDDA VSS sar_drv_unit
+XU7 PULSEB SEB6 SHARE_EN7 SEB7 DUMP7 SHARE7 VDDA VSS sar_drv_unit
+XU8 PULSEB SEB7 SHARE_EN8 SEB8 DUMP8 SHARE8 VDDA VSS sar_drv_unit
+XU9 PULSEB SEB8 SHARE_EN9 SEB9 DUMP9 SHARE9 VDDA VSS sar_drv_unit
+XU10 PULSEB SEB9 SHARE_EN10 SEB10 DUMP10 SHARE10 VDDA VSS sar_drv_unit
 
 .ends sar_drivers
