@@ -87,18 +87,23 @@ def node_capacitances(header, netlist, folder, vdd, route):
     # the slope halves float once hold opens, so they get a DC path too
     probes += "\n" + "\n".join(f"RH{bit}{half} xsig.{node} mid 1G"
                                  for bit, pair in SLOPE_NODES.items() for half, node in zip("ab", pair))
-    # S and R alone, then every unit and twin at once: with every switch open the units couple
-    # to each other and to S and R only through off-switch overlap, well under 1% of a unit
+    # S and R in one run, R a quarter period behind, so that each node's coupling to the other
+    # adds in quadrature and changes its magnitude by about (C_SR/C_S)^2 / 2. Then every unit
+    # and twin at once: with every switch open the units couple to each other and to S and R
+    # only through off-switch overlap, well under 1% of a unit.
     index = {name: k for k, name in enumerate(nodes)}
-    groups = [["s"], ["r"], list(UNIT_NAMES) + list(TWIN_NAMES)]
+    groups = [["s", "r"], list(UNIT_NAMES) + list(TWIN_NAMES)]
+    # Each run starts from a reset circuit, because a solution left by the run before steers
+    # source stepping to a slightly different point on the floating nodes (0.04% on R).
     runs = []
     for group in groups:
+        runs += ["reset"] if runs else []
         runs += [f"alter @ia{index[name]}[acmag]=1" for name in group]
+        runs += [f"alter @ia{index['r']}[acphase]=90"] if "r" in group else []
         runs.append("ac lin 1 100meg 100meg")
         runs += [f"let c = 1/(2*pi*1e8*mag(v({nodes[name]})))\necho \"cap {name} $&c\"" for name in group]
-        runs += [f"alter @ia{index[name]}[acmag]=0" for name in group]
     # S once more with the unselected slope halves held off: the capacitance that samples VIN
-    runs += ["alter vhold dc=0", f"alter @ia{index['s']}[acmag]=1", "ac lin 1 100meg 100meg",
+    runs += ["reset", "alter vhold dc=0", f"alter @ia{index['s']}[acmag]=1", "ac lin 1 100meg 100meg",
              "let c = 1/(2*pi*1e8*mag(v(s)))", 'echo "cap s_track $&c"']
     runs = "\n".join(runs)
     deck = f"""* node capacitances of the arrays in the hold state
@@ -114,6 +119,9 @@ XCMP s r 0 0 0 0 0 0 0 0 vdda dec dump_n vdda 0 sar_comparator
 XWS s 0 cparasitic c={route["s"]:.4e}
 XWR r 0 cparasitic c={route["r"]:.4e}
 {probes}
+* Direct Newton and both gmin stepping methods fail on this circuit every time, and source
+* stepping finds the same point on its own in a tenth of the time.
+.options noopiter gminsteps=0
 .control
 {runs}
 .endc
