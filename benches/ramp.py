@@ -21,7 +21,7 @@ CLOCK_DELAY_NS = 10.0
 
 # Each level is converted from reset in its own single-thread ngspice run, three at a time.
 # Signoff counts this bench as one core, so we keep the oversubscription small; three runs hold
-# the ramp at tt under 10 minutes of wall time.
+# the ramp at tt under 10 minutes of wall time on a loaded 8-core machine.
 PARALLEL_RUNS = 3
 
 
@@ -31,26 +31,23 @@ def ramp_codes():
     return [round(FIRST_CODE + k * step) for k in range(POINTS)]
 
 
-def converter_deck(header, netlist, logic, vdd, period_ns, level, conversions):
-    """Deck running sar10 from reset through one or two conversions of one level."""
+def converter_deck(header, netlist, logic, vdd, period_ns, level):
+    """Deck running sar10 from reset through one conversion of one level."""
     high_ns = period_ns / 2 - 0.2
     first_edge = CLOCK_DELAY_NS + period_ns
-    frame = 16 * period_ns
 
     # the first conversion after reset is out at cycle 15 of the next frame, with DVALID low
-    strobes = [first_edge + 15 * period_ns + k * frame + period_ns / 2 for k in range(conversions)]
-    stop = strobes[-1] + 1.0
+    strobe = first_edge + 15 * period_ns + period_ns / 2
 
     trims = "\n".join(
         [f"RT{b} ofs{b} {'vdda' if b == 7 else '0'} 1k" for b in range(8)]
         + [f"RS{b} slp{b} {'vdda' if b == 3 else '0'} 1k" for b in range(4)])
     measures = "\n".join(
-        "\n".join(f"meas tran b{b} find v(d{b}) at={t:.3f}n" for b in range(10))
-        + f"\nmeas tran bv find v(dvalid) at={t:.3f}n\n"
-        + "let code = " + " + ".join(f"{1 << b}*(b{b} gt h)" for b in range(10)) + "\n"
-        + "let valid = bv gt h\n"
-        + f'echo "ramp_result {k} $&code $&valid"'
-        for k, t in enumerate(strobes))
+        [f"meas tran b{b} find v(d{b}) at={strobe:.3f}n" for b in range(10)]
+        + [f"meas tran bv find v(dvalid) at={strobe:.3f}n",
+           "let code = " + " + ".join(f"{1 << b}*(b{b} gt h)" for b in range(10)),
+           "let valid = bv gt h",
+           'echo "ramp_result $&code $&valid"'])
     return f"""* sar10 from reset on one DC level
 .include {header}
 .include {netlist}
@@ -70,7 +67,7 @@ XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
 .options method=gear reltol=1e-4 xtrtol=7
-.tran 4n {stop:.3f}n uic
+.tran 4n {strobe + 1:.3f}n uic
 .control
 save vdda d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid
 run
@@ -81,26 +78,20 @@ let h = {vdd / 2}
 """
 
 
-def converter_codes(log, count):
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"ramp_result (\d+) (\S+) (\S+)\s*$", line.strip())
-        if match:
-            found[int(match.group(1))] = (int(round(float(match.group(2)))), float(match.group(3)) > 0.5)
-    if sorted(found) != list(range(count)):
-        raise BenchError(f"converter run printed {len(found)} of {count} results")
-    return [found[k] for k in range(count)]
+def converter_codes(log):
+    """Code and DVALID of the run's one conversion."""
+    match = re.search(r"^ramp_result (\S+) (\S+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise BenchError("converter run printed no result")
+    return int(round(float(match.group(1)))), float(match.group(2)) > 0.5
 
 
 def convert_level(corner, logic, period_ns, index, level):
-    """One level in its own run folder. The first level runs on into a second conversion of
-    the same input, whose code must come out with DVALID high."""
-    conversions = 2 if index == 0 else 1
+    """One level from reset in its own run folder."""
     folder = Path(corner.folder) / f"level{index}"
     folder.mkdir(exist_ok=True)
-    deck = converter_deck(corner.header, corner.netlist, logic, corner.vdd, period_ns, level, conversions)
-    log = run_ngspice(deck, str(folder), "ramp")
-    return converter_codes(log, conversions), log
+    deck = converter_deck(corner.header, corner.netlist, logic, corner.vdd, period_ns, level)
+    return converter_codes(run_ngspice(deck, str(folder), "ramp"))
 
 
 def main(argv=None):
@@ -117,19 +108,19 @@ def main(argv=None):
     ideal = ramp_codes()
     levels = [(code + 0.5) * lsb for code in ideal]
 
-    # level 0 with its two conversions first, the model's block runs in the same pool
+    # the model's block runs share the pool with the eight conversions
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        runs = [pool.submit(convert_level, corner, logic, args.period_ns, 0, levels[0])]
         built = pool.submit(build_model, corner.header, corner.netlist, corner.folder, corner.vdd, corner.cap)
-        runs += [pool.submit(convert_level, corner, logic, args.period_ns, k, level)
-                 for k, level in enumerate(levels) if k > 0]
+        runs = [pool.submit(convert_level, corner, logic, args.period_ns, k, level)
+                for k, level in enumerate(levels)]
         results = [run.result() for run in runs]
         model, inputs = built.result()
 
-    valid = [[flag for _, flag in codes] for codes, _ in results]
-    if any(flags[0] for flags in valid) or not valid[0][1]:
-        raise BenchError("DVALID does not follow reset: " + str(valid))
-    converted = [codes[0][0] for codes, _ in results]
+    # Every run shows the first conversion after reset, so DVALID must be low in each; the
+    # convert bench holds it high from the second conversion on.
+    if any(valid for _, valid in results):
+        raise BenchError("DVALID high on the first conversion after reset: " + str([valid for _, valid in results]))
+    converted = [code for code, _ in results]
     predicted = [int(code) for code in model.codes(levels)]
 
     rows = ["vin_v ideal transistors model difference"]
