@@ -68,13 +68,20 @@ In ngspice the logic runs through d_cosim with Verilator. `make logic` builds
 which has one input vector {dec, rst_n, clk} and one 27-bit output vector. The ngspice shim
 indexes vectors MSB first and shifts a 32-bit integer, so no vector may reach 32 bits. Bridges
 switch at VDDD/2 with 20 ps input delay, 100 ps model delay and 100 ps output edges.
+The shim keeps its output state in static memory, so two instances of one library in one run
+crash ngspice. The supply bench, which needs two converters in one run, gives the second a
+renamed copy of sar10 and sar_logic bound to its own copy of the library.
 
 ## Simulation time
 
-The kit's PSP model costs about 16 us per device per Newton iteration, and the whole converter
-(about 750 devices) takes a few thousand time points a conversion. The benches start from a
-supply ramp rather than an operating point (which took 40 s of gmin stepping), with gear
-integration, reltol = 1e-4 and a 4 ns maximum step. A looser reltol of 1e-3 halved the time but
-stopped with "timestep too small" at ss_cold in the middle of a decision, so it is not used.
-A convert run (six conversions) takes 24 to 28 minutes on one core, a ramp (nine) 38 minutes or
-more.
+The kit's PSP model costs about 10 to 16 us per device per Newton iteration, and the whole
+converter has 772 MOS (sampler 8, signal DAC 253, reference DAC 198, comparator 111, drivers
+202; `python3 circuits/mos_count.py`). The benches start from a supply ramp rather than an
+operating point (which took 40 s of gmin stepping), with gear integration, reltol = 1e-4,
+xtrtol = 7 and a 4 ns maximum step. ngspice would otherwise lower trtol to 1 because of the
+XSPICE devices. A looser reltol of 1e-3 stopped with "timestep too small" at ss_cold in the
+middle of a decision, so it is not used.
+
+`make benchmark` runs one conversion from reset at tt (the `one_conversion` deck) and prints its
+CPU time and the MOS count. The ramp converts each level from reset in its own single-thread
+run, three at a time, so its wall time is about a third of its CPU time.

@@ -94,6 +94,25 @@ slow edge costs many time steps, and each PSP device costs about 50 us a step. F
 from feedback of the driven gate lines (a non-overlap pair), and the one-shot is one weak
 inverter ramping a 30 fF capacitor.
 
+**Too many devices for the whole-converter runs.** The drivers had 260 MOS, a third of the
+converter. Each unit's dump gate was a 3-input NAND and an inverter and its share a NOR with two
+inverters, 18 MOS a unit. The dump gate is now one 3-input NOR of the pulse's complement, the
+previous unit's inverted share enable and the unit's own share enable, with minimum pull-downs
+so the gate still falls in about 0.5 ns. The share is one NOR sized to drive its line, with the
+dump gate at the output so the share still follows the dump gate's own fall. The inverted share
+enable, needed anyway, arms the next unit. The sampling switch, precharge and clear lines take
+one inverter each from whichever polarity of the track window they need. This leaves 202 MOS
+(circuits/mos_count.py). The `drivers` bench on the schematic gives:
+
+| Corner | Smallest gap (ns) | Sampling-edge skew (ns) | CPU (s) |
+|---|---|---|---|
+| tt | 0.247 (was 0.218) | 0.118 (was 0.071) | 169 (was 245) |
+| ss_cold | 0.398 | 0.191 | 155 |
+| ff_hot | 0.164 | 0.085 | 146 |
+
+The smallest gap is the track/hold pair at every corner; the dump-to-share gap at tt is 1.82 ns
+for an early decision and the dump pulse 2.41 ns, as before.
+
 ## Whole-converter runs
 
 **Timestep too small at ss_cold.** With reltol = 1e-3 the converter at ss_cold stopped at
@@ -103,6 +122,41 @@ the stale values of the last measures that worked, which is why every later conv
 to give 18; signoff voided both runs. Raising itl4 to 40 or lowering gmin did not help;
 reltol = 1e-4 ran through. Every whole-converter bench now runs at reltol = 1e-4, which takes
 about 2.4 times the time points.
+
+**XSPICE devices cut the truncation tolerance to 1.** ngspice lowers trtol from 7 to 1 as soon
+as a bridge or d_cosim instance is present, which nearly doubles the time points of a
+whole-converter run. Every whole-converter deck now sets xtrtol = 7 with gear and
+reltol = 1e-4. We compared it with the old setting on one conversion of code 341.5
+(0101010101) from reset, the `one_conversion` deck on the first-cut drivers, S - R taken as each
+of the ten decisions is clocked:
+
+| Corner | Setting | CPU (s) | Code | S - R at decisions 7 to 10 (mV) |
+|---|---|---|---|---|
+| tt | trtol 1 | 297 | 343 | -0.199, 2.061, 0.944, 0.403 |
+| tt | xtrtol 7 | 178 | 343 | -0.158, 2.101, 0.985, 0.445 |
+| ss_cold | trtol 1 | 291 | 343 | -0.102, 1.938, 0.927, 0.441 |
+| ss_cold | xtrtol 7 | 173 | 343 | -0.074, 1.967, 0.956, 0.470 |
+| ff_hot | trtol 1 | 247 | 346 | 1.920, -0.604, 0.599, -0.220 |
+| ff_hot | xtrtol 7 | 145 | 347 | 1.979, -0.544, 0.658, -0.159 |
+
+xtrtol = 7 moves S - R by +0.02 to +0.07 mV at every decision and corner (at most 0.06 LSB),
+and the shift is already there at decision 1, so it comes from the sampling edge rather than
+from the decisions. At tt and ss_cold every decision is the same. At ff_hot the last decision
+flips: its S - R sits within 0.02 mV of the comparator's threshold. Further runs at ff_hot
+bracket that threshold. trtol 1 with reltol 5e-5 gives -0.225 mV and code 346 (366 s), while
+xtrtol 2 (-0.205 mV, 267 s), xtrtol 4 (-0.187 mV, 193 s) and xtrtol 7 with reltol 5e-5
+(-0.194 mV, 233 s) all give 347. A decision that close to its threshold follows any setting, so
+we keep xtrtol = 7 and read the ff_hot flip as a 0.05 LSB move of one transition. Trap was not
+tried again; it stopped with "timestep too small" at ss_cold on node vin (2 kOhm and only
+junction capacitance) in the first cut.
+
+**The capacitance run spent 30 s in failed operating points.** At tt each of its four AC runs
+tried direct Newton and both gmin stepping methods, all failing, before source stepping found
+the point (38.6 s in all). Source stepping alone, from a reset circuit each time, finds the same
+point, and S and R now share one AC run with R's excitation a quarter period behind, so each
+node's coupling to the other adds in quadrature. Without the reset, the solution left by the run
+before moved R by 0.04%. The three runs give the same capacitances to six digits at tt and within
+2e-5 at ss_cold and ff_hot, in 7.2, 7.6 and 8.4 s (was 38.6, 10.0 and 7.1 s).
 
 **Capacitance run failed at ss_cold.** With hold open, the unselected slope halves float, and
 the operating point of the AC run found no solution at ss_cold. Fix: the halves get a 1 GOhm
