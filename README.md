@@ -76,12 +76,25 @@ Open rows, and the parts and faults not built yet, are listed with their reasons
 with it the offset sigma at tt is 18.1 mV (`signoff sim signoff/sar.toml offset --corner tt
 --samples 30`).
 
-The longest runs are the ramps, nine conversions of the whole converter on one core each. In
-that sign-off run, with every bench sharing 8 cores, the ramp at ff_hot took 38 minutes and the
-ramps at tt and ss_cold were still running when the bench's 40-minute time-out stopped them
-(now 80 minutes); the convert bench took 24 to 28 minutes a corner. The plan aimed at 10 minutes
-for the longest run, so that budget is missed by about five times. The whole `.ci/run` took
+The longest runs are the whole-converter benches. In that sign-off run, with every bench sharing
+8 cores, the ramp at ff_hot took 38 minutes, the ramps at tt and ss_cold ran past their 40-minute
+time-out, and the convert bench took 24 to 28 minutes a corner. The whole `.ci/run` took
 72 minutes on 8 cores (commit a650ace), of which 25 minutes were the planted faults.
+
+Since then the whole-converter decks keep ngspice's truncation tolerance at 7 (xtrtol), the
+drivers have 202 MOS instead of 260, and the ramp converts each level from reset in its own run,
+three at a time. On this machine, with other jobs running beside it:
+
+| Run (schematic, tt) | CPU | Wall time |
+|---|---|---|
+| one conversion from reset, first-cut drivers, trtol 1 | 297 s | |
+| the same with xtrtol = 7 | 178 s | |
+| `make benchmark`, 772 MOS, xtrtol = 7 | 174 s | |
+| `convert` bench, six conversions | 14.1 min | 14.2 min |
+| `ramp` bench, nine conversions in runs of one and two, three at a time | 26.2 min | 11.4 min |
+
+The aim is 60 s of CPU a conversion, which needs fewer devices in the DACs and the comparator
+as well. Bench time-outs (`minutes` in signoff/sar.toml) are about twice the slowest run.
 
 ## Use
 
@@ -95,6 +108,7 @@ On a fresh machine, from the repository root:
 ```
 make deps ramp    # the converter on the 8-point ramp at tt, codes against the model
 make deps test    # pytest, then signoff run on every configuration in signoff/
+make benchmark    # one conversion from reset at tt: its CPU time and the MOS count
 ```
 
 `.ci/run` does the second with the build in between and prints `signoff/pending`.
@@ -103,8 +117,9 @@ make deps test    # pytest, then signoff run on every configuration in signoff/
 |---|---|
 | circuits/ | one subcircuit a file: sar_sampler, sar_sigdac, sar_refdac, sar_comparator, sar_drivers, sar_logic (the co-simulated logic), sar10 |
 | circuits/gen/dac.py | generator of the two DAC netlists |
+| circuits/mos_count.py | MOS count of a cell as flattened, by block |
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the ramp command bench |
+| benches/ | ngspice decks and the command benches (ramp, supply and the model benches) |
 | model/ | charge model, netlist reader, decoding, histogram linearity, FFT SNDR |
 | tables/ | gm/ID, on-resistance, off-current and gate-delay sweeps (make tables) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

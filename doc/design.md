@@ -68,9 +68,9 @@ In ngspice the logic runs through d_cosim with Verilator. `make logic` builds
 which has one input vector {dec, rst_n, clk} and one 27-bit output vector. The ngspice shim
 indexes vectors MSB first and shifts a 32-bit integer, so no vector may reach 32 bits. Bridges
 switch at VDDD/2 with 20 ps input delay, 100 ps model delay and 100 ps output edges.
-The shim keeps its output state in static memory, so two instances of one library in one run
-crash ngspice. The supply bench, which needs two converters in one run, gives the second a
-renamed copy of sar10 and sar_logic bound to its own copy of the library.
+The shim keeps its output state in static memory and frees its Verilator context at the end of
+set-up, so a run holds exactly one converter: two instances crash ngspice, even when each loads
+its own copy of the library under its own model name.
 
 ## Simulation time
 

@@ -168,6 +168,18 @@ below the transistor converter for inputs near 0 and agrees within 1 LSB near fu
 junction and gate capacitance that varies with VIN or with the unit's precharge voltage is not
 in it. Open; it keeps ramp_model_agreement unmet.
 
+**Two converters in one run crash ngspice.** The supply bench was planned as two converters on
+one shared resistor, converting different inputs at the same edges. ngspice stops with a
+segmentation fault (a call through a null pointer, gdb) as soon as a second d_cosim instance of
+the logic is set up next to a converter, with the same library twice and also with a renamed
+copy of sar10 and sar_logic bound to a second copy of the library. Two bare logic instances
+without the kit's models run, so the fault depends on memory layout. The Verilator shim keeps
+its output state in static memory and frees its context at the end of set-up, which fits. The
+`supply` bench therefore runs one converter on its own 8 Ohm share of the grid (32 converters on
+0.25 Ohm) against the same converter on a stiff supply, which stands for every converter in the
+array converting the same input. Different inputs on one resistor need a shim that keeps its
+state per instance.
+
 ## Logic
 
 **A 39-bit output vector reached ngspice scrambled.** The d_cosim shim for Verilator shifts a
