@@ -37,11 +37,11 @@ XMNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 
 * dump gate of one unit: high while the pulse is on, the previous unit is shared and this one is not
 .subckt sar_drv_dump PULSEB PREVB SHARE_EN DUMP VDDA VSS
-* three PMOS in series at 2 um rise DUMP in about 0.15 ns; the pulse's device sits at the output
+* three PMOS in series at 2 um, about one 0.7 um PMOS; the pulse's device sits at the output
 XMPA N1 SHARE_EN VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPB N2 PREVB N1 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPC DUMP PULSEB N2 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* minimum pull-downs: DUMP falls in about 0.5 ns, to limit the charge the dump device leaves on its unit
+* minimum pull-downs keep the slow fall, to limit the charge the dump device leaves on its unit
 XMNA DUMP SHARE_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMNB DUMP PREVB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMNC DUMP PULSEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -49,8 +49,8 @@ XMNC DUMP PULSEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 
 * share gate of one unit, driving its line directly
 .subckt sar_drv_share SEB DUMP SHARE VDDA VSS
-* two PMOS in series at 3 um match the 2 um output inverter they replace; DUMP sits at the output
-* so the share follows the dump gate's own fall
+* two PMOS in series at 3 um, close to the 2 um output inverter they replace; DUMP sits at the
+* output so the share follows the dump gate's own fall
 XMPA N1 SEB VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPB SHARE DUMP N1 VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNA SHARE SEB VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u

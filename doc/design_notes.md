@@ -98,7 +98,7 @@ inverter ramping a 30 fF capacitor.
 converter. Each unit's dump gate was a 3-input NAND and an inverter and its share a NOR with two
 inverters, 18 MOS a unit. The dump gate is now one 3-input NOR of the pulse's complement, the
 previous unit's inverted share enable and the unit's own share enable, with minimum pull-downs
-so the gate still falls in about 0.5 ns. The share is one NOR sized to drive its line, with the
+so the gate still falls slowly. The share is one NOR sized to drive its line, with the
 dump gate at the output so the share still follows the dump gate's own fall. The inverted share
 enable, needed anyway, arms the next unit. The sampling switch, precharge and clear lines take
 one inverter each from whichever polarity of the track window they need. This leaves 202 MOS
