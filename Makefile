@@ -42,8 +42,8 @@ deps:
 
 # main job: the converter on the 8-point ramp at the typical corner, codes against the model
 ramp: logic
-	signoff sim signoff/sar.toml ramp --corner tt
-	cat build/signoff/sar.sim.ramp/spec/ramp/tt/codes.txt
+	signoff sim signoff/sar.toml ramp --corner tt; status=$$?; \
+	cat build/signoff/sar.sim.ramp/spec/ramp/tt/codes.txt; exit $$status
 
 # simulator benchmark: one conversion from reset at tt, its CPU time and the converter's MOS count
 benchmark: logic

@@ -91,7 +91,9 @@ three at a time. On this machine, with other jobs running beside it:
 | the same with xtrtol = 7 | 178 s | |
 | `make benchmark`, 772 MOS, xtrtol = 7 | 174 s | |
 | `convert` bench, six conversions | 14.1 min | 14.2 min |
-| `ramp` bench, nine conversions in runs of one and two, three at a time | 26.2 min | 11.4 min |
+| `ramp` bench, eight conversions, one a run, three at a time, with the model's block runs | 23.8 min | 9.3 min |
+| `power` bench, three conversions | 7.7 min | 8.4 min |
+| `supply` bench, four conversions, two at a time | 11.5 min | 6.0 min |
 
 The aim is 60 s of CPU a conversion, which needs fewer devices in the DACs and the comparator
 as well. Bench time-outs (`minutes` in signoff/sar.toml) are about twice the slowest run.
