@@ -70,6 +70,7 @@ Rows of the project's own, guarding the design review:
 | trim_step | at most 0.3 mV | 0.342 mV (ff_hot) | schematic | open |
 | trim_range | at least 20 mV each way | 9.1 mV (ss_cold) | schematic | open |
 | trim_residual | at most 0.21 mV at 0 and 85 C after a 27 C trim | 0.39 / 5.85 / 1.28 mV | schematic | open |
+| supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 1 code (S - R moves 0.068 LSB at most; 14.4 mV droop), `signoff sim signoff/sar.toml supply --corner ff_hot` on the current commit | schematic | open |
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. After that run, the offset bench gained the summing nodes' 1 pF on each input;

@@ -168,6 +168,16 @@ below the transistor converter for inputs near 0 and agrees within 1 LSB near fu
 junction and gate capacitance that varies with VIN or with the unit's precharge voltage is not
 in it. Open; it keeps ramp_model_agreement unmet.
 
+**One code moves on a shared supply at ff_hot (open).** The `supply` bench converts codes
+341.5 and 682.5 once from reset, on the converter's 8 Ohm share of the supply grid and on a stiff
+supply. At tt the shared supply dips by 9.9 mV and every code is the same. At ff_hot it dips by
+14.4 mV and S - R moves by at most 0.087 mV (0.068 LSB) at any decision, but code 341.5 comes
+out as 346 instead of 347: its last decision sits within 0.07 mV of the comparator's threshold
+(-0.161 mV stiff, -0.229 mV shared), the same decision that the integration setting moves. So
+supply_code_shift is 1 at ff_hot, and the bench also prints the largest S - R move as
+supply_decision_shift_lsb. The row runs at ff_hot alone, where the droop is largest, because
+each corner costs about 11.5 CPU-minutes.
+
 **Two converters in one run crash ngspice.** The supply bench was planned as two converters on
 one shared resistor, converting different inputs at the same edges. ngspice stops with a
 segmentation fault (a call through a null pointer, gdb) as soon as a second d_cosim instance of
