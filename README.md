@@ -93,11 +93,15 @@ three at a time. On this machine, with other jobs running beside it:
 | `make benchmark`, 772 MOS, xtrtol = 7 | 174 s | |
 | `convert` bench, six conversions | 14.1 min | 14.2 min |
 | `ramp` bench, eight conversions, one a run, three at a time, with the model's block runs | 23.8 min | 9.3 min |
+| `ramp_fast` bench, the same at 32 MHz | 19.2 min | 6.8 min |
 | `power` bench, three conversions | 7.7 min | 8.4 min |
 | `supply` bench, four conversions, two at a time | 11.5 min | 6.0 min |
 
 The aim is 60 s of CPU a conversion, which needs fewer devices in the DACs and the comparator
-as well. Bench time-outs (`minutes` in signoff/sar.toml) are about twice the slowest run.
+as well. Scaled from these runs to every corner, sample and fault, the whole `.ci/run` needs
+about 270 CPU-minutes against its budget of 150: the ramps about 66 and ramp_fast 19, the 60 linearity samples
+about 63 (mostly the tie bench inside each model build), the convert bench about 39 and its
+planted fault 14. Bench time-outs (`minutes` in signoff/sar.toml) are about twice the slowest run.
 
 ## Use
 

@@ -183,8 +183,8 @@ one shared resistor, converting different inputs at the same edges. ngspice stop
 segmentation fault (a call through a null pointer, gdb) as soon as a second d_cosim instance of
 the logic is set up next to a converter, with the same library twice and also with a renamed
 copy of sar10 and sar_logic bound to a second copy of the library. Two bare logic instances
-without the kit's models run, so the fault depends on memory layout. The Verilator shim keeps
-its output state in static memory and frees its context at the end of set-up, which fits. The
+run as long as the kit's models are not loaded. The Verilator shim keeps its output state in
+static memory and frees its context at the end of set-up, so we suspect a use of freed memory. The
 `supply` bench therefore runs one converter on its own 8 Ohm share of the grid (32 converters on
 0.25 Ohm) against the same converter on a stiff supply, which stands for every converter in the
 array converting the same input. Different inputs on one resistor need a shim that keeps its
