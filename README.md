@@ -99,9 +99,10 @@ three at a time. On this machine, with other jobs running beside it:
 
 The aim is 60 s of CPU a conversion, which needs fewer devices in the DACs and the comparator
 as well. Scaled from these runs to every corner, sample and fault, the whole `.ci/run` needs
-about 270 CPU-minutes against its budget of 150: the ramps about 66 and ramp_fast 19, the 60 linearity samples
-about 63 (mostly the tie bench inside each model build), the convert bench about 39 and its
-planted fault 14. Bench time-outs (`minutes` in signoff/sar.toml) are about twice the slowest run.
+about 270 CPU-minutes against its budget of 150: the ramps about 66 and ramp_fast 19, the 60
+linearity samples about 63 (mostly the tie bench inside each model build), the convert bench
+about 39 and its planted fault 14. Bench time-outs (`minutes` in signoff/sar.toml) are about
+twice the slowest run.
 
 ## Use
 
