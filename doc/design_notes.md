@@ -150,6 +150,16 @@ we keep xtrtol = 7 and read the ff_hot flip as a 0.05 LSB move of one transition
 tried again; it stopped with "timestep too small" at ss_cold on node vin (2 kOhm and only
 junction capacitance) in the first cut.
 
+**Timestep too small at ss_cold on node vin, with the leaner drivers (open).** The `convert`
+bench at ss_cold with xtrtol = 7 and the 202-MOS drivers stopped at 0.894 us, as the track
+window of the second frame opens, with "timestep too small" on node vin, which sees 2 kOhm and
+only junction capacitance. One conversion of code 15.5 from reset at ss_cold (`one_conversion`
+deck with that input) stops at the same instant in 97 s; code 341.5 runs through. On the first-cut
+drivers the same setting ran the whole convert bench at ss_cold. The same deck at tt and ff_hot
+runs: convert gives 4 LSB at tt (14.1 CPU-minutes) and 6 LSB at ff_hot (10.6 CPU-minutes, run by
+hand with the signoff header), as before. The next step is a source capacitance on vin, which
+the multiplexer in front of the converter has anyway, or trtol 1 for this bench.
+
 **The capacitance run spent 30 s in failed operating points.** At tt each of its four AC runs
 tried direct Newton and both gmin stepping methods, all failing, before source stepping found
 the point (38.6 s in all). Source stepping alone, from a reset circuit each time, finds the same
