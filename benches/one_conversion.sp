@@ -16,6 +16,8 @@ RRST rst_src rst_n 1k
 * input through 2 kOhm
 VIN vin_src 0 {vx}
 RIN vin_src vin 2k
+* the multiplexer's output capacitance, about 0.5 pF; without it vin is a stiff node at ss_cold
+XCIN vin 0 cap_cmim w=18u l=18u
 
 * trims at their nominal codes (offset 128, slope 8)
 RT0 ofs0 0 1k

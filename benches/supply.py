@@ -58,6 +58,7 @@ VRST rst_src 0 pwl(0 0 40n 0 40.5n {vdd})
 RRST rst_src rst_n 1k
 VIN vin_src 0 {(code + 0.5) * vdd / 1024:.6f}
 RIN vin_src vin 2k
+XCIN vin 0 cap_cmim w=18u l=18u
 {trims}
 
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3

@@ -97,6 +97,9 @@ three at a time. On this machine, with other jobs running beside it:
 | `power` bench, three conversions | 7.7 min | 8.4 min |
 | `supply` bench, four conversions, two at a time | 11.5 min | 6.0 min |
 
+These runs were made before the input of every whole-converter deck gained the multiplexer's
+0.5 pF output capacitance (see the design notes, Whole-converter runs).
+
 The aim is 60 s of CPU a conversion, which needs fewer devices in the DACs and the comparator
 as well. Scaled from these runs to every corner, sample and fault, the whole `.ci/run` needs
 about 270 CPU-minutes against its budget of 150: the ramps about 66 and ramp_fast 19, the 60

@@ -150,15 +150,19 @@ we keep xtrtol = 7 and read the ff_hot flip as a 0.05 LSB move of one transition
 tried again; it stopped with "timestep too small" at ss_cold on node vin (2 kOhm and only
 junction capacitance) in the first cut.
 
-**Timestep too small at ss_cold on node vin, with the leaner drivers (open).** The `convert`
+**Timestep too small at ss_cold on node vin, with the leaner drivers.** The `convert`
 bench at ss_cold with xtrtol = 7 and the 202-MOS drivers stopped at 0.894 us, as the track
 window of the second frame opens, with "timestep too small" on node vin, which sees 2 kOhm and
 only junction capacitance. One conversion of code 15.5 from reset at ss_cold (`one_conversion`
 deck with that input) stops at the same instant in 97 s; code 341.5 runs through. On the first-cut
 drivers the same setting ran the whole convert bench at ss_cold. The same deck at tt and ff_hot
 runs: convert gives 4 LSB at tt (14.1 CPU-minutes) and 6 LSB at ff_hot (10.6 CPU-minutes, run by
-hand with the signoff header), as before. The next step is a source capacitance on vin, which
-the multiplexer in front of the converter has anyway, or trtol 1 for this bench.
+hand with the signoff header), as before. With trtol 1 the same short run goes through (code 18, 240 s).
+Fix: every whole-converter deck now puts the multiplexer's output capacitance, 0.5 pF of
+cap_cmim, on vin. The short run then goes through with xtrtol = 7 (code 18, 142 s), and the
+`convert` bench gives 3 LSB at ss_cold (13.3 CPU-minutes) and 4 LSB at tt (12.3 CPU-minutes,
+run by hand with the signoff header). The ramp, power and supply figures elsewhere in these
+notes were made before the capacitance went in.
 
 **The capacitance run spent 30 s in failed operating points.** At tt each of its four AC runs
 tried direct Newton and both gmin stepping methods, all failing, before source stepping found
