@@ -4,7 +4,7 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/sar_logic.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all deps dac logic logic-bench tables test signoff ramp crossed plots clean
+.PHONY: all deps dac logic logic-bench tables test signoff ramp benchmark crossed plots clean
 
 all: logic tables
 
@@ -42,8 +42,14 @@ deps:
 
 # main job: the converter on the 8-point ramp at the typical corner, codes against the model
 ramp: logic
-	signoff sim signoff/sar.toml ramp --corner tt
-	cat build/signoff/sar.sim.ramp/spec/ramp/tt/codes.txt
+	signoff sim signoff/sar.toml ramp --corner tt; status=$$?; \
+	cat build/signoff/sar.sim.ramp/spec/ramp/tt/codes.txt; exit $$status
+
+# simulator benchmark: one conversion from reset at tt, its CPU time and the converter's MOS count
+benchmark: logic
+	/usr/bin/time -o $(BUILD)/benchmark.time -f "%U %S" signoff sim signoff/sar.toml one_conversion --corner tt -j 2
+	@awk '{ printf "cpu_s = %.1f (signoff and ngspice, user plus system)\n", $$1 + $$2 }' $(BUILD)/benchmark.time
+	@python3 circuits/mos_count.py sar10 | tail -1
 
 # block benches at the crossings the specification's ranges allow, outside CI
 CROSSED_CORNERS := ss_hot ff_cold_low ss_cold_bcs ff_hot_wcs

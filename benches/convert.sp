@@ -19,6 +19,8 @@ RRST rst_src rst_n 1k
 VIN vin_src 0 pwl(0 {v1} 2069.5n {v1} 2070.5n {v2} 3069.5n {v2} 3070.5n {v3}
 + 4069.5n {v3} 4070.5n {v4} 5069.5n {v4} 5070.5n {v5})
 RIN vin_src vin 2k
+* the multiplexer's output capacitance, about 0.5 pF; without it vin is a stiff node at ss_cold
+XCIN vin 0 cap_cmim w=18u l=18u
 
 * trims at their nominal codes (offset 128, slope 8)
 RT0 ofs0 0 1k
@@ -37,7 +39,8 @@ RS3 slp3 vdda 1k
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
-.options method=gear reltol=1e-4
+* xtrtol=7 keeps the truncation tolerance that the XSPICE devices would otherwise lower to 1
+.options method=gear reltol=1e-4 xtrtol=7
 .tran 4n 6040n uic
 .control
 save vdda vin d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid

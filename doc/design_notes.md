@@ -270,6 +270,25 @@ slow edge costs many time steps, and each PSP device costs about 50 us a step. F
 from feedback of the driven gate lines (a non-overlap pair), and the one-shot is one weak
 inverter ramping a 30 fF capacitor.
 
+**Too many devices for the whole-converter runs.** The drivers had 260 MOS, a third of the
+converter. Each unit's dump gate was a 3-input NAND and an inverter and its share a NOR with two
+inverters, 18 MOS a unit. The dump gate is now one 3-input NOR of the pulse's complement, the
+previous unit's inverted share enable and the unit's own share enable, with minimum pull-downs
+so the gate still falls slowly. The share is one NOR sized to drive its line, with the
+dump gate at the output so the share still follows the dump gate's own fall. The inverted share
+enable, needed anyway, arms the next unit. The sampling switch, precharge and clear lines take
+one inverter each from whichever polarity of the track window they need. This leaves 202 MOS
+(circuits/mos_count.py). The `drivers` bench on the schematic gives:
+
+| Corner | Smallest gap (ns) | Sampling-edge skew (ns) | CPU (s) |
+|---|---|---|---|
+| tt | 0.247 (was 0.218) | 0.118 (was 0.071) | 169 (was 245) |
+| ss_cold | 0.398 | 0.191 | 155 |
+| ff_hot | 0.164 | 0.085 | 146 |
+
+The smallest gap is the track/hold pair at every corner; the dump-to-share gap at tt is 1.82 ns
+for an early decision and the dump pulse 2.41 ns, as before.
+
 ## Whole-converter runs
 
 **Timestep too small at ss_cold.** With reltol = 1e-3 the converter at ss_cold stopped at
@@ -280,6 +299,55 @@ to give 18; signoff voided both runs. Raising itl4 to 40 or lowering gmin did no
 reltol = 1e-4 ran through. Every whole-converter bench now runs at reltol = 1e-4, which takes
 about 2.4 times the time points.
 
+**XSPICE devices cut the truncation tolerance to 1.** ngspice lowers trtol from 7 to 1 as soon
+as a bridge or d_cosim instance is present, which nearly doubles the time points of a
+whole-converter run. Every whole-converter deck now sets xtrtol = 7 with gear and
+reltol = 1e-4. We compared it with the old setting on one conversion of code 341.5
+(0101010101) from reset, the `one_conversion` deck on the first-cut drivers, S - R taken as each
+of the ten decisions is clocked:
+
+| Corner | Setting | CPU (s) | Code | S - R at decisions 7 to 10 (mV) |
+|---|---|---|---|---|
+| tt | trtol 1 | 297 | 343 | -0.199, 2.061, 0.944, 0.403 |
+| tt | xtrtol 7 | 178 | 343 | -0.158, 2.101, 0.985, 0.445 |
+| ss_cold | trtol 1 | 291 | 343 | -0.102, 1.938, 0.927, 0.441 |
+| ss_cold | xtrtol 7 | 173 | 343 | -0.074, 1.967, 0.956, 0.470 |
+| ff_hot | trtol 1 | 247 | 346 | 1.920, -0.604, 0.599, -0.220 |
+| ff_hot | xtrtol 7 | 145 | 347 | 1.979, -0.544, 0.658, -0.159 |
+
+xtrtol = 7 moves S - R by +0.02 to +0.07 mV at every decision and corner (at most 0.06 LSB),
+and the shift is already there at decision 1, so it comes from the sampling edge rather than
+from the decisions. At tt and ss_cold every decision is the same. At ff_hot the last decision
+flips: its S - R sits within 0.02 mV of the comparator's threshold. Further runs at ff_hot
+bracket that threshold. trtol 1 with reltol 5e-5 gives -0.225 mV and code 346 (366 s), while
+xtrtol 2 (-0.205 mV, 267 s), xtrtol 4 (-0.187 mV, 193 s) and xtrtol 7 with reltol 5e-5
+(-0.194 mV, 233 s) all give 347. A decision that close to its threshold follows any setting, so
+we keep xtrtol = 7 and read the ff_hot flip as a 0.05 LSB move of one transition. Trap was not
+tried again; it stopped with "timestep too small" at ss_cold on node vin (2 kOhm and only
+junction capacitance) in the first cut.
+
+**Timestep too small at ss_cold on node vin, with the leaner drivers.** The `convert`
+bench at ss_cold with xtrtol = 7 and the 202-MOS drivers stopped at 0.894 us, as the track
+window of the second frame opens, with "timestep too small" on node vin, which sees 2 kOhm and
+only junction capacitance. One conversion of code 15.5 from reset at ss_cold (`one_conversion`
+deck with that input) stops at the same instant in 97 s; code 341.5 runs through. On the first-cut
+drivers the same setting ran the whole convert bench at ss_cold. The same deck at tt and ff_hot
+runs: convert gives 4 LSB at tt (14.1 CPU-minutes) and 6 LSB at ff_hot (10.6 CPU-minutes, run by
+hand with the signoff header), as before. With trtol 1 the same short run goes through (code 18, 240 s).
+Fix: every whole-converter deck now puts the multiplexer's output capacitance, 0.5 pF of
+cap_cmim, on vin. The short run then goes through with xtrtol = 7 (code 18, 142 s), and the
+`convert` bench gives 3 LSB at ss_cold (13.3 CPU-minutes) and 4 LSB at tt (12.3 CPU-minutes,
+run by hand with the signoff header). The ramp, power and supply figures elsewhere in these
+notes were made before the capacitance went in.
+
+**The capacitance run spent 30 s in failed operating points.** At tt each of its four AC runs
+tried direct Newton and both gmin stepping methods, all failing, before source stepping found
+the point (38.6 s in all). Source stepping alone, from a reset circuit each time, finds the same
+point, and S and R now share one AC run with R's excitation a quarter period behind, so each
+node's coupling to the other adds in quadrature. Without the reset, the solution left by the run
+before moved R by 0.04%. The three runs give the same capacitances to six digits at tt and within
+2e-5 at ss_cold and ff_hot, in 7.2, 7.6 and 8.4 s (was 38.6, 10.0 and 7.1 s).
+
 **Capacitance run failed at ss_cold.** With hold open, the unselected slope halves float, and
 the operating point of the AC run found no solution at ss_cold. Fix: the halves get a 1 GOhm
 path to VDD/2 like every probed node.
@@ -289,6 +357,28 @@ below the transistor converter for inputs near 0 and agrees within 1 LSB near fu
 (`ramp` bench). The model takes each node's capacitance from an AC run at VDD/2, so charge from
 junction and gate capacitance that varies with VIN or with the unit's precharge voltage is not
 in it. Open; it keeps ramp_model_agreement unmet.
+
+**One code moves on a shared supply at ff_hot (open).** The `supply` bench converts codes
+341.5 and 682.5 once from reset, on the converter's 8 Ohm share of the supply grid and on a stiff
+supply. At tt the shared supply dips by 9.9 mV and every code is the same. At ff_hot it dips by
+14.4 mV and S - R moves by at most 0.087 mV (0.068 LSB) at any decision, but code 341.5 comes
+out as 346 instead of 347: its last decision sits within 0.07 mV of the comparator's threshold
+(-0.161 mV stiff, -0.229 mV shared), the same decision that the integration setting moves. So
+supply_code_shift is 1 at ff_hot, and the bench also prints the largest S - R move as
+supply_decision_shift_lsb. The row runs at ff_hot alone, where the droop is largest, because
+each corner costs about 11.5 CPU-minutes.
+
+**Two converters in one run crash ngspice.** The supply bench was planned as two converters on
+one shared resistor, converting different inputs at the same edges. ngspice stops with a
+segmentation fault (a call through a null pointer, gdb) as soon as a second d_cosim instance of
+the logic is set up next to a converter, with the same library twice and also with a renamed
+copy of sar10 and sar_logic bound to a second copy of the library. Two bare logic instances
+run as long as the kit's models are not loaded. The Verilator shim keeps its output state in
+static memory and frees its context at the end of set-up, so we suspect a use of freed memory. The
+`supply` bench therefore runs one converter on its own 8 Ohm share of the grid (32 converters on
+0.25 Ohm) against the same converter on a stiff supply, which stands for every converter in the
+array converting the same input. Different inputs on one resistor need a shim that keeps its
+state per instance.
 
 ## Logic
 
