@@ -1,4 +1,6 @@
 * Whole converter from reset: codes of five DC inputs at code centres
+* the top level is not a listed cell, so the drawn blocks' layouts reach it
+.include $ROOT/circuits/sar10.spice
 .model sar_logic_cosim d_cosim simulation="$ROOT/build/logic/sar_logic.so" delay=100p
 * inputs at the centres of codes 15, 260, 512, 765 and 1008, the same list as in .control
 .param v1={vdd*15.5/1024} v2={vdd*260.5/1024} v3={vdd*512.5/1024}

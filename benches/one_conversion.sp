@@ -1,4 +1,6 @@
 * One sar10 conversion from reset: the simulator benchmark
+* the top level is not a listed cell, so the drawn blocks' layouts reach it
+.include $ROOT/circuits/sar10.spice
 .model sar_logic_cosim d_cosim simulation="$ROOT/build/logic/sar_logic.so" delay=100p
 * input at the centre of code 341 (0101010101), so every bit toggles against its neighbour
 .param vx={vdd*341.5/1024}

@@ -1,4 +1,6 @@
 * Analog supply power at 1 MS/s, over two conversions after the first, logic excluded
+* the top level is not a listed cell, so the drawn blocks' layouts reach it
+.include $ROOT/circuits/sar10.spice
 .model sar_logic_cosim d_cosim simulation="$ROOT/build/logic/sar_logic.so" delay=100p
 .param v2={vdd*260.5/1024} v3={vdd*512.5/1024} v4={vdd*765.5/1024}
 

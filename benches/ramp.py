@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import BenchError, build_model, corner_from_environment, run_bench, run_ngspice  # noqa: E402
+from model.blocks import TOP_LEVEL, BenchError, build_model, corner_from_environment, run_bench, run_ngspice  # noqa: E402
 
 POINTS = 8
 FIRST_CODE = 30
@@ -51,6 +51,7 @@ def converter_deck(header, netlist, logic, vdd, period_ns, level):
     return f"""* sar10 from reset on one DC level
 .include {header}
 .include {netlist}
+.include {TOP_LEVEL}
 .model sar_logic_cosim d_cosim simulation="{logic}" delay=100p
 
 VDDA vdda 0 pwl(0 0 5n {vdd})

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.blocks import BenchError, corner_from_environment, run_bench, run_ngspice  # noqa: E402
+from model.blocks import TOP_LEVEL, BenchError, corner_from_environment, run_bench, run_ngspice  # noqa: E402
 
 # centres of codes 341 (0101010101) and 682 (1010101010), opposite decisions on every edge
 CODES = (341, 682)
@@ -47,6 +47,7 @@ def deck(corner, logic, code, shared):
     return f"""* sar10 from reset on {'its share of the supply grid' if shared else 'a stiff supply'}
 .include {corner.header}
 .include {corner.netlist}
+.include {TOP_LEVEL}
 .model sar_logic_cosim d_cosim simulation="{logic}" delay=100p
 
 VDDA vdda 0 pwl(0 0 5n {vdd})

@@ -60,7 +60,8 @@ save dec xdut.outm xdut.outp
 * Each search below is a bisection of the input, one evaluation a step. The windows sit
 * slightly off centre, so that no step lands exactly on the balance point of a mismatch-free
 * run, where the latch would never split. A figure beyond its window reads as the window's
-* edge: 0.32 mV for a step or a residual, 8 and 40 mV for the range.
+* edge: 0.32 mV for a step, 2 mV for a residual, 8 and 40 mV for the range. The residual's
+* window is wide enough for the drift of a part with mismatch, where the model benches run it.
 * A step counts only once the latch outputs have split to 90% of the supply. In an undecided
 * step the measure fails, and because its value is used below, the whole run is void instead
 * of counting the step as S < R.
@@ -88,8 +89,8 @@ let steps[2] = 6
 let steps[3] = 6
 let steps[4] = 6
 let steps[5] = 8
-let steps[6] = 6
-let steps[7] = 6
+let steps[6] = 9
+let steps[7] = 9
 let results = vector(8)
 let search = 0
 while search < 8
@@ -122,8 +123,8 @@ while search < 8
     option temp = 85
   end
   if search >= 6
-    let low = -0.32m
-    let high = 0.33m
+    let low = -2m
+    let high = 2.01m
   end
 
   * trim code onto the pins

@@ -14,9 +14,11 @@ from model.charge import Leakage, SarModel, UNIT_NAMES, UNIT_SIZES, TWIN_NAMES, 
 from model.netlist import NOMINAL_SLOPE, SLOPE_NODES, TOP, node_capacitance, parse_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
+# the top level is no listed cell, so that the drawn blocks' layouts reach it, and is read from here
+TOP_LEVEL = ROOT / "circuits" / "sar10.spice"
 
 
-RESIDUAL_WINDOW_MV = 0.3
+RESIDUAL_WINDOW_MV = 1.9
 
 
 class BenchError(RuntimeError):
@@ -150,7 +152,7 @@ def comparator_offsets(header, netlist, folder):
     names = ["offset_nominal_mv", "trim_residual_0c_mv", "trim_residual_85c_mv"]
     figures = block_figures("trim", header, netlist, folder, names)
     residual = max(abs(figures["trim_residual_0c_mv"]), abs(figures["trim_residual_85c_mv"]))
-    # the trim bench bisects the residual within -0.32 to +0.33 mV and reads the edge beyond it
+    # the trim bench bisects the residual within -2 to +2.01 mV and reads the edge beyond it
     if residual > RESIDUAL_WINDOW_MV:
         raise BenchError(f"offset left after trim ({residual:.3f} mV) reached the trim bench's window")
     return figures["offset_nominal_mv"], residual
@@ -158,8 +160,7 @@ def comparator_offsets(header, netlist, folder):
 
 def capacitance_model(header, netlist, folder, vdd, cap_corner):
     """The charge model from the node capacitances of the arrays alone, with those capacitances."""
-    subcircuits = parse_netlist(netlist)
-    route = node_capacitance(subcircuits[TOP], cap_corner) if TOP in subcircuits else {}
+    route = node_capacitance(parse_netlist(TOP_LEVEL)[TOP], cap_corner)
     route = {"s": route.get("s", 0.0), "r": route.get("r", 0.0)}
     caps = node_capacitances(header, netlist, folder, vdd, route)
 

@@ -117,6 +117,27 @@ DNL from the tie and 0.03 with the tie exact. That run gave DNL 0.30 to 1.52 LSB
 0.99), no missing code and INL 0.37 to 1.19 LSB; at ff_hot DNL 0.64 to 1.74 LSB. The first cut gave
 0.998 LSB at tt as its worst draw.
 
+**The new comparator put the tie 5.5 LSB high and the gain 2.5% high.** Its 16 um / 0.4 um input
+device and 13 fF kick capacitor load each summing node with about 31 fF, against about 8 fF for
+the first cut's pair. On S that charge samples VIN, and on R it sits on the charged half of the
+tie. The `tie` bench read +5.75, +5.54 and +5.22 LSB at tt, ss_cold and ff_hot, and the
+capacitance run put S at 1134.4 fF against 32 unit node capacitances (1106.9 fF). Fix: Cs and C_R0
+both lose one unit and take a 9.83 fF plate (S at 1106.9 fF again), and the replica carries a copy
+of the kick capacitor. The replica plate is then not needed, and the tie reads +0.28, -0.05 and
+-0.14 LSB. A PMOS gate copying the input device (1 um at L 0.4 um) moved tt by -1.0 and ff_hot by
+-1.1 LSB, which widens the spread, so it is not used.
+
+**The tie error is an offset that the trim removes.** The tie's error reaches R and every twin,
+so it enters each decision as a comparator offset does, C(S) times the error, except that the
+chain twins carry it at half, a quarter, an eighth and a sixteenth. A tie error of 1 LSB with an
+equal offset trimmed against it leaves (67 - 63.94) / 32 = 0.096 LSB of DNL (pytest of the
+model). The static trim set at 27 C therefore takes the tie error of its part with the
+comparator's own offset, and the model benches keep only the tie's drift from 27 C to the
+corner's temperature (the `tie` bench prints both). With that, the draw-free DNL of the model at tt
+is 0.29 LSB at code 511, and replaying one sample without the share error of the `injection`
+bench (-0.0102 fC per unit weight at tt) gives 0.04 LSB. The share error is now the largest
+systematic term (DR20); it is within its own 0.02 fC bound but costs 0.29 LSB of the DNL row.
+
 **Leakage of waiting units over budget at ff_hot (open).** The `leakage` bench at ff_hot gives 3.6
 nA lost by a kept u2 waiting at VDD (most of it through the dump stack, 1 nA of it onto S) and 21
 nA drawn from S by a dumped u2 waiting at ground, through its share TG's NMOS (L 0.35 um, 7.7
@@ -257,6 +278,15 @@ of each run (user and system, all processes).
 
 The noise row's margin at ff_hot is small (0.352 against 0.4 LSB), and the trim residual at
 ff_hot leaves 0.03 mV.
+
+**The offset and trim benches spent most of their time after the decision.** Every bisection step
+ran its full 30 ns at 100 ps steps, while the latch has split 4 to 6 ns after the clock edge.
+Longer steps do not work: with a 1 ns or 0.25 ns limit, gear and trapezoidal integration alike
+held a nearly balanced latch in place and the step read as undecided (run void). Fix: each step
+stops once one latch output is below 5% of the supply and reads the decision from the latch
+outputs there (DEC follows them a few hundred ps later), and still runs to 30 ns otherwise. The
+`trim` bench at tt gives the same figures to the last digit in 22.9 s of CPU instead of 55 s, and
+the `offset` bench the same 2.767 mV sigma over 30 samples in 143 s instead of 346 s.
 
 ## Drivers
 
