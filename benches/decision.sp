@@ -26,13 +26,20 @@ RINN inn_src inn 2k
 XCP inp vss cap_cmim w=25.8u l=25.8u
 XCN inn vss cap_cmim w=25.8u l=25.8u
 
-* the converter's own drivers make the comparator clock and take DUMP_N
+* comparator clock through the drivers' output stage: a minimum inverter, then 2u / 1u onto the
+* clock line's 5 fF, as CMPCLK is driven in the converter
 VCLK clk_src 0 pulse(0 {vdd} 10n 200p 200p 31.05n 62.5n)
 RCLK clk_src clk_in 1k
-XDRV clk_in vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdda dump_n
-+ sample sample_b pre_b clr rpre_b hold tie halve1 halve2 halve3 halve4
-+ share2 share3 share4 share5 share6 share7 share8 share9 share10
-+ dump2 dump3 dump4 dump5 dump6 dump7 dump8 dump9 dump10 clk vdda vss sar_drivers
+XDP1 clk_b clk_in vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XDN1 clk_b clk_in vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDP2 clk clk_b vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDN2 clk clk_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWCK clk vss cparasitic c=5f
+
+* DUMP_N drives the dump one-shot's minimum inverter in the drivers
+XLP1 deci dump_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XLN1 deci dump_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWDN dump_n vss cparasitic c=2f
 
 XDUT inp inn clk ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 dec dump_n vdda vss sar_comparator
 

@@ -31,10 +31,12 @@ C_TERMINAL = 1.85 * W_TG       # fF per absent terminal per unit weight
 
 # sampling capacitor and C_R0, alike: whole units plus a trim plate in fF.
 # S samples VIN with 32 unit node capacitances at tt and slope code 8 (1106.9 fF, capacitance run).
-# The comparator's inputs carry about 31 fF each (16u / 0.4u pair and its kick capacitor), which
-# took one unit less and a larger plate on both S and R.
-CS_UNITS = 27
-CS_TRIM = 9.83
+# The comparator's input device barely loads S while it tracks: R is at VDD then and its own device
+# holds the shared tail up, so the pair's INP side is off. Its 31 fF at VDD/2 (capacitance run) is
+# therefore not sampling capacitance, and Cs stays as sized (convert bench: one unit less made the
+# gain 2.6% low at tt).
+CS_UNITS = 30
+CS_TRIM = 0.0
 
 # tie balance, tuned with the tie bench at tt, ss_cold and ff_hot
 PARTNER_UNITS = 32
@@ -42,7 +44,7 @@ PARTNER_UNITS = 32
 # kick capacitor (cap_cmim, CLK low during the tie) gets a copy of the same size. Its input gate
 # could be mirrored by a PMOS gate to VDDA of the same area, but that widens the corner spread
 # (1 um at L 0.4u moved tt by -1.0 LSB and ff_hot by -1.1 LSB, tie bench), so the gate's charge
-# is taken off C_R0 with Cs instead (above).
+# is left to the replica plate below.
 COMPARATOR_LOAD_W = 0.0
 COMPARATOR_LOAD_L = 0.4
 COMPARATOR_LOAD_FINGERS = 8
@@ -52,13 +54,14 @@ REPLICA = dict(tie_w=1.0, wire=4.0)
 # apart over process and temperature. Off TG fingers (L 0.35u) on the partner give the charged half
 # junctions in place of a MIM plate: 180 of them took the spread of the tie bench between ss_cold and
 # ff_hot from 1.96 to 0.51 LSB. A MIM plate on the replica (fF) trims the tie by about -0.2 LSB per fF
-# and one on the partner by about +0.2 LSB per fF. Neither is needed with the present comparator:
-# the tie bench gives +0.28, -0.05 and -0.14 LSB at tt, ss_cold and ff_hot.
+# and one on the partner by about +0.2 LSB per fF. With the comparator's INN giving up its channel
+# charge from VDD to VDD/2 at the tie, the replica plate is 27.7 fF: the tie bench gives +0.22,
+# -0.10 and -0.20 LSB at tt, ss_cold and ff_hot.
 PARTNER_JUNCTION = 180
-REPLICA_PLATE = 0.0
+REPLICA_PLATE = 86.5
 PARTNER_PLATE = 0.0
 # the sampler's off copy on R, mirrored on the replica (circuits/sar_sampler.spice)
-SAMPLER = dict(wn=8.0, ln=0.13, wp=16.0, lp=0.35, dummy_n=9.0, dummy_p=14.0)
+SAMPLER = dict(wn=4.0, ln=0.13, wp=4.0, lp=0.35, dummy_n=2.0, dummy_p=2.0)
 
 SIZES = [
     "* sizes per unit weight",
