@@ -117,15 +117,23 @@ DNL from the tie and 0.03 with the tie exact. That run gave DNL 0.30 to 1.52 LSB
 0.99), no missing code and INL 0.37 to 1.19 LSB; at ff_hot DNL 0.64 to 1.74 LSB. The first cut gave
 0.998 LSB at tt as its worst draw.
 
-**The new comparator put the tie 5.5 LSB high and the gain 2.5% high.** Its 16 um / 0.4 um input
-device and 13 fF kick capacitor load each summing node with about 31 fF, against about 8 fF for
-the first cut's pair. On S that charge samples VIN, and on R it sits on the charged half of the
-tie. The `tie` bench read +5.75, +5.54 and +5.22 LSB at tt, ss_cold and ff_hot, and the
-capacitance run put S at 1134.4 fF against 32 unit node capacitances (1106.9 fF). Fix: Cs and C_R0
-both lose one unit and take a 9.83 fF plate (S at 1106.9 fF again), and the replica carries a copy
-of the kick capacitor. The replica plate is then not needed, and the tie reads +0.28, -0.05 and
--0.14 LSB. A PMOS gate copying the input device (1 um at L 0.4 um) moved tt by -1.0 and ff_hot by
--1.1 LSB, which widens the spread, so it is not used.
+**The new comparator put the tie 5.5 LSB high.** Its 16 um / 0.4 um input device and 13 fF kick
+capacitor load R with about 31 fF at VDD/2, against about 8 fF for the first cut's pair, and that
+device gives up its channel charge as R falls from VDD to VDD/2 at the tie. The `tie` bench read
++5.75, +5.54 and +5.22 LSB at tt, ss_cold and ff_hot. Fix: the replica carries a copy of the kick
+capacitor and a 27.7 fF plate, and the tie reads +0.22, -0.10 and -0.20 LSB. A PMOS gate copying
+the input device (1 um at L 0.4 um) moved tt by -1.0 and ff_hot by -1.1 LSB, which widens the
+spread, so it is not used.
+
+**Cs taken down for the comparator's load made the gain 2.6% low.** The capacitance run (AC, hold
+state, both inputs at VDD/2) put S at 1134.4 fF with the new comparator, 2.5% over 32 unit node
+capacitances, so Cs and C_R0 first lost one unit. The `convert` bench then read 31, 266, 510, 758
+and 998 for codes 15, 260, 512, 765 and 1008 at tt (16 LSB), 21 LSB at ss_cold and 6 LSB at
+ff_hot. Cause: while S tracks, R is precharged to VDD and INN's device holds the shared tail up, so
+INP's device is off and hardly loads S. Its small-signal capacitance at VDD/2 is not sampling
+capacitance. Fix: Cs back to 28 units and its 4.8 fF plate, the tie balanced by the replica as
+above. The model's capacitance run still counts the 31 fF in Cs, which the ramp row will show
+until the model takes charge against voltage.
 
 **The tie error is an offset that the trim removes.** The tie's error reaches R and every twin,
 so it enters each decision as a comparator offset does, C(S) times the error, except that the
