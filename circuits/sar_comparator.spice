@@ -79,18 +79,10 @@ XRDN drain_n CLK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 XCDP drain_p VSS cap_cmim w=11u l=11u
 XCDN drain_n VSS cap_cmim w=11u l=11u
 
-* wire loads
-XWDP drain_p VSS cparasitic c=1f
-XWDN drain_n VSS cparasitic c=1f
-XWOM outm VSS cparasitic c=1f
-XWOP outp VSS cparasitic c=1f
-XWCK CLK VSS cparasitic c=2f
-
 * output stage
 * outp drives the nand itself, and the inverter on outm matches that gate load
 XIUP outm up VDDA VSS sar_comparator_inv wn=1u wp=1u
 XDMP up outp DUMP_N VDDA VSS sar_comparator_nand2 wn=1u wp=1u
-XWDM DUMP_N VSS cparasitic c=2f
 
 * clear pulse at the start of evaluation
 * One long-channel inverter delays CLK by a few hundred ps, enough to reset the decision latch.
@@ -101,7 +93,6 @@ XCLR CLK clk_late_n clear_n VDDA VSS sar_comparator_nand2 wn=0.3u wp=0.3u
 XHLD DUMP_N held_n held VDDA VSS sar_comparator_nand2 wn=0.3u wp=0.3u
 XHLN clear_n held held_n VDDA VSS sar_comparator_nand2 wn=0.3u wp=0.3u
 XDEC held_n DEC VDDA VSS sar_comparator_inv wn=0.5u wp=1u
-XWDC DEC VSS cparasitic c=2f
 
 * trim code, both polarities at VDDA
 * Minimum inverters: each drives a 1 MOhm ladder leg, so its on-resistance is under 1% of it.
@@ -147,9 +138,10 @@ XCTN trim_n VSS cap_cmim w=14u l=14u
 * CLK rises as the tail falls. About 13 fF onto each input and 2 fF onto each trim gate return
 * most of the charge that the pair's channels draw at the clock edge, so the input and trim
 * gates start evaluation near their reset levels and the trim ratio holds over temperature.
+* The trim gates' caps are 1.15u, the smallest MIM the kit draws (1.3 um2), for 1.1u.
 XKCP CLK INP cap_cmim w=2.9u l=2.9u
 XKCN CLK INN cap_cmim w=2.9u l=2.9u
-XKTP CLK trim_p cap_cmim w=1.1u l=1.1u
-XKTN CLK trim_n cap_cmim w=1.1u l=1.1u
+XKTP CLK trim_p cap_cmim w=1.15u l=1.15u
+XKTN CLK trim_n cap_cmim w=1.15u l=1.15u
 
 .ends

@@ -1,0 +1,428 @@
+# Layout of sar_comparator: kit PCells in rows, wired by Metal2 stubs onto Metal3 tracks and Metal4 columns
+import gdstk
+
+DEVICES = "build/layout/comparator_devices.gds"
+OUTPUT = "build/layout/sar_comparator.gds"
+
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = 1, 5, 6, 8, 19, 10, 29, 30
+VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, NWELL = 49, 50, 66, 67, 125, 126, 31
+
+TRACK_PITCH = 0.5
+COLUMN_PITCH = 0.5
+DEVICE_GAP = 1.0
+
+PORTS = ["INP", "INN", "CLK"] + [f"OFS{k}" for k in range(8)] + ["DEC", "DUMP_N", "VDDA", "VSS"]
+
+# pairs drawn at mirrored places, left side first
+PAIRS = [("drain_p", "drain_n"), ("INP", "INN"), ("trim_p", "trim_n"), ("outm", "outp"),
+         ("ladder_p", "ladder_n")]
+
+library = gdstk.read_gds(DEVICES)
+cells = {cell.name: cell for cell in library.cells}
+top = gdstk.Cell("sar_comparator")
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer))
+
+
+def square(layer, x, y, half):
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def extent(cell, layer):
+    boxes = [p.bounding_box() for p in cell.polygons if p.layer == layer and p.datatype == 0]
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+def shapes(cell, layer):
+    boxes = {tuple(map(tuple, p.bounding_box())) for p in cell.polygons
+             if p.layer == layer and p.datatype == 0}
+    return sorted(boxes)
+
+
+# stubs: (net, x, y of the via on Metal2, channel)
+stubs = []
+
+
+class Channel:
+    def __init__(self, name):
+        self.name = name
+        self.nets = []
+        self.y = {}
+
+    def use(self, net):
+        if net not in self.nets:
+            self.nets.append(net)
+
+
+channels = []
+
+
+def new_channel(name):
+    channel = Channel(name)
+    channels.append(channel)
+    return channel
+
+
+# device rows
+
+def mos_terminals(cell, x, y, diffusion, gates, below, above):
+    strips = shapes(cell, METAL1)
+    polys = [b for b in shapes(cell, GATPOLY)]
+    assert len(strips) == len(diffusion) and len(polys) == len(gates), cell.name
+    for ((x0, y0), (x1, y1)), net in zip(strips, diffusion):
+        xc = x + (x0 + x1) / 2
+        yv = y + y0 + 0.125
+        rect(METAL1, xc - 0.105, yv - 0.325, xc + 0.105, yv + 0.145)
+        square(VIA1, xc, yv, 0.095)
+        stubs.append((net, xc, yv, below))
+        below.use(net)
+    for ((x0, y0), (x1, y1)), net in zip(polys, gates):
+        xc = x + (x0 + x1) / 2
+        yt = y + y1
+        half = max(0.15, (x1 - x0) / 2)
+        rect(GATPOLY, xc - half, yt - 0.05, xc + half, yt + 0.4)
+        square(CONT, xc, yt + 0.25, 0.08)
+        rect(METAL1, xc - 0.14, yt + 0.07, xc + 0.14, yt + 0.43)
+        square(VIA1, xc, yt + 0.25, 0.095)
+        stubs.append((net, xc, yt + 0.25, above))
+        above.use(net)
+
+
+def tap_terminal(cell, x, y, net, below):
+    x0, y0, x1, y1 = extent(cell, METAL1)
+    xc, yc = x + (x0 + x1) / 2, y + (y0 + y1) / 2
+    square(VIA1, xc, yc, 0.095)
+    stubs.append((net, xc, yc, below))
+    below.use(net)
+
+
+def item_width(item):
+    x0, _, x1, _ = extent(cells[item[0]], ACTIV)
+    return x1 - x0
+
+
+def device_row(name, items, y, well=False):
+    """items: (cell, diffusion nets left to right, gate nets) or (tap cell, net)"""
+    below, above = new_channel(name + "_sd"), new_channel(name + "_gate")
+    width = sum(item_width(item) for item in items) + DEVICE_GAP * (len(items) - 1)
+    x = -width / 2
+    top_y = well_top = y
+    for item in items:
+        cell = cells[item[0]]
+        top.add(gdstk.Reference(cell, (x, y)))
+        if len(item) == 2:
+            tap_terminal(cell, x, y, item[1], below)
+        else:
+            mos_terminals(cell, x, y, item[1], item[2], below, above)
+        top_y = max(top_y, y + extent(cell, GATPOLY)[3] + 0.43 if len(item) == 3 else y + 1.0)
+        if len(item) == 3 and well:
+            well_top = max(well_top, y + extent(cell, NWELL)[3])
+        x += item_width(item) + DEVICE_GAP
+    if well:
+        rect(NWELL, -width / 2 - 0.5, y - 0.5, width / 2 + 0.5, well_top)
+    return below, above, top_y, width
+
+
+# ladder row: rhigh pieces in series, both ends of each resistor at the bottom
+
+PIECE_PITCH = 1.4
+
+
+def resistor(x, y, piece, count, first, second, below):
+    """count pieces of cell piece joined alternately at top and bottom; returns the x after it"""
+    cell = cells[piece]
+    length = extent(cell, 128)[3]
+    for k in range(count):
+        top.add(gdstk.Reference(cell, (x + k * PIECE_PITCH, y)))
+    for k in range(count - 1):
+        xa, xb = x + k * PIECE_PITCH, x + (k + 1) * PIECE_PITCH
+        if k % 2 == 0:
+            rect(METAL1, xa + 0.02, y + length + 0.15, xb + 0.48, y + length + 0.41)
+        else:
+            rect(METAL1, xa + 0.02, y - 0.41, xb + 0.48, y - 0.15)
+    for net, k, far in ((first, 0, False), (second, count - 1, True)):
+        xc = x + k * PIECE_PITCH + 0.25
+        if count % 2 == 1 and far:
+            # single piece: the far end is brought beside it on Metal1
+            rect(METAL1, x + 0.02, y + length + 0.15, x + 1.3, y + length + 0.41)
+            xc, yv = x + 1.1, y + length + 0.28
+        else:
+            yv = y - 0.28
+        square(VIA1, xc, yv, 0.095)
+        stubs.append((net, xc, yv, below))
+        below.use(net)
+    return x + (count - 1) * PIECE_PITCH + (1.5 if count % 2 == 1 else 0.5)
+
+
+def ladder(x, y, prefix, bits, term, out, below):
+    nodes = [f"{prefix}{k}" for k in range(7)] + [out]
+    x = resistor(x, y, "r_85u", 4, term, nodes[0], below) + 0.9
+    for k in range(8):
+        x = resistor(x, y, "r_85u", 4, bits[k], nodes[k], below) + 0.9
+        if k < 7:
+            x = resistor(x, y, "r_85u", 2, nodes[k], nodes[k + 1], below) + 0.9
+    return x
+
+
+def ptap_at(x, y, below):
+    cell = cells["ptap"]
+    top.add(gdstk.Reference(cell, (x, y)))
+    tap_terminal(cell, x, y, "VSS", below)
+
+
+# capacitor row: top plate (first net) and bottom plate brought down to Metal2
+
+def via_stack(x, y, lowest=METAL2):
+    for via, metal in ((VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)):
+        square(via, x, y, 0.095)
+        square(metal, x, y, 0.2)
+    square(METAL2, x, y, 0.2)
+
+
+def capacitor(x, y, name, plate, bottom, outer_right, below):
+    cell = cells[name]
+    top.add(gdstk.Reference(cell, (x, y)))
+    w = extent(cell, 36)[2]
+    if outer_right:
+        rect(METAL5, x + w + 0.5, y, x + w + 2.0, y + 1.0)
+        xb = x + w + 1.3
+    else:
+        rect(METAL5, x - 2.0, y, x - 0.5, y + 1.0)
+        xb = x - 1.3
+    via_stack(xb, y + 0.5)
+    stubs.append((bottom, xb, y + 0.5, below))
+    xc = x + w / 2
+    # the smallest plate is narrower than TopMetal1's minimum width, so it is covered whole
+    rect(TOPMETAL1, xc - 0.82, y - 3.2, xc + 0.82, y + (w + 0.06 if w < 2.1 else 0.5))
+    rect(METAL5, xc - 0.4, y - 2.9, xc + 0.4, y - 2.1)
+    square(TOPVIA1, xc, y - 2.5, 0.21)
+    via_stack(xc, y - 2.5)
+    stubs.append((plate, xc, y - 2.5, below))
+    below.use(plate)
+    below.use(bottom)
+    return w
+
+
+# rows, bottom to top
+
+ladder_below = new_channel("ladder")
+LADDER_Y = 0.0
+
+trim_true = [f"ofs_t{k}" for k in range(8)]
+trim_comp = [f"ofs_n{k}" for k in range(8)]
+
+x = -120.0
+ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x += 2.5
+x = ladder(x, LADDER_Y, "ladder_p_n", trim_true, "VSS", "ladder_p", ladder_below)
+ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x += 2.5
+x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_p", "trim_p", ladder_below) + 1.0
+x = resistor(x, LADDER_Y, "r_16u5", 2, "trim_p", "trim_n", ladder_below) + 1.0
+x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_n", "trim_n", ladder_below) + 1.0
+ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x += 2.5
+x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_below)
+ptap_at(x, LADDER_Y - 1.0, ladder_below)
+ladder_right = x + 0.8
+ladder_top = LADDER_Y + 85.6
+
+# logic: NMOS row then PMOS row
+inverters_n, inverters_p = [], []
+for k in range(8):
+    inverters_n += [("n_0u3", ["VSS", f"ofs_n{k}"], [f"OFS{k}"]),
+                    ("n_0u3", [f"ofs_t{k}", "VSS"], [f"ofs_n{k}"])]
+    inverters_p += [("p_0u6", ["VDDA", f"ofs_n{k}"], [f"OFS{k}"]),
+                    ("p_0u6", [f"ofs_t{k}", "VDDA"], [f"ofs_n{k}"])]
+    if k % 4 == 3:
+        inverters_n.append(("ptap", "VSS"))
+        inverters_p.append(("ntap", "VDDA"))
+
+gates_n = [
+    ("n_1u", ["VSS", "up"], ["outm"]),
+    ("n_1u", ["DUMP_N", "mid_dump"], ["up"]),
+    ("n_1u", ["mid_dump", "VSS"], ["outp"]),
+    ("n_slow", ["VSS", "clk_late_n"], ["CLK"]),
+    ("n_0u3", ["clear_n", "mid_clear"], ["CLK"]),
+    ("n_0u3", ["mid_clear", "VSS"], ["clk_late_n"]),
+    ("ptap", "VSS"),
+    ("n_0u3", ["held", "mid_held"], ["DUMP_N"]),
+    ("n_0u3", ["mid_held", "VSS"], ["held_n"]),
+    ("n_0u3", ["held_n", "mid_held_n"], ["clear_n"]),
+    ("n_0u3", ["mid_held_n", "VSS"], ["held"]),
+    ("n_0u5", ["VSS", "DEC"], ["held_n"]),
+    ("ptap", "VSS"),
+]
+gates_p = [
+    ("p_1u", ["VDDA", "up"], ["outm"]),
+    ("p_1u", ["VDDA", "DUMP_N"], ["up"]),
+    ("p_1u", ["DUMP_N", "VDDA"], ["outp"]),
+    ("p_slow", ["VDDA", "clk_late_n"], ["CLK"]),
+    ("p_0u3", ["VDDA", "clear_n"], ["CLK"]),
+    ("p_0u3", ["clear_n", "VDDA"], ["clk_late_n"]),
+    ("ntap", "VDDA"),
+    ("p_0u3", ["VDDA", "held"], ["DUMP_N"]),
+    ("p_0u3", ["held", "VDDA"], ["held_n"]),
+    ("p_0u3", ["VDDA", "held_n"], ["clear_n"]),
+    ("p_0u3", ["held_n", "VDDA"], ["held"]),
+    ("p_1u", ["VDDA", "DEC"], ["held_n"]),
+    ("ntap", "VDDA"),
+]
+
+# core rows, mirrored about x = 0
+dummy = ("n_finger", ["VSS", "VSS"], ["VSS"])
+
+
+def unit(gate, drain):
+    return ("n_input", ["tail", drain, "tail"], [gate, gate])
+
+
+def trim_finger(gate, drain, right):
+    nets = ["tail", drain]
+    return ("n_finger", nets[::-1] if right else nets, [gate])
+
+
+input_row = [("ptap", "VSS"), dummy,
+             unit("INP", "drain_p"), unit("INN", "drain_n"), unit("INP", "drain_p"), unit("INN", "drain_n"),
+             trim_finger("trim_p", "drain_p", False), trim_finger("trim_n", "drain_n", False),
+             trim_finger("trim_n", "drain_n", True), trim_finger("trim_p", "drain_p", True),
+             unit("INN", "drain_n"), unit("INP", "drain_p"), unit("INN", "drain_n"), unit("INP", "drain_p"),
+             dummy, ("ptap", "VSS")]
+
+latch_row = [("ptap", "VSS"),
+             ("n_latch", ["drain_p", "outm"], ["outp"]),
+             ("n_tail", ["VSS", "tail"], ["CLK"]),
+             ("n_latch", ["outp", "drain_n"], ["outm"]),
+             ("ptap", "VSS")]
+
+pmos_row = [("ntap", "VDDA"),
+            ("p_reset", ["VDDA", "outm"], ["CLK"]),
+            ("p_reset", ["VDDA", "drain_p"], ["CLK"]),
+            ("p_latch", ["VDDA", "outm"], ["outp"]),
+            ("p_latch", ["outp", "VDDA"], ["outm"]),
+            ("p_reset", ["drain_n", "VDDA"], ["CLK"]),
+            ("p_reset", ["outp", "VDDA"], ["CLK"]),
+            ("ntap", "VDDA")]
+
+
+def channel_height(channel):
+    return max(1, len(channel.nets)) * TRACK_PITCH
+
+
+# rows are placed once the channels are known; a first pass counts the nets
+rows = [("logic_n", inverters_n + gates_n, False), ("logic_p", inverters_p + gates_p, True),
+        ("input", input_row, False), ("latch", latch_row, False), ("pmos", pmos_row, True)]
+
+y = ladder_top + 3.0
+row_channels = []
+for name, items, well in rows:
+    # nets below the row are known only after drawing, so the row is drawn with a provisional
+    # height and every channel is given its tracks afterwards
+    y_row = y + 1.2 + 0.5 * len({net for item in items for net in
+                                 ([item[1]] if len(item) == 2 else item[1])}) + 0.5
+    below, above, top_y, width = device_row(name, items, y_row, well)
+    row_channels.append((below, above, y_row, top_y))
+    y = top_y + 1.0 + channel_height(above) + 0.5
+
+cap_below = new_channel("caps")
+CAP_Y = y + 1.0 + 0.5 * 12 + 4.2
+cap_left = [("c_14u", "trim_p", "VSS"), ("c_11u", "drain_p", "VSS"),
+            ("c_1u1", "CLK", "trim_p"), ("c_2u9", "CLK", "INP")]
+cap_right = [("c_2u9", "CLK", "INN"), ("c_1u1", "CLK", "trim_n"),
+             ("c_11u", "drain_n", "VSS"), ("c_14u", "trim_n", "VSS")]
+CAP_GAP = 4.0
+x = -CAP_GAP / 2
+for name, plate, bottom in reversed(cap_left):
+    w = extent(cells[name], 36)[2]
+    x -= w
+    capacitor(x, CAP_Y, name, plate, bottom, False, cap_below)
+    x -= CAP_GAP + 2.0
+x = CAP_GAP / 2
+for name, plate, bottom in cap_right:
+    w = extent(cells[name], 36)[2]
+    capacitor(x, CAP_Y, name, plate, bottom, True, cap_below)
+    x += w + CAP_GAP + 2.0
+
+# track heights: ladder and caps below their rows, device rows below and above
+ladder_below.base, ladder_below.step = LADDER_Y - 2.5, -TRACK_PITCH
+cap_below.base, cap_below.step = CAP_Y - 4.2, -TRACK_PITCH
+for below, above, y_row, top_y in row_channels:
+    below.base, below.step = y_row - 1.2, -TRACK_PITCH
+    above.base, above.step = top_y + 1.0, TRACK_PITCH
+
+# columns
+nets_channels = {}
+for channel in channels:
+    for net in channel.nets:
+        nets_channels.setdefault(net, []).append(channel)
+joined = [net for net, used in nets_channels.items() if len(used) > 1]
+left, right = [], []
+for a, b in PAIRS:
+    if a in joined:
+        left.append(a)
+        right.append(b)
+for net in joined:
+    if net not in left and net not in right:
+        (left if len(left) < len(right) else right).append(net)
+while len(left) < len(right):
+    left.append(None)
+while len(right) < len(left):
+    right.append(None)
+
+x_min = min(-ladder_right, -120.0) - 1.5
+x_max = -x_min
+column_x = {}
+for k, net in enumerate(left):
+    if net:
+        column_x[net] = x_min - 1.0 - k * COLUMN_PITCH
+for k, net in enumerate(right):
+    if net:
+        column_x[net] = x_max + 1.0 + k * COLUMN_PITCH
+track_left = x_min - 1.0 - len(left) * COLUMN_PITCH
+track_right = x_max + 1.0 + len(right) * COLUMN_PITCH
+
+# order tracks so that each pair sits side by side
+order = [net for pair in PAIRS for net in pair]
+
+
+def track_key(net):
+    return (order.index(net) if net in order else len(order), net)
+
+
+track_y = {}
+for channel in channels:
+    for k, net in enumerate(sorted(channel.nets, key=track_key)):
+        ty = channel.base + k * channel.step
+        track_y[(channel.name, net)] = ty
+        rect(METAL3, track_left, ty - 0.1, track_right, ty + 0.1)
+
+for net, x, yv, channel in stubs:
+    ty = track_y[(channel.name, net)]
+    if ty < yv:
+        rect(METAL2, x - 0.1, ty - 0.15, x + 0.1, yv + 0.145)
+    else:
+        rect(METAL2, x - 0.1, yv - 0.145, x + 0.1, ty + 0.15)
+    square(VIA2, x, ty, 0.095)
+
+for net, x in column_x.items():
+    ys = [track_y[(channel.name, net)] for channel in nets_channels[net]]
+    rect(METAL4, x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 0.15)
+    for ty in ys:
+        square(VIA3, x, ty, 0.095)
+
+# ports on their first track, with a pin box inside the metal
+for port in PORTS:
+    channel = nets_channels[port][0]
+    ty = track_y[(channel.name, port)]
+    tx = track_left + 0.5
+    top.add(gdstk.Label(port, (tx, ty), layer=METAL3, texttype=25))
+    top.add(gdstk.rectangle((tx - 0.06, ty - 0.06), (tx + 0.06, ty + 0.06), layer=METAL3, datatype=2))
+
+output = gdstk.Library(unit=1e-6, precision=1e-9)
+output.add(top, *top.dependencies(True))
+output.write_gds(OUTPUT)
+print(f"{OUTPUT}: {len(stubs)} stubs, {len(track_y)} tracks, {len(column_x)} columns, "
+      f"{top.bounding_box()}")
