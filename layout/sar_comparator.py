@@ -6,6 +6,7 @@ OUTPUT = "build/layout/sar_comparator.gds"
 
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = 1, 5, 6, 8, 19, 10, 29, 30
 VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, NWELL = 49, 50, 66, 67, 125, 126, 31
+NSD, PSD, SALBLOCK, EXTBLOCK = 7, 14, 28, 111
 
 TRACK_PITCH = 0.5
 COLUMN_PITCH = 0.5
@@ -128,7 +129,7 @@ def device_row(name, items, y, well=False):
 
 # ladder row: rhigh pieces in series, both ends of each resistor at the bottom
 
-PIECE_PITCH = 1.4
+PIECE_PITCH = 1.0
 
 
 def resistor(x, y, piece, count, first, second, below):
@@ -137,6 +138,11 @@ def resistor(x, y, piece, count, first, second, below):
     length = extent(cell, 128)[3]
     for k in range(count):
         top.add(gdstk.Reference(cell, (x + k * PIECE_PITCH, y)))
+    # the pieces' implant and block layers are merged, to avoid notches between them
+    x_end = x + (count - 1) * PIECE_PITCH
+    for layer in (NSD, PSD, EXTBLOCK):
+        rect(layer, x - 0.18, y - 0.61, x_end + 0.68, y + length + 0.61)
+    rect(SALBLOCK, x - 0.2, y, x_end + 0.7, y + length)
     for k in range(count - 1):
         xa, xb = x + k * PIECE_PITCH, x + (k + 1) * PIECE_PITCH
         if k % 2 == 0:
@@ -157,13 +163,15 @@ def resistor(x, y, piece, count, first, second, below):
     return x + (count - 1) * PIECE_PITCH + (1.5 if count % 2 == 1 else 0.5)
 
 
-def ladder(x, y, prefix, bits, term, out, below):
+def ladder(x, y, prefix, bits, term, out, below, mirrored=False):
     nodes = [f"{prefix}{k}" for k in range(7)] + [out]
-    x = resistor(x, y, "r_85u", 4, term, nodes[0], below) + 0.9
+    pieces = [(4, term, nodes[0])]
     for k in range(8):
-        x = resistor(x, y, "r_85u", 4, bits[k], nodes[k], below) + 0.9
+        pieces.append((4, bits[k], nodes[k]))
         if k < 7:
-            x = resistor(x, y, "r_85u", 2, nodes[k], nodes[k + 1], below) + 0.9
+            pieces.append((2, nodes[k], nodes[k + 1]))
+    for count, first, second in (pieces[::-1] if mirrored else pieces):
+        x = resistor(x, y, "r_85u", count, first, second, below) + 0.9
     return x
 
 
@@ -214,7 +222,9 @@ LADDER_Y = 0.0
 trim_true = [f"ofs_t{k}" for k in range(8)]
 trim_comp = [f"ofs_n{k}" for k in range(8)]
 
-x = -120.0
+# drawn from x = 0, then centred
+marks = len(top.polygons), len(top.references), len(stubs)
+x = 0.0
 ptap_at(x, LADDER_Y - 1.0, ladder_below)
 x += 2.5
 x = ladder(x, LADDER_Y, "ladder_p_n", trim_true, "VSS", "ladder_p", ladder_below)
@@ -225,9 +235,15 @@ x = resistor(x, LADDER_Y, "r_16u5", 2, "trim_p", "trim_n", ladder_below) + 1.0
 x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_n", "trim_n", ladder_below) + 1.0
 ptap_at(x, LADDER_Y - 1.0, ladder_below)
 x += 2.5
-x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_below)
+x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_below, mirrored=True)
 ptap_at(x, LADDER_Y - 1.0, ladder_below)
-ladder_right = x + 0.8
+shift = -(x + 0.8) / 2
+for polygon in top.polygons[marks[0]:]:
+    polygon.translate(shift, 0)
+for reference in top.references[marks[1]:]:
+    reference.origin = (reference.origin[0] + shift, reference.origin[1])
+stubs[marks[2]:] = [(net, sx + shift, sy, channel) for net, sx, sy, channel in stubs[marks[2]:]]
+ladder_right = x + 0.8 + shift
 ladder_top = LADDER_Y + 85.6
 
 # logic: NMOS row then PMOS row
@@ -318,6 +334,7 @@ rows = [("logic_n", inverters_n + gates_n, False), ("logic_p", inverters_p + gat
 
 y = ladder_top + 3.0
 row_channels = []
+row_widths = []
 for name, items, well in rows:
     # nets below the row are known only after drawing, so the row is drawn with a provisional
     # height and every channel is given its tracks afterwards
@@ -325,6 +342,7 @@ for name, items, well in rows:
                                  ([item[1]] if len(item) == 2 else item[1])}) + 0.5
     below, above, top_y, width = device_row(name, items, y_row, well)
     row_channels.append((below, above, y_row, top_y))
+    row_widths.append(width)
     y = top_y + 1.0 + channel_height(above) + 0.5
 
 cap_below = new_channel("caps")
@@ -372,7 +390,7 @@ while len(left) < len(right):
 while len(right) < len(left):
     right.append(None)
 
-x_min = min(-ladder_right, -120.0) - 1.5
+x_min = -max(ladder_right, max(row_widths) / 2) - 1.5
 x_max = -x_min
 column_x = {}
 for k, net in enumerate(left):
