@@ -4,7 +4,7 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/sar_logic.so
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all deps dac logic logic-bench tables test signoff ramp crossed plots clean
+.PHONY: all deps dac logic logic-bench tables test signoff ramp crossed plots layout layout-plot clean
 
 all: logic tables
 
@@ -27,6 +27,16 @@ dac:
 plots:
 	python3 doc/plots.py build/signoff/sar
 
+# comparator layout: kit PCells in KLayout's Python, then the gdstk assembly
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout:
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT_PYTHON) layout/comparator_devices.py
+	python3 layout/sar_comparator.py
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_comparator.gds doc/plots/sar_comparator_layout.png
+
 # Icarus benches of the logic
 logic-bench:
 	python3 tests/logic/run.py reset
@@ -38,7 +48,7 @@ logic-bench:
 deps:
 	apt-get update -qq
 	apt-get install -y -qq make patch > /dev/null
-	python3 -m pip install -q numpy pytest
+	python3 -m pip install -q numpy pytest gdstk
 
 # main job: the converter on the 8-point ramp at the typical corner, codes against the model
 ramp: logic

@@ -38,6 +38,9 @@ layout = pya.Layout()
 layout.dbu = 0.001
 for name, (pcell, params) in DEVICES.items():
     variant = layout.create_cell(pcell, "SG13_dev", params)
+    # a PCell that fails prints its error and leaves an empty cell
+    if variant.bbox().empty():
+        sys.exit(f"{name}: the PCell {pcell} {params} drew nothing")
     cell = layout.create_cell(name)
     cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
     cell.flatten(True)

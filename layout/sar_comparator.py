@@ -23,6 +23,10 @@ cells = {cell.name: cell for cell in library.cells}
 top = gdstk.Cell("sar_comparator")
 
 
+def snap(value):
+    return round(value / 0.01) * 0.01
+
+
 def rect(layer, x0, y0, x1, y1):
     top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer))
 
@@ -109,7 +113,7 @@ def device_row(name, items, y, well=False):
     """items: (cell, diffusion nets left to right, gate nets) or (tap cell, net)"""
     below, above = new_channel(name + "_sd"), new_channel(name + "_gate")
     width = sum(item_width(item) for item in items) + DEVICE_GAP * (len(items) - 1)
-    x = -width / 2
+    x = snap(-width / 2)
     top_y = well_top = y
     for item in items:
         cell = cells[item[0]]
@@ -123,7 +127,7 @@ def device_row(name, items, y, well=False):
             well_top = max(well_top, y + extent(cell, NWELL)[3])
         x += item_width(item) + DEVICE_GAP
     if well:
-        rect(NWELL, -width / 2 - 0.5, y - 0.5, width / 2 + 0.5, well_top)
+        rect(NWELL, snap(-width / 2) - 0.5, y - 0.5, snap(-width / 2) + width + 0.5, well_top)
     return below, above, top_y, width
 
 
@@ -237,7 +241,7 @@ ptap_at(x, LADDER_Y - 1.0, ladder_below)
 x += 2.5
 x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_below, mirrored=True)
 ptap_at(x, LADDER_Y - 1.0, ladder_below)
-shift = -(x + 0.8) / 2
+shift = snap(-(x + 0.8) / 2)
 for polygon in top.polygons[marks[0]:]:
     polygon.translate(shift, 0)
 for reference in top.references[marks[1]:]:
@@ -371,51 +375,62 @@ for below, above, y_row, top_y in row_channels:
     below.base, below.step = y_row - 1.2, -TRACK_PITCH
     above.base, above.step = top_y + 1.0, TRACK_PITCH
 
-# columns
+# columns: Metal4 at fixed slots, pairs at mirrored slots nearest the axis, other nets near their stubs
 nets_channels = {}
 for channel in channels:
     for net in channel.nets:
         nets_channels.setdefault(net, []).append(channel)
 joined = [net for net, used in nets_channels.items() if len(used) > 1]
-left, right = [], []
+stub_x = {}
+for net, x, yv, channel in stubs:
+    stub_x.setdefault(net, []).append(x)
+
+# the supplies take the slots next to the axis, so no pair's columns sit side by side
+column_x = {"VSS": -0.25, "VDDA": 0.25}
+taken = {-1, 0}
+slot = 1
 for a, b in PAIRS:
     if a in joined:
-        left.append(a)
-        right.append(b)
-for net in joined:
-    if net not in left and net not in right:
-        (left if len(left) < len(right) else right).append(net)
-while len(left) < len(right):
-    left.append(None)
-while len(right) < len(left):
-    right.append(None)
+        column_x[a], column_x[b] = -(0.25 + slot * COLUMN_PITCH), 0.25 + slot * COLUMN_PITCH
+        taken.update({-slot - 1, slot})
+        slot += 1
+for net in sorted(n for n in joined if n not in column_x):
+    wanted = round((sum(stub_x[net]) / len(stub_x[net]) - 0.25) / COLUMN_PITCH)
+    for step in range(400):
+        k = wanted + (step + 1) // 2 * (1 if step % 2 else -1)
+        if k not in taken:
+            break
+    taken.add(k)
+    column_x[net] = 0.25 + k * COLUMN_PITCH
 
-x_min = -max(ladder_right, max(row_widths) / 2) - 1.5
-x_max = -x_min
-column_x = {}
-for k, net in enumerate(left):
-    if net:
-        column_x[net] = x_min - 1.0 - k * COLUMN_PITCH
-for k, net in enumerate(right):
-    if net:
-        column_x[net] = x_max + 1.0 + k * COLUMN_PITCH
-track_left = x_min - 1.0 - len(left) * COLUMN_PITCH
-track_right = x_max + 1.0 + len(right) * COLUMN_PITCH
-
-# order tracks so that each pair sits side by side
-order = [net for pair in PAIRS for net in pair]
+# track order mirrored about the channel's middle: left members, other nets, right members
+left_side = [a for a, b in PAIRS]
+right_side = [b for a, b in PAIRS][::-1]
 
 
 def track_key(net):
-    return (order.index(net) if net in order else len(order), net)
+    if net in left_side:
+        return (0, left_side.index(net), net)
+    if net in right_side:
+        return (2, right_side.index(net), net)
+    return (1, 0, net)
 
 
 track_y = {}
+track_span = {}
 for channel in channels:
     for k, net in enumerate(sorted(channel.nets, key=track_key)):
         ty = channel.base + k * channel.step
+        xs = [x for n, x, yv, c in stubs if n == net and c is channel]
+        if net in column_x:
+            xs.append(column_x[net])
+        x0, x1 = min(xs) - 0.25, max(xs) + 0.25
+        if x1 - x0 < 0.8:
+            x0 = snap((x0 + x1) / 2 - 0.4)
+            x1 = x0 + 0.8
         track_y[(channel.name, net)] = ty
-        rect(METAL3, track_left, ty - 0.1, track_right, ty + 0.1)
+        track_span[(channel.name, net)] = (x0, x1)
+        rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
 
 for net, x, yv, channel in stubs:
     ty = track_y[(channel.name, net)]
@@ -435,7 +450,7 @@ for net, x in column_x.items():
 for port in PORTS:
     channel = nets_channels[port][0]
     ty = track_y[(channel.name, port)]
-    tx = track_left + 0.5
+    tx = track_span[(channel.name, port)][0] + 0.15
     top.add(gdstk.Label(port, (tx, ty), layer=METAL3, texttype=25))
     top.add(gdstk.rectangle((tx - 0.06, ty - 0.06), (tx + 0.06, ty + 0.06), layer=METAL3, datatype=2))
 
