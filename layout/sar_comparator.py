@@ -10,6 +10,9 @@ NSD, PSD, SALBLOCK, EXTBLOCK = 7, 14, 28, 111
 
 TRACK_PITCH = 0.5
 COLUMN_PITCH = 0.5
+PAIR_PITCH = 1.5
+LOGIC_GAP = 17.0
+LADDER_TRACKS = 44
 DEVICE_GAP = 1.0
 
 PORTS = ["INP", "INN", "CLK"] + [f"OFS{k}" for k in range(8)] + ["DEC", "DUMP_N", "VDDA", "VSS"]
@@ -105,17 +108,28 @@ def tap_terminal(cell, x, y, net, below):
 
 
 def item_width(item):
+    if item[0] == "gap":
+        return item[1]
     x0, _, x1, _ = extent(cells[item[0]], ACTIV)
     return x1 - x0
 
 
 def device_row(name, items, y, well=False):
-    """items: (cell, diffusion nets left to right, gate nets) or (tap cell, net)"""
+    """items: (cell, diffusion nets left to right, gate nets), (tap cell, net) or ("gap", width)"""
     below, above = new_channel(name + "_sd"), new_channel(name + "_gate")
     width = sum(item_width(item) for item in items) + DEVICE_GAP * (len(items) - 1)
     x = snap(-width / 2)
+    gaps = [k for k, item in enumerate(items) if item[0] == "gap"]
+    if gaps:
+        # the gap is centred on the axis
+        left = items[:gaps[0]]
+        x = snap(-items[gaps[0]][1] / 2 - sum(item_width(item) for item in left) - DEVICE_GAP * len(left))
+    x_start = x
     top_y = well_top = y
     for item in items:
+        if item[0] == "gap":
+            x += item[1] + DEVICE_GAP
+            continue
         cell = cells[item[0]]
         top.add(gdstk.Reference(cell, (x, y)))
         if len(item) == 2:
@@ -127,7 +141,7 @@ def device_row(name, items, y, well=False):
             well_top = max(well_top, y + extent(cell, NWELL)[3])
         x += item_width(item) + DEVICE_GAP
     if well:
-        rect(NWELL, snap(-width / 2) - 0.5, y - 0.5, snap(-width / 2) + width + 0.5, well_top)
+        rect(NWELL, x_start - 0.5, y - 0.5, x - DEVICE_GAP + 0.5, well_top)
     return below, above, top_y, width
 
 
@@ -136,7 +150,7 @@ def device_row(name, items, y, well=False):
 PIECE_PITCH = 1.0
 
 
-def resistor(x, y, piece, count, first, second, below):
+def resistor(x, y, piece, count, first, second, below, mirrored=False):
     """count pieces of cell piece joined alternately at top and bottom; returns the x after it"""
     cell = cells[piece]
     length = extent(cell, 128)[3]
@@ -157,8 +171,13 @@ def resistor(x, y, piece, count, first, second, below):
         xc = x + k * PIECE_PITCH + 0.25
         if count % 2 == 1 and far:
             # single piece: the far end is brought beside it on Metal1
-            rect(METAL1, x + 0.02, y + length + 0.15, x + 1.3, y + length + 0.41)
-            xc, yv = x + 1.1, y + length + 0.28
+            if mirrored:
+                rect(METAL1, x - 0.8, y + length + 0.15, x + 0.48, y + length + 0.41)
+                xc = x - 0.6
+            else:
+                rect(METAL1, x + 0.02, y + length + 0.15, x + 1.3, y + length + 0.41)
+                xc = x + 1.1
+            yv = y + length + 0.28
         else:
             yv = y - 0.28
         square(VIA1, xc, yv, 0.095)
@@ -218,38 +237,40 @@ def capacitor(x, y, name, plate, bottom, outer_right, below):
     return w
 
 
-# rows, bottom to top
+pair_members = [net for pair in PAIRS for net in pair]
 
-ladder_below = new_channel("ladder")
-LADDER_Y = 0.0
 
-trim_true = [f"ofs_t{k}" for k in range(8)]
-trim_comp = [f"ofs_n{k}" for k in range(8)]
+def track_entries(channel):
+    present = [pair for pair in PAIRS if pair[0] in channel.nets or pair[1] in channel.nets]
+    entries = []
+    for pair in present:
+        entries += [("VSS", "shield")] + [(net, "pair") for net in pair if net in channel.nets]
+    if present:
+        entries += [("VSS", "shield"), (None, None)]
+    entries += [(net, "other") for net in sorted(channel.nets) if net not in pair_members]
+    return entries
 
-# drawn from x = 0, then centred
-marks = len(top.polygons), len(top.references), len(stubs)
-x = 0.0
-ptap_at(x, LADDER_Y - 1.0, ladder_below)
-x += 2.5
-x = ladder(x, LADDER_Y, "ladder_p_n", trim_true, "VSS", "ladder_p", ladder_below)
-ptap_at(x, LADDER_Y - 1.0, ladder_below)
-x += 2.5
-x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_p", "trim_p", ladder_below) + 1.0
-x = resistor(x, LADDER_Y, "r_16u5", 2, "trim_p", "trim_n", ladder_below) + 1.0
-x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_n", "trim_n", ladder_below) + 1.0
-ptap_at(x, LADDER_Y - 1.0, ladder_below)
-x += 2.5
-x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_below, mirrored=True)
-ptap_at(x, LADDER_Y - 1.0, ladder_below)
-shift = snap(-(x + 0.8) / 2)
-for polygon in top.polygons[marks[0]:]:
-    polygon.translate(shift, 0)
-for reference in top.references[marks[1]:]:
-    reference.origin = (reference.origin[0] + shift, reference.origin[1])
-stubs[marks[2]:] = [(net, sx + shift, sy, channel) for net, sx, sy, channel in stubs[marks[2]:]]
-ladder_right = x + 0.8 + shift
-ladder_top = LADDER_Y + 85.6
 
+def channel_height(channel):
+    return max(1, len(track_entries(channel))) * TRACK_PITCH
+
+
+def place_rows(rows, y):
+    for name, items, well in rows:
+        # the channel below is filled while the row is drawn, so it gets a generous height
+        y_row = y + 1.2 + 0.5 * len({net for item in items if item[0] != "gap" for net in
+                                     ([item[1]] if len(item) == 2 else item[1])}) + 4.0
+        below, above, top_y, width = device_row(name, items, y_row, well)
+        row_channels.append((below, above, y_row, top_y))
+        row_widths.append(width)
+        y = top_y + 1.0 + channel_height(above) + 0.5
+    return y
+
+
+row_channels = []
+row_widths = []
+
+# logic rows at the bottom, with a gap under the pairs' columns
 # logic: NMOS row then PMOS row
 inverters_n, inverters_p = [], []
 for k in range(8):
@@ -262,6 +283,7 @@ for k in range(8):
         inverters_p.append(("ntap", "VDDA"))
 
 gates_n = [
+    ("gap", LOGIC_GAP),
     ("n_1u", ["VSS", "up"], ["outm"]),
     ("n_1u", ["DUMP_N", "mid_dump"], ["up"]),
     ("n_1u", ["mid_dump", "VSS"], ["outp"]),
@@ -277,6 +299,7 @@ gates_n = [
     ("ptap", "VSS"),
 ]
 gates_p = [
+    ("gap", LOGIC_GAP),
     ("p_1u", ["VDDA", "up"], ["outm"]),
     ("p_1u", ["VDDA", "DUMP_N"], ["up"]),
     ("p_1u", ["DUMP_N", "VDDA"], ["outp"]),
@@ -291,6 +314,41 @@ gates_p = [
     ("p_1u", ["VDDA", "DEC"], ["held_n"]),
     ("ntap", "VDDA"),
 ]
+
+y = place_rows([("logic_n", inverters_n + gates_n, False), ("logic_p", inverters_p + gates_p, True)], 0.0)
+
+# ladder row
+
+ladder_below = new_channel("ladder")
+LADDER_Y = y + 1.0 + LADDER_TRACKS * TRACK_PITCH + 2.5
+
+trim_true = [f"ofs_t{k}" for k in range(8)]
+trim_comp = [f"ofs_n{k}" for k in range(8)]
+
+# drawn from x = 0, then centred
+marks = len(top.polygons), len(top.references), len(stubs)
+x = 0.0
+ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x += 2.5
+x = ladder(x, LADDER_Y, "ladder_p_n", trim_true, "VSS", "ladder_p", ladder_below)
+ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x += 2.5
+x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_p", "trim_p", ladder_below) + 1.0
+x = resistor(x, LADDER_Y, "r_16u5", 2, "trim_p", "trim_n", ladder_below) + 2.0
+x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_n", "trim_n", ladder_below, mirrored=True) + 1.0
+ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x += 2.5
+x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_below, mirrored=True)
+ptap_at(x, LADDER_Y - 1.0, ladder_below)
+shift = snap(-(x + 0.8) / 2)
+for polygon in top.polygons[marks[0]:]:
+    polygon.translate(shift, 0)
+for reference in top.references[marks[1]:]:
+    reference.origin = (reference.origin[0] + shift, reference.origin[1])
+stubs[marks[2]:] = [(net, sx + shift, sy, channel) for net, sx, sy, channel in stubs[marks[2]:]]
+ladder_right = x + 0.8 + shift
+ladder_top = LADDER_Y + 85.6
+
 
 # core rows, mirrored about x = 0
 dummy = ("n_finger", ["VSS", "VSS"], ["VSS"])
@@ -328,29 +386,11 @@ pmos_row = [("ntap", "VDDA"),
             ("ntap", "VDDA")]
 
 
-def channel_height(channel):
-    return max(1, len(channel.nets)) * TRACK_PITCH
-
-
-# rows are placed once the channels are known; a first pass counts the nets
-rows = [("logic_n", inverters_n + gates_n, False), ("logic_p", inverters_p + gates_p, True),
-        ("input", input_row, False), ("latch", latch_row, False), ("pmos", pmos_row, True)]
-
-y = ladder_top + 3.0
-row_channels = []
-row_widths = []
-for name, items, well in rows:
-    # nets below the row are known only after drawing, so the row is drawn with a provisional
-    # height and every channel is given its tracks afterwards
-    y_row = y + 1.2 + 0.5 * len({net for item in items for net in
-                                 ([item[1]] if len(item) == 2 else item[1])}) + 0.5
-    below, above, top_y, width = device_row(name, items, y_row, well)
-    row_channels.append((below, above, y_row, top_y))
-    row_widths.append(width)
-    y = top_y + 1.0 + channel_height(above) + 0.5
+y = place_rows([("input", input_row, False), ("latch", latch_row, False), ("pmos", pmos_row, True)],
+               ladder_top + 3.0)
 
 cap_below = new_channel("caps")
-CAP_Y = y + 1.0 + 0.5 * 12 + 4.2
+CAP_Y = y + 1.0 + 0.5 * 16 + 4.2
 cap_left = [("c_14u", "trim_p", "VSS"), ("c_11u", "drain_p", "VSS"),
             ("c_1u1", "CLK", "trim_p"), ("c_2u9", "CLK", "INP")]
 cap_right = [("c_2u9", "CLK", "INN"), ("c_1u1", "CLK", "trim_n"),
@@ -375,7 +415,7 @@ for below, above, y_row, top_y in row_channels:
     below.base, below.step = y_row - 1.2, -TRACK_PITCH
     above.base, above.step = top_y + 1.0, TRACK_PITCH
 
-# columns: Metal4 at fixed slots, pairs at mirrored slots nearest the axis, other nets near their stubs
+# columns: the supplies next to the axis, then the pairs at mirrored slots, the other nets outside
 nets_channels = {}
 for channel in channels:
     for net in channel.nets:
@@ -385,52 +425,60 @@ stub_x = {}
 for net, x, yv, channel in stubs:
     stub_x.setdefault(net, []).append(x)
 
-# the supplies take the slots next to the axis, so no pair's columns sit side by side
-column_x = {"VSS": -0.25, "VDDA": 0.25}
-taken = {-1, 0}
-slot = 1
-for a, b in PAIRS:
+# VSS runs next to the axis on both sides and again outside the pairs, as shields
+reach = 0.75 + (len(PAIRS) - 1) * PAIR_PITCH + 0.75
+columns = [("VSS", -0.25), ("VSS", 0.25), ("VSS", -reach), ("VSS", reach)]
+column_x = {"VSS": -0.25}
+for k, (a, b) in enumerate(PAIRS):
     if a in joined:
-        column_x[a], column_x[b] = -(0.25 + slot * COLUMN_PITCH), 0.25 + slot * COLUMN_PITCH
-        taken.update({-slot - 1, slot})
-        slot += 1
+        column_x[a], column_x[b] = -(0.75 + k * PAIR_PITCH), 0.75 + k * PAIR_PITCH
+        columns += [(a, column_x[a]), (b, column_x[b])]
+slots = [sign * (reach + 0.75 + k * COLUMN_PITCH) for k in range(300) for sign in (-1, 1)]
 for net in sorted(n for n in joined if n not in column_x):
-    wanted = round((sum(stub_x[net]) / len(stub_x[net]) - 0.25) / COLUMN_PITCH)
-    for step in range(400):
-        k = wanted + (step + 1) // 2 * (1 if step % 2 else -1)
-        if k not in taken:
-            break
-    taken.add(k)
-    column_x[net] = 0.25 + k * COLUMN_PITCH
+    mean = sum(stub_x[net]) / len(stub_x[net])
+    x = min(slots, key=lambda slot: abs(slot - mean))
+    slots.remove(x)
+    column_x[net] = x
+    columns.append((net, x))
 
-# track order mirrored about the channel's middle: left members, other nets, right members
-left_side = [a for a, b in PAIRS]
-right_side = [b for a, b in PAIRS][::-1]
-
-
-def track_key(net):
-    if net in left_side:
-        return (0, left_side.index(net), net)
-    if net in right_side:
-        return (2, right_side.index(net), net)
-    return (1, 0, net)
-
-
+# tracks: each pair side by side between two shields on VSS, then a free track, then the rest
+tracks = []
 track_y = {}
 track_span = {}
 for channel in channels:
-    for k, net in enumerate(sorted(channel.nets, key=track_key)):
-        ty = channel.base + k * channel.step
-        xs = [x for n, x, yv, c in stubs if n == net and c is channel]
+    xs_of = {net: [x for n, x, yv, c in stubs if n == net and c is channel] for net in channel.nets}
+    for net in channel.nets:
         if net in column_x:
-            xs.append(column_x[net])
-        x0, x1 = min(xs) - 0.25, max(xs) + 0.25
-        if x1 - x0 < 0.8:
-            x0 = snap((x0 + x1) / 2 - 0.4)
-            x1 = x0 + 0.8
-        track_y[(channel.name, net)] = ty
-        track_span[(channel.name, net)] = (x0, x1)
+            xs_of[net].append(column_x[net])
+    pair_reach = {}
+    for a, b in PAIRS:
+        xs = [abs(x) for net in (a, b) if net in channel.nets for x in xs_of[net]]
+        if xs:
+            pair_reach[a] = pair_reach[b] = max(xs) + 0.25
+    entries = track_entries(channel)
+    for k, (net, kind) in enumerate(entries):
+        ty = channel.base + k * channel.step
+        if kind == "pair":
+            # both nets of a pair run the same symmetric length
+            x0, x1 = -pair_reach[net], pair_reach[net]
+        elif kind == "shield":
+            near = [pair_reach[n] for n, _ in entries[max(0, k - 1):k + 2] if n in pair_reach]
+            x0, x1 = -max(near + [reach + 0.25]), max(near + [reach + 0.25])
+        elif kind == "other":
+            x0, x1 = min(xs_of[net]) - 0.25, max(xs_of[net]) + 0.25
+            if x0 < reach + 0.25 and x1 > -reach - 0.25:
+                # a track that crosses the pairs' columns crosses all of them on both sides
+                x0, x1 = min(x0, -reach - 0.25), max(x1, reach + 0.25)
+            if x1 - x0 < 0.8:
+                x0 = snap((x0 + x1) / 2 - 0.4)
+                x1 = x0 + 0.8
+        else:
+            continue
         rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
+        tracks.append((net, ty, x0, x1))
+        if kind != "shield":
+            track_y[(channel.name, net)] = ty
+            track_span[(channel.name, net)] = (x0, x1)
 
 for net, x, yv, channel in stubs:
     ty = track_y[(channel.name, net)]
@@ -440,8 +488,8 @@ for net, x, yv, channel in stubs:
         rect(METAL2, x - 0.1, yv - 0.145, x + 0.1, ty + 0.15)
     square(VIA2, x, ty, 0.095)
 
-for net, x in column_x.items():
-    ys = [track_y[(channel.name, net)] for channel in nets_channels[net]]
+for net, x in columns:
+    ys = [ty for n, ty, x0, x1 in tracks if n == net and x0 < x - 0.2 and x1 > x + 0.2]
     rect(METAL4, x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 0.15)
     for ty in ys:
         square(VIA3, x, ty, 0.095)
@@ -457,5 +505,5 @@ for port in PORTS:
 output = gdstk.Library(unit=1e-6, precision=1e-9)
 output.add(top, *top.dependencies(True))
 output.write_gds(OUTPUT)
-print(f"{OUTPUT}: {len(stubs)} stubs, {len(track_y)} tracks, {len(column_x)} columns, "
+print(f"{OUTPUT}: {len(stubs)} stubs, {len(tracks)} tracks, {len(columns)} columns, "
       f"{top.bounding_box()}")
