@@ -10,9 +10,10 @@ NSD, PSD, SALBLOCK, EXTBLOCK = 7, 14, 28, 111
 
 TRACK_PITCH = 0.5
 COLUMN_PITCH = 0.5
-PAIR_PITCH = 1.5
+PAIR_PITCH = 1.0
 LOGIC_GAP = 17.0
 LADDER_TRACKS = 44
+CAP_GAP = 13.0
 DEVICE_GAP = 1.0
 
 PORTS = ["INP", "INN", "CLK"] + [f"OFS{k}" for k in range(8)] + ["DEC", "DUMP_N", "VDDA", "VSS"]
@@ -150,43 +151,44 @@ def device_row(name, items, y, well=False):
 PIECE_PITCH = 1.0
 
 
-def resistor(x, y, piece, count, first, second, below, mirrored=False):
-    """count pieces of cell piece joined alternately at top and bottom; returns the x after it"""
+def resistor(x, y, piece, count, first, second, above, mirrored=False):
+    """count pieces hanging down from y, joined alternately at the far and near ends; returns the
+    x after it"""
     cell = cells[piece]
     length = extent(cell, 128)[3]
     for k in range(count):
-        top.add(gdstk.Reference(cell, (x + k * PIECE_PITCH, y)))
+        top.add(gdstk.Reference(cell, (x + k * PIECE_PITCH, y), x_reflection=True))
     # the pieces' implant and block layers are merged, to avoid notches between them
     x_end = x + (count - 1) * PIECE_PITCH
     for layer in (NSD, PSD, EXTBLOCK):
-        rect(layer, x - 0.18, y - 0.61, x_end + 0.68, y + length + 0.61)
-    rect(SALBLOCK, x - 0.2, y, x_end + 0.7, y + length)
+        rect(layer, x - 0.18, y + 0.61, x_end + 0.68, y - length - 0.61)
+    rect(SALBLOCK, x - 0.2, y, x_end + 0.7, y - length)
     for k in range(count - 1):
         xa, xb = x + k * PIECE_PITCH, x + (k + 1) * PIECE_PITCH
         if k % 2 == 0:
-            rect(METAL1, xa + 0.02, y + length + 0.15, xb + 0.48, y + length + 0.41)
+            rect(METAL1, xa + 0.02, y - length - 0.15, xb + 0.48, y - length - 0.41)
         else:
-            rect(METAL1, xa + 0.02, y - 0.41, xb + 0.48, y - 0.15)
+            rect(METAL1, xa + 0.02, y + 0.41, xb + 0.48, y + 0.15)
     for net, k, far in ((first, 0, False), (second, count - 1, True)):
         xc = x + k * PIECE_PITCH + 0.25
         if count % 2 == 1 and far:
             # single piece: the far end is brought beside it on Metal1
             if mirrored:
-                rect(METAL1, x - 0.8, y + length + 0.15, x + 0.48, y + length + 0.41)
+                rect(METAL1, x - 0.8, y - length - 0.15, x + 0.48, y - length - 0.41)
                 xc = x - 0.6
             else:
-                rect(METAL1, x + 0.02, y + length + 0.15, x + 1.3, y + length + 0.41)
+                rect(METAL1, x + 0.02, y - length - 0.15, x + 1.3, y - length - 0.41)
                 xc = x + 1.1
-            yv = y + length + 0.28
+            yv = y - length - 0.28
         else:
-            yv = y - 0.28
+            yv = y + 0.28
         square(VIA1, xc, yv, 0.095)
-        stubs.append((net, xc, yv, below))
-        below.use(net)
+        stubs.append((net, xc, yv, above))
+        above.use(net)
     return x + (count - 1) * PIECE_PITCH + (1.5 if count % 2 == 1 else 0.5)
 
 
-def ladder(x, y, prefix, bits, term, out, below, mirrored=False):
+def ladder(x, y, prefix, bits, term, out, above, mirrored=False):
     nodes = [f"{prefix}{k}" for k in range(7)] + [out]
     pieces = [(4, term, nodes[0])]
     for k in range(8):
@@ -194,7 +196,7 @@ def ladder(x, y, prefix, bits, term, out, below, mirrored=False):
         if k < 7:
             pieces.append((2, nodes[k], nodes[k + 1]))
     for count, first, second in (pieces[::-1] if mirrored else pieces):
-        x = resistor(x, y, "r_85u", count, first, second, below) + 0.9
+        x = resistor(x, y, "r_85u", count, first, second, above) + 0.9
     return x
 
 
@@ -213,6 +215,9 @@ def via_stack(x, y, lowest=METAL2):
     square(METAL2, x, y, 0.2)
 
 
+cap_vias = []
+
+
 def capacitor(x, y, name, plate, bottom, outer_right, below):
     cell = cells[name]
     top.add(gdstk.Reference(cell, (x, y)))
@@ -223,6 +228,7 @@ def capacitor(x, y, name, plate, bottom, outer_right, below):
     else:
         rect(METAL5, x - 2.0, y, x - 0.5, y + 1.0)
         xb = x - 1.3
+    cap_vias.extend([xb, x + w / 2])
     via_stack(xb, y + 0.5)
     stubs.append((bottom, xb, y + 0.5, below))
     xc = x + w / 2
@@ -270,8 +276,7 @@ def place_rows(rows, y):
 row_channels = []
 row_widths = []
 
-# logic rows at the bottom, with a gap under the pairs' columns
-# logic: NMOS row then PMOS row
+# trim-code inverters at the bottom, under the ladders' code inputs
 inverters_n, inverters_p = [], []
 for k in range(8):
     inverters_n += [("n_0u3", ["VSS", f"ofs_n{k}"], [f"OFS{k}"]),
@@ -282,45 +287,11 @@ for k in range(8):
         inverters_n.append(("ptap", "VSS"))
         inverters_p.append(("ntap", "VDDA"))
 
-gates_n = [
-    ("gap", LOGIC_GAP),
-    ("n_1u", ["VSS", "up"], ["outm"]),
-    ("n_1u", ["DUMP_N", "mid_dump"], ["up"]),
-    ("n_1u", ["mid_dump", "VSS"], ["outp"]),
-    ("n_slow", ["VSS", "clk_late_n"], ["CLK"]),
-    ("n_0u3", ["clear_n", "mid_clear"], ["CLK"]),
-    ("n_0u3", ["mid_clear", "VSS"], ["clk_late_n"]),
-    ("ptap", "VSS"),
-    ("n_0u3", ["held", "mid_held"], ["DUMP_N"]),
-    ("n_0u3", ["mid_held", "VSS"], ["held_n"]),
-    ("n_0u3", ["held_n", "mid_held_n"], ["clear_n"]),
-    ("n_0u3", ["mid_held_n", "VSS"], ["held"]),
-    ("n_0u5", ["VSS", "DEC"], ["held_n"]),
-    ("ptap", "VSS"),
-]
-gates_p = [
-    ("gap", LOGIC_GAP),
-    ("p_1u", ["VDDA", "up"], ["outm"]),
-    ("p_1u", ["VDDA", "DUMP_N"], ["up"]),
-    ("p_1u", ["DUMP_N", "VDDA"], ["outp"]),
-    ("p_slow", ["VDDA", "clk_late_n"], ["CLK"]),
-    ("p_0u3", ["VDDA", "clear_n"], ["CLK"]),
-    ("p_0u3", ["clear_n", "VDDA"], ["clk_late_n"]),
-    ("ntap", "VDDA"),
-    ("p_0u3", ["VDDA", "held"], ["DUMP_N"]),
-    ("p_0u3", ["held", "VDDA"], ["held_n"]),
-    ("p_0u3", ["VDDA", "held_n"], ["clear_n"]),
-    ("p_0u3", ["held_n", "VDDA"], ["held"]),
-    ("p_1u", ["VDDA", "DEC"], ["held_n"]),
-    ("ntap", "VDDA"),
-]
+y = place_rows([("code_n", inverters_n, False), ("code_p", inverters_p, True)], 0.0)
 
-y = place_rows([("logic_n", inverters_n + gates_n, False), ("logic_p", inverters_p + gates_p, True)], 0.0)
-
-# ladder row
-
-ladder_below = new_channel("ladder")
-LADDER_Y = y + 1.0 + LADDER_TRACKS * TRACK_PITCH + 2.5
+# ladders hang from LADDER_Y with both ends of every resistor at the top, next to the capacitors
+ladder_above = new_channel("ladder")
+LADDER_Y = y + 87.5
 
 trim_true = [f"ofs_t{k}" for k in range(8)]
 trim_comp = [f"ofs_n{k}" for k in range(8)]
@@ -328,28 +299,45 @@ trim_comp = [f"ofs_n{k}" for k in range(8)]
 # drawn from x = 0, then centred
 marks = len(top.polygons), len(top.references), len(stubs)
 x = 0.0
-ptap_at(x, LADDER_Y - 1.0, ladder_below)
+ptap_at(x, LADDER_Y - 0.2, ladder_above)
 x += 2.5
-x = ladder(x, LADDER_Y, "ladder_p_n", trim_true, "VSS", "ladder_p", ladder_below)
-ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x = ladder(x, LADDER_Y, "ladder_p_n", trim_true, "VSS", "ladder_p", ladder_above)
+ptap_at(x, LADDER_Y - 0.2, ladder_above)
 x += 2.5
-x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_p", "trim_p", ladder_below) + 1.0
-x = resistor(x, LADDER_Y, "r_16u5", 2, "trim_p", "trim_n", ladder_below) + 2.0
-x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_n", "trim_n", ladder_below, mirrored=True) + 1.0
-ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_p", "trim_p", ladder_above) + 1.0
+x = resistor(x, LADDER_Y, "r_16u5", 2, "trim_p", "trim_n", ladder_above) + 2.0
+x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_n", "trim_n", ladder_above, mirrored=True) + 1.0
+ptap_at(x, LADDER_Y - 0.2, ladder_above)
 x += 2.5
-x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_below, mirrored=True)
-ptap_at(x, LADDER_Y - 1.0, ladder_below)
+x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_above, mirrored=True)
+ptap_at(x, LADDER_Y - 0.2, ladder_above)
 shift = snap(-(x + 0.8) / 2)
 for polygon in top.polygons[marks[0]:]:
     polygon.translate(shift, 0)
 for reference in top.references[marks[1]:]:
     reference.origin = (reference.origin[0] + shift, reference.origin[1])
 stubs[marks[2]:] = [(net, sx + shift, sy, channel) for net, sx, sy, channel in stubs[marks[2]:]]
-ladder_right = x + 0.8 + shift
-ladder_top = LADDER_Y + 85.6
 
+# capacitors, the drain capacitors nearest the axis and a gap for the pairs' columns
+cap_below = new_channel("caps")
+CAP_Y = LADDER_Y + 2.5 + LADDER_TRACKS * TRACK_PITCH + 1.0 + 16 * TRACK_PITCH + 4.2
+cap_left = [("c_11u", "drain_p", "VSS"), ("c_2u9", "CLK", "INP"),
+            ("c_1u1", "CLK", "trim_p"), ("c_14u", "trim_p", "VSS")]
+cap_right = [("c_11u", "drain_n", "VSS"), ("c_2u9", "CLK", "INN"),
+             ("c_1u1", "CLK", "trim_n"), ("c_14u", "trim_n", "VSS")]
+x = -CAP_GAP / 2
+for name, plate, bottom in cap_left:
+    w = extent(cells[name], 36)[2]
+    x -= w
+    capacitor(x, CAP_Y, name, plate, bottom, False, cap_below)
+    x -= 6.0
+x = CAP_GAP / 2
+for name, plate, bottom in cap_right:
+    w = extent(cells[name], 36)[2]
+    capacitor(x, CAP_Y, name, plate, bottom, True, cap_below)
+    x += w + 6.0
 
+# core rows, then the output and decision-latch gates
 # core rows, mirrored about x = 0
 dummy = ("n_finger", ["VSS", "VSS"], ["VSS"])
 
@@ -386,30 +374,44 @@ pmos_row = [("ntap", "VDDA"),
             ("ntap", "VDDA")]
 
 
-y = place_rows([("input", input_row, False), ("latch", latch_row, False), ("pmos", pmos_row, True)],
-               ladder_top + 3.0)
+gates_n = [
+    ("gap", LOGIC_GAP),
+    ("n_1u", ["VSS", "up"], ["outm"]),
+    ("n_1u", ["DUMP_N", "mid_dump"], ["up"]),
+    ("n_1u", ["mid_dump", "VSS"], ["outp"]),
+    ("n_slow", ["VSS", "clk_late_n"], ["CLK"]),
+    ("n_0u3", ["clear_n", "mid_clear"], ["CLK"]),
+    ("n_0u3", ["mid_clear", "VSS"], ["clk_late_n"]),
+    ("ptap", "VSS"),
+    ("n_0u3", ["held", "mid_held"], ["DUMP_N"]),
+    ("n_0u3", ["mid_held", "VSS"], ["held_n"]),
+    ("n_0u3", ["held_n", "mid_held_n"], ["clear_n"]),
+    ("n_0u3", ["mid_held_n", "VSS"], ["held"]),
+    ("n_0u5", ["VSS", "DEC"], ["held_n"]),
+    ("ptap", "VSS"),
+]
+gates_p = [
+    ("gap", LOGIC_GAP),
+    ("p_1u", ["VDDA", "up"], ["outm"]),
+    ("p_1u", ["VDDA", "DUMP_N"], ["up"]),
+    ("p_1u", ["DUMP_N", "VDDA"], ["outp"]),
+    ("p_slow", ["VDDA", "clk_late_n"], ["CLK"]),
+    ("p_0u3", ["VDDA", "clear_n"], ["CLK"]),
+    ("p_0u3", ["clear_n", "VDDA"], ["clk_late_n"]),
+    ("ntap", "VDDA"),
+    ("p_0u3", ["VDDA", "held"], ["DUMP_N"]),
+    ("p_0u3", ["held", "VDDA"], ["held_n"]),
+    ("p_0u3", ["VDDA", "held_n"], ["clear_n"]),
+    ("p_0u3", ["held_n", "VDDA"], ["held"]),
+    ("p_1u", ["VDDA", "DEC"], ["held_n"]),
+    ("ntap", "VDDA"),
+]
 
-cap_below = new_channel("caps")
-CAP_Y = y + 1.0 + 0.5 * 16 + 4.2
-cap_left = [("c_14u", "trim_p", "VSS"), ("c_11u", "drain_p", "VSS"),
-            ("c_1u1", "CLK", "trim_p"), ("c_2u9", "CLK", "INP")]
-cap_right = [("c_2u9", "CLK", "INN"), ("c_1u1", "CLK", "trim_n"),
-             ("c_11u", "drain_n", "VSS"), ("c_14u", "trim_n", "VSS")]
-CAP_GAP = 4.0
-x = -CAP_GAP / 2
-for name, plate, bottom in reversed(cap_left):
-    w = extent(cells[name], 36)[2]
-    x -= w
-    capacitor(x, CAP_Y, name, plate, bottom, False, cap_below)
-    x -= CAP_GAP + 2.0
-x = CAP_GAP / 2
-for name, plate, bottom in cap_right:
-    w = extent(cells[name], 36)[2]
-    capacitor(x, CAP_Y, name, plate, bottom, True, cap_below)
-    x += w + CAP_GAP + 2.0
+y = place_rows([("input", input_row, False), ("latch", latch_row, False), ("pmos", pmos_row, True),
+                ("gates_n", gates_n, False), ("gates_p", gates_p, True)], CAP_Y + 16.0)
 
-# track heights: ladder and caps below their rows, device rows below and above
-ladder_below.base, ladder_below.step = LADDER_Y - 2.5, -TRACK_PITCH
+# track heights: the ladder's above it, the capacitors' below them, device rows below and above
+ladder_above.base, ladder_above.step = LADDER_Y + 2.5, TRACK_PITCH
 cap_below.base, cap_below.step = CAP_Y - 4.2, -TRACK_PITCH
 for below, above, y_row, top_y in row_channels:
     below.base, below.step = y_row - 1.2, -TRACK_PITCH
@@ -425,15 +427,19 @@ stub_x = {}
 for net, x, yv, channel in stubs:
     stub_x.setdefault(net, []).append(x)
 
-# VSS runs next to the axis on both sides and again outside the pairs, as shields
-reach = 0.75 + (len(PAIRS) - 1) * PAIR_PITCH + 0.75
-columns = [("VSS", -0.25), ("VSS", 0.25), ("VSS", -reach), ("VSS", reach)]
+# each pair's columns run between VSS columns; a trim gate next to a latch output took a
+# 5 fF kick that its ladder could not restore before the next decision
+reach = 0.25 + len(PAIRS) * PAIR_PITCH
+columns = [("VSS", -0.25), ("VSS", 0.25)]
 column_x = {"VSS": -0.25}
 for k, (a, b) in enumerate(PAIRS):
+    offset = 0.25 + (k + 1) * PAIR_PITCH
+    columns += [("VSS", -offset), ("VSS", offset)]
     if a in joined:
-        column_x[a], column_x[b] = -(0.75 + k * PAIR_PITCH), 0.75 + k * PAIR_PITCH
+        column_x[a], column_x[b] = -(offset - PAIR_PITCH / 2), offset - PAIR_PITCH / 2
         columns += [(a, column_x[a]), (b, column_x[b])]
 slots = [sign * (reach + 0.75 + k * COLUMN_PITCH) for k in range(300) for sign in (-1, 1)]
+slots = [slot for slot in slots if all(abs(slot - via) > 0.6 for via in cap_vias)]
 for net in sorted(n for n in joined if n not in column_x):
     mean = sum(stub_x[net]) / len(stub_x[net])
     x = min(slots, key=lambda slot: abs(slot - mean))
