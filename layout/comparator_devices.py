@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 DEVICES = {
     "n_input": ("nmos", {"w": "4u", "l": "0.4u", "ng": "2"}),
     "n_finger": ("nmos", {"w": "2u", "l": "0.4u", "ng": "1"}),
-    "n_tail": ("nmos", {"w": "1.4u", "l": "0.5u", "ng": "1"}),
+    "n_tail": ("nmos", {"w": "1.4u", "l": "0.5u", "ng": "2"}),
     "n_latch": ("nmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     "p_latch": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
     "p_reset": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),

@@ -10,10 +10,10 @@ NSD, PSD, SALBLOCK, EXTBLOCK = 7, 14, 28, 111
 
 TRACK_PITCH = 0.5
 COLUMN_PITCH = 0.5
-PAIR_PITCH = 1.0
-LOGIC_GAP = 17.0
-LADDER_TRACKS = 44
-CAP_GAP = 13.0
+PAIR_PITCH = 2.0
+LOGIC_GAP = 24.0
+LADDER_TRACKS = 56
+CAP_GAP = 24.0
 DEVICE_GAP = 1.0
 
 PORTS = ["INP", "INN", "CLK"] + [f"OFS{k}" for k in range(8)] + ["DEC", "DUMP_N", "VDDA", "VSS"]
@@ -246,26 +246,49 @@ def capacitor(x, y, name, plate, bottom, outer_right, below):
 pair_members = [net for pair in PAIRS for net in pair]
 
 
-def track_entries(channel):
+def track_entries(channel, split=()):
+    """Split pairs each get one track between shields. The other pairs nest, left nets in order
+    and right nets in reverse, around the tail, so every coupling inside the group has its mirror."""
     present = [pair for pair in PAIRS if pair[0] in channel.nets or pair[1] in channel.nets]
     entries = []
     for pair in present:
-        entries += [("VSS", "shield")] + [(net, "pair") for net in pair if net in channel.nets]
+        if pair in split or pair[::-1] in split:
+            side = pair if pair in split else pair[::-1]
+            entries += [("VSS", "shield"), (None, None), (side, "split"), (None, None)]
+    nested = [pair for pair in present if pair not in split and pair[::-1] not in split]
+    if nested:
+        entries.append(("VSS", "shield"))
+        for a, b in nested:
+            entries += [(None, None), (a, "pair")]
+        if "tail" in channel.nets:
+            entries += [(None, None), ("tail", "middle")]
+        for a, b in nested[::-1]:
+            entries += [(None, None), (b, "pair")]
+        entries.append((None, None))
     if present:
-        entries += [("VSS", "shield"), (None, None)]
-    entries += [(net, "other") for net in sorted(channel.nets) if net not in pair_members]
+        entries += [("VSS", "shield"), (None, None), (None, None)]
+    middle = ["tail"] if nested else []
+    entries += [(net, "other") for net in sorted(channel.nets) if net not in pair_members + middle]
     return entries
 
 
+def slots_of(kind):
+    # a shield is a wide track over two slots, so fields reach past it less
+    return 2 if kind == "shield" else 1
+
+
 def channel_height(channel):
-    return max(1, len(track_entries(channel))) * TRACK_PITCH
+    return max(1, sum(slots_of(kind) for net, kind in track_entries(channel))) * TRACK_PITCH
 
 
 def place_rows(rows, y):
     for name, items, well in rows:
-        # the channel below is filled while the row is drawn, so it gets a generous height
-        y_row = y + 1.2 + 0.5 * len({net for item in items if item[0] != "gap" for net in
-                                     ([item[1]] if len(item) == 2 else item[1])}) + 4.0
+        # the channel below is filled while the row is drawn, so its nets are counted first
+        below = Channel("")
+        for item in items:
+            for net in ([] if item[0] == "gap" else [item[1]] if len(item) == 2 else item[1]):
+                below.use(net)
+        y_row = y + 1.2 + channel_height(below) + 1.0
         below, above, top_y, width = device_row(name, items, y_row, well)
         row_channels.append((below, above, y_row, top_y))
         row_widths.append(width)
@@ -304,14 +327,15 @@ x += 2.5
 x = ladder(x, LADDER_Y, "ladder_p_n", trim_true, "VSS", "ladder_p", ladder_above)
 ptap_at(x, LADDER_Y - 0.2, ladder_above)
 x += 2.5
+bridge_x = x + 3.25
 x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_p", "trim_p", ladder_above) + 1.0
 x = resistor(x, LADDER_Y, "r_16u5", 2, "trim_p", "trim_n", ladder_above) + 2.0
-x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_n", "trim_n", ladder_above, mirrored=True) + 1.0
+x = resistor(x, LADDER_Y, "r_1u", 1, "ladder_n", "trim_n", ladder_above, mirrored=True) + 0.72
 ptap_at(x, LADDER_Y - 0.2, ladder_above)
 x += 2.5
 x = ladder(x, LADDER_Y, "ladder_n_n", trim_comp, "VDDA", "ladder_n", ladder_above, mirrored=True)
 ptap_at(x, LADDER_Y - 0.2, ladder_above)
-shift = snap(-(x + 0.8) / 2)
+shift = snap(-bridge_x)
 for polygon in top.polygons[marks[0]:]:
     polygon.translate(shift, 0)
 for reference in top.references[marks[1]:]:
@@ -320,7 +344,7 @@ stubs[marks[2]:] = [(net, sx + shift, sy, channel) for net, sx, sy, channel in s
 
 # capacitors, the drain capacitors nearest the axis and a gap for the pairs' columns
 cap_below = new_channel("caps")
-CAP_Y = LADDER_Y + 2.5 + LADDER_TRACKS * TRACK_PITCH + 1.0 + 16 * TRACK_PITCH + 4.2
+CAP_Y = LADDER_Y + 2.5 + LADDER_TRACKS * TRACK_PITCH + 1.0 + 30 * TRACK_PITCH + 4.2
 cap_left = [("c_11u", "drain_p", "VSS"), ("c_2u9", "CLK", "INP"),
             ("c_1u1", "CLK", "trim_p"), ("c_14u", "trim_p", "VSS")]
 cap_right = [("c_11u", "drain_n", "VSS"), ("c_2u9", "CLK", "INN"),
@@ -360,7 +384,7 @@ input_row = [("ptap", "VSS"), dummy,
 
 latch_row = [("ptap", "VSS"),
              ("n_latch", ["drain_p", "outm"], ["outp"]),
-             ("n_tail", ["VSS", "tail"], ["CLK"]),
+             ("n_tail", ["VSS", "tail", "VSS"], ["CLK", "CLK"]),
              ("n_latch", ["outp", "drain_n"], ["outm"]),
              ("ptap", "VSS")]
 
@@ -438,7 +462,9 @@ for k, (a, b) in enumerate(PAIRS):
     if a in joined:
         column_x[a], column_x[b] = -(offset - PAIR_PITCH / 2), offset - PAIR_PITCH / 2
         columns += [(a, column_x[a]), (b, column_x[b])]
-slots = [sign * (reach + 0.75 + k * COLUMN_PITCH) for k in range(300) for sign in (-1, 1)]
+# the other columns stay clear of the core rows, so they pass over no device of either half
+core_half = max(row_widths[2:5]) / 2 + 1.0
+slots = [sign * (core_half + k * COLUMN_PITCH) for k in range(300) for sign in (-1, 1)]
 slots = [slot for slot in slots if all(abs(slot - via) > 0.6 for via in cap_vias)]
 for net in sorted(n for n in joined if n not in column_x):
     mean = sum(stub_x[net]) / len(stub_x[net])
@@ -457,30 +483,53 @@ for channel in channels:
         if net in column_x:
             xs_of[net].append(column_x[net])
     pair_reach = {}
+    split = []
     for a, b in PAIRS:
         xs = [abs(x) for net in (a, b) if net in channel.nets for x in xs_of[net]]
         if xs:
-            pair_reach[a] = pair_reach[b] = max(xs) + 0.25
-    entries = track_entries(channel)
+            pair_reach[a] = pair_reach[b] = pair_reach[(a, b)] = pair_reach[(b, a)] = max(xs) + 0.25
+        if a in channel.nets and b in channel.nets:
+            # a pair with each net on its own side shares one track, split at the axis
+            if max(xs_of[a]) < -0.2 and min(xs_of[b]) > 0.2:
+                split.append((a, b))
+            elif max(xs_of[b]) < -0.2 and min(xs_of[a]) > 0.2:
+                split.append((b, a))
+    entries = track_entries(channel, split)
+    slot = 0
     for k, (net, kind) in enumerate(entries):
-        ty = channel.base + k * channel.step
+        ty = channel.base + (slot + (slots_of(kind) - 1) / 2) * channel.step
+        slot += slots_of(kind)
+        if kind == "split":
+            a, b = net
+            inner = min(abs(x) for n in net for x in xs_of[n]) - 0.25
+            for part, x0, x1 in ((a, -pair_reach[net], -inner), (b, inner, pair_reach[net])):
+                rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
+                tracks.append((part, ty, x0, x1))
+                track_y[(channel.name, part)] = ty
+                track_span[(channel.name, part)] = (x0, x1)
+            continue
         if kind == "pair":
             # both nets of a pair run the same symmetric length
             x0, x1 = -pair_reach[net], pair_reach[net]
+        elif kind == "middle":
+            x1 = max(max(abs(x) for x in xs_of[net]) + 0.25, reach + 0.25)
+            x0 = -x1
         elif kind == "shield":
             near = [pair_reach[n] for n, _ in entries[max(0, k - 1):k + 2] if n in pair_reach]
             x0, x1 = -max(near + [reach + 0.25]), max(near + [reach + 0.25])
         elif kind == "other":
             x0, x1 = min(xs_of[net]) - 0.25, max(xs_of[net]) + 0.25
             if x0 < reach + 0.25 and x1 > -reach - 0.25:
-                # a track that crosses the pairs' columns crosses all of them on both sides
-                x0, x1 = min(x0, -reach - 0.25), max(x1, reach + 0.25)
+                # a track that crosses the pairs' columns runs symmetrically over both halves
+                x1 = max(-x0, x1, reach + 0.25)
+                x0 = -x1
             if x1 - x0 < 0.8:
                 x0 = snap((x0 + x1) / 2 - 0.4)
                 x1 = x0 + 0.8
         else:
             continue
-        rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
+        half = 0.3 if kind == "shield" else 0.1
+        rect(METAL3, x0, ty - half, x1, ty + half)
         tracks.append((net, ty, x0, x1))
         if kind != "shield":
             track_y[(channel.name, net)] = ty
