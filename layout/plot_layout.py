@@ -26,4 +26,6 @@ for (layer, datatype), colour in colours.items():
     view.insert_layer(view.end_layers(), node)
 
 view.zoom_fit()
-view.save_image(target, 900, 800)
+box = view.active_cellview().cell.dbbox()
+width = 560
+view.save_image(target, width, int(width * box.height() / box.width()))
