@@ -10,10 +10,11 @@ NSD, PSD, SALBLOCK, EXTBLOCK = 7, 14, 28, 111
 
 TRACK_PITCH = 0.5
 COLUMN_PITCH = 0.5
-PAIR_PITCH = 2.0
-LOGIC_GAP = 24.0
+PAIR_PITCH = 1.5
+INPUT_GAP = 17.0
+LOGIC_GAP = 20.0
 LADDER_TRACKS = 56
-CAP_GAP = 24.0
+CAP_GAP = 20.0
 DEVICE_GAP = 1.0
 
 PORTS = ["INP", "INN", "CLK"] + [f"OFS{k}" for k in range(8)] + ["DEC", "DUMP_N", "VDDA", "VSS"]
@@ -259,11 +260,11 @@ def track_entries(channel, split=()):
     if nested:
         entries.append(("VSS", "shield"))
         for a, b in nested:
-            entries += [(None, None), (a, "pair")]
+            entries += [(None, None), (b, "pair")]
         if "tail" in channel.nets:
             entries += [(None, None), ("tail", "middle")]
         for a, b in nested[::-1]:
-            entries += [(None, None), (b, "pair")]
+            entries += [(None, None), (a, "pair")]
         entries.append((None, None))
     if present:
         entries += [("VSS", "shield"), (None, None), (None, None)]
@@ -375,10 +376,13 @@ def trim_finger(gate, drain, right):
     return ("n_finger", nets[::-1] if right else nets, [gate])
 
 
+# The two halves of the array sit either side of the columns, so no column passes over a finger;
+# columns over the interleaved drains had loaded drain_n 0.5 fF more than drain_p.
 input_row = [("ptap", "VSS"), dummy,
              unit("INP", "drain_p"), unit("INN", "drain_n"), unit("INP", "drain_p"), unit("INN", "drain_n"),
-             trim_finger("trim_p", "drain_p", False), trim_finger("trim_n", "drain_n", False),
-             trim_finger("trim_n", "drain_n", True), trim_finger("trim_p", "drain_p", True),
+             trim_finger("trim_p", "drain_p", False), trim_finger("trim_n", "drain_n", False), dummy,
+             ("gap", INPUT_GAP),
+             dummy, trim_finger("trim_n", "drain_n", True), trim_finger("trim_p", "drain_p", True),
              unit("INN", "drain_n"), unit("INP", "drain_p"), unit("INN", "drain_n"), unit("INP", "drain_p"),
              dummy, ("ptap", "VSS")]
 
@@ -473,12 +477,22 @@ for k, (a, b) in enumerate(PAIRS):
 core_half = max(row_widths[2:5]) / 2 + 1.0
 slots = [sign * (core_half + k * COLUMN_PITCH) for k in range(300) for sign in (-1, 1)]
 slots = [slot for slot in slots if all(abs(slot - via) > 0.6 for via in cap_vias)]
+# Every other net of the core rows gets a column on each side, so CLK and the tail load both
+# halves alike; nets of the gate, code and ladder rows keep one column near their stubs.
+core = {"caps", "input_sd", "input_gate", "latch_sd", "latch_gate", "pmos_sd", "pmos_gate"}
+outer = sorted({abs(slot) for slot in slots if -slot in slots})
 for net in sorted(n for n in joined if n not in column_x):
     mean = sum(stub_x[net]) / len(stub_x[net])
-    x = min(slots, key=lambda slot: abs(slot - mean))
-    slots.remove(x)
+    if any(channel.name in core for channel in nets_channels[net]):
+        x = min(outer, key=lambda slot: abs(slot - abs(mean)))
+        columns += [(net, -x), (net, x)]
+        slots = [slot for slot in slots if abs(slot) != x]
+    else:
+        x = min(slots, key=lambda slot: abs(slot - mean))
+        columns.append((net, x))
+        slots.remove(x)
+    outer = [slot for slot in outer if slot != abs(x)]
     column_x[net] = x
-    columns.append((net, x))
 
 # tracks: each pair side by side between two shields on VSS, then a free track, then the rest
 tracks = []
@@ -487,8 +501,9 @@ track_span = {}
 for channel in channels:
     xs_of = {net: [x for n, x, yv, c in stubs if n == net and c is channel] for net in channel.nets}
     for net in channel.nets:
-        if net in column_x:
-            xs_of[net].append(column_x[net])
+        xs_of[net] += [x for n, x in columns if n == net and n != "VSS"]
+        if net == "VSS":
+            xs_of[net].append(-0.25)
     pair_reach = {}
     split = []
     for a, b in PAIRS:
