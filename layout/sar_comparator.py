@@ -22,6 +22,7 @@ PORTS = ["INP", "INN", "CLK"] + [f"OFS{k}" for k in range(8)] + ["DEC", "DUMP_N"
 # pairs drawn at mirrored places, left side first
 PAIRS = [("drain_p", "drain_n"), ("INP", "INN"), ("trim_p", "trim_n"), ("outm", "outp"),
          ("ladder_p", "ladder_n")]
+UNSHIELDED = [("outm", "outp"), ("ladder_p", "ladder_n")]
 
 library = gdstk.read_gds(DEVICES)
 cells = {cell.name: cell for cell in library.cells}
@@ -255,7 +256,10 @@ def track_entries(channel, split=()):
     for pair in present:
         if pair in split or pair[::-1] in split:
             side = pair if pair in split else pair[::-1]
-            entries += [("VSS", "shield"), (None, None), (side, "split"), (None, None)]
+            if pair in UNSHIELDED:
+                entries += [(None, None), (side, "split"), (None, None)]
+            else:
+                entries += [("VSS", "shield"), (None, None), (side, "split"), (None, None)]
     nested = [pair for pair in present if pair not in split and pair[::-1] not in split]
     if nested:
         entries.append(("VSS", "shield"))
@@ -402,12 +406,9 @@ pmos_row = [("ntap", "VDDA"),
             ("ntap", "VDDA")]
 
 
-# the loads of outm and outp face each other across the gap, each between taps
+# The loads of outm and outp face each other across the gap; the clear pulse and the decision
+# latch sit together beside them, because the pulse is only a few hundred ps long.
 gates_n = [
-    ("ptap", "VSS"),
-    ("n_0u5", ["VSS", "DEC"], ["held_n"]),
-    ("n_0u3", ["mid_held_n", "VSS"], ["held"]),
-    ("n_0u3", ["held_n", "mid_held_n"], ["clear_n"]),
     ("ptap", "VSS"),
     ("n_1u", ["up", "VSS"], ["outm"]),
     ("gap", LOGIC_GAP),
@@ -416,17 +417,15 @@ gates_n = [
     ("n_1u", ["mid_dump", "DUMP_N"], ["up"]),
     ("n_0u3", ["held", "mid_held"], ["DUMP_N"]),
     ("n_0u3", ["mid_held", "VSS"], ["held_n"]),
-    ("ptap", "VSS"),
-    ("n_slow", ["VSS", "clk_late_n"], ["CLK"]),
+    ("n_0u3", ["held_n", "mid_held_n"], ["clear_n"]),
+    ("n_0u3", ["mid_held_n", "VSS"], ["held"]),
     ("n_0u3", ["clear_n", "mid_clear"], ["CLK"]),
     ("n_0u3", ["mid_clear", "VSS"], ["clk_late_n"]),
+    ("n_slow", ["VSS", "clk_late_n"], ["CLK"]),
+    ("n_0u5", ["VSS", "DEC"], ["held_n"]),
     ("ptap", "VSS"),
 ]
 gates_p = [
-    ("ntap", "VDDA"),
-    ("p_1u", ["VDDA", "DEC"], ["held_n"]),
-    ("p_0u3", ["held_n", "VDDA"], ["held"]),
-    ("p_0u3", ["VDDA", "held_n"], ["clear_n"]),
     ("ntap", "VDDA"),
     ("p_1u", ["up", "VDDA"], ["outm"]),
     ("gap", LOGIC_GAP),
@@ -435,10 +434,12 @@ gates_p = [
     ("p_1u", ["DUMP_N", "VDDA"], ["up"]),
     ("p_0u3", ["VDDA", "held"], ["DUMP_N"]),
     ("p_0u3", ["held", "VDDA"], ["held_n"]),
-    ("ntap", "VDDA"),
-    ("p_slow", ["VDDA", "clk_late_n"], ["CLK"]),
+    ("p_0u3", ["VDDA", "held_n"], ["clear_n"]),
+    ("p_0u3", ["held_n", "VDDA"], ["held"]),
     ("p_0u3", ["VDDA", "clear_n"], ["CLK"]),
     ("p_0u3", ["clear_n", "VDDA"], ["clk_late_n"]),
+    ("p_slow", ["VDDA", "clk_late_n"], ["CLK"]),
+    ("p_1u", ["VDDA", "DEC"], ["held_n"]),
     ("ntap", "VDDA"),
 ]
 
@@ -469,6 +470,13 @@ columns = [("VSS", -0.25), ("VSS", 0.25)]
 column_x = {"VSS": -0.25}
 for k, (a, b) in enumerate(PAIRS):
     offset = 0.25 + (k + 1) * PAIR_PITCH
+    if (a, b) in UNSHIELDED:
+        # the latch outputs share no height with another pair's column, so they go without
+        # shields, which would add about 10 fF to each and slow the regeneration
+        if a in joined:
+            column_x[a], column_x[b] = -offset, offset
+            columns += [(a, column_x[a]), (b, column_x[b])]
+        continue
     columns += [("VSS", -offset), ("VSS", offset)]
     if a in joined:
         column_x[a], column_x[b] = -(offset - PAIR_PITCH / 2), offset - PAIR_PITCH / 2
@@ -481,6 +489,10 @@ slots = [slot for slot in slots if all(abs(slot - via) > 0.6 for via in cap_vias
 # halves alike; nets of the gate, code and ladder rows keep one column near their stubs.
 core = {"caps", "input_sd", "input_gate", "latch_sd", "latch_gate", "pmos_sd", "pmos_gate"}
 outer = sorted({abs(slot) for slot in slots if -slot in slots})
+# nets that stay in the gate, code and ladder rows may also take slots inside the core's width
+inner = [sign * (reach + 0.75 + k * COLUMN_PITCH) for k in range(200) for sign in (-1, 1)]
+inner = [slot for slot in inner if abs(slot) < core_half and all(abs(slot - via) > 0.6 for via in cap_vias)]
+taken_inner = set()
 for net in sorted(n for n in joined if n not in column_x):
     mean = sum(stub_x[net]) / len(stub_x[net])
     if any(channel.name in core for channel in nets_channels[net]):
@@ -488,9 +500,12 @@ for net in sorted(n for n in joined if n not in column_x):
         columns += [(net, -x), (net, x)]
         slots = [slot for slot in slots if abs(slot) != x]
     else:
-        x = min(slots, key=lambda slot: abs(slot - mean))
+        near = [slot for slot in inner if slot not in taken_inner] + slots
+        x = min(near, key=lambda slot: abs(slot - mean))
         columns.append((net, x))
-        slots.remove(x)
+        if x in slots:
+            slots.remove(x)
+        taken_inner.add(x)
     outer = [slot for slot in outer if slot != abs(x)]
     column_x[net] = x
 
