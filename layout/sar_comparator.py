@@ -249,8 +249,10 @@ pair_members = [net for pair in PAIRS for net in pair]
 
 
 def track_entries(channel, split=()):
-    """Split pairs each get one track between shields. The other pairs nest, left nets in order
-    and right nets in reverse, around the tail, so every coupling inside the group has its mirror."""
+    """Split pairs each get one track between shields. The other pairs nest around the tail, right
+    nets first and left nets in reverse, so every coupling inside the group has its mirror. The
+    net farther from the row still gets about 1 fF more; with drain_n there a -0.5 mV input was
+    decided as positive, so drain_p is placed there."""
     present = [pair for pair in PAIRS if pair[0] in channel.nets or pair[1] in channel.nets]
     entries = []
     for pair in present:
@@ -511,6 +513,7 @@ for net in sorted(n for n in joined if n not in column_x):
 
 # tracks: each pair side by side between two shields on VSS, then a free track, then the rest
 tracks = []
+sided_y = {}
 track_y = {}
 track_span = {}
 for channel in channels:
@@ -533,9 +536,13 @@ for channel in channels:
                 split.append((b, a))
     entries = track_entries(channel, split)
     slot = 0
+    twist = []
     for k, (net, kind) in enumerate(entries):
         ty = channel.base + (slot + (slots_of(kind) - 1) / 2) * channel.step
         slot += slots_of(kind)
+        if channel.name == "input_sd" and net in ("drain_p", "drain_n"):
+            twist.append(ty)
+            continue
         if kind == "split":
             a, b = net
             inner = min(abs(x) for n in net for x in xs_of[n]) - 0.25
@@ -571,9 +578,31 @@ for channel in channels:
         if kind != "shield":
             track_y[(channel.name, net)] = ty
             track_span[(channel.name, net)] = (x0, x1)
+    if twist:
+        # The drains under the input array swap tracks at the axis, drain_p on Metal2 and drain_n
+        # on Metal1, so each drain runs half its length on either side of the tail.
+        near_y, far_y = twist
+        reach_x = pair_reach["drain_p"]
+        for net, ty, x0, x1, right in (("drain_p", near_y, -reach_x, -0.45, False),
+                                       ("drain_n", far_y, -reach_x, -1.15, False),
+                                       ("drain_n", near_y, 0.75, reach_x, True),
+                                       ("drain_p", far_y, -0.75, reach_x, True)):
+            rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
+            tracks.append((net, ty, x0, x1))
+            sided_y[(channel.name, net, right)] = ty
+        rect(METAL2, -0.7, far_y - 0.15, -0.5, near_y + 0.15)
+        square(VIA2, -0.6, near_y, 0.095)
+        square(VIA2, -0.6, far_y, 0.095)
+        rect(METAL1, -1.45, far_y - 0.145, 1.45, far_y + 0.145)
+        square(VIA2, -1.3, far_y, 0.095)
+        for x in (-1.3, 1.3):
+            square(VIA1, x, far_y, 0.095)
+            square(METAL2, x, far_y, 0.2)
+        rect(METAL2, 1.2, far_y - 0.15, 1.4, near_y + 0.15)
+        square(VIA2, 1.3, near_y, 0.095)
 
 for net, x, yv, channel in stubs:
-    ty = track_y[(channel.name, net)]
+    ty = sided_y.get((channel.name, net, x > 0), track_y.get((channel.name, net)))
     if ty < yv:
         rect(METAL2, x - 0.1, ty - 0.15, x + 0.1, yv + 0.145)
     else:
