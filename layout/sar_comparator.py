@@ -251,8 +251,7 @@ pair_members = [net for pair in PAIRS for net in pair]
 def track_entries(channel, split=()):
     """Split pairs each get one track between shields. The other pairs nest around the tail, right
     nets first and left nets in reverse, so every coupling inside the group has its mirror. The
-    net farther from the row still gets about 1 fF more; with drain_n there a -0.5 mV input was
-    decided as positive, so drain_p is placed there."""
+    net farther from the row still gets about 1 fF more, so the drains swap tracks at the axis."""
     present = [pair for pair in PAIRS if pair[0] in channel.nets or pair[1] in channel.nets]
     entries = []
     for pair in present:

@@ -30,7 +30,7 @@ The design is described in [doc/design.md](doc/design.md); the review of the pla
 
 Figures come from the sign-off run of `.ci/run` on commit a650ace (`signoff run
 signoff/sar.toml`, schematic netlists with estimated wire loads, every row at tt, ss_cold and
-ff_hot unless the row names fewer). Nothing is drawn yet, so no figure is extracted. The worst
+ff_hot unless the row names fewer). No figure in this table is extracted. The worst
 corner is given; "model" means the Python charge model with parameters from block runs at the
 same corner.
 
@@ -71,6 +71,11 @@ Rows of the project's own, guarding the design review:
 | trim_range | at least 20 mV each way | 9.1 mV (ss_cold) | schematic | open |
 | trim_residual | at most 0.21 mV at 0 and 85 C after a 27 C trim | 0.39 / 5.85 / 1.28 mV | schematic | open |
 
+The comparator has since been drawn (`make layout`, described in doc/design.md under Comparator
+layout). Its own configuration, `signoff run signoff/sar_comparator.toml -j 2`, passes DRC and
+LVS and, on the extracted comparator, gives a decision time of 3.78 ns at tt and 2.42 ns at
+ff_hot; at ss_cold it is 6.68 ns at 85 C, while at 0 C the decision latch is not cleared (open).
+
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. After that run, the offset bench gained the summing nodes' 1 pF on each input;
 with it the offset sigma at tt is 18.1 mV (`signoff sim signoff/sar.toml offset --corner tt
@@ -108,4 +113,5 @@ make deps test    # pytest, then signoff run on every configuration in signoff/
 | model/ | charge model, netlist reader, decoding, histogram linearity, FFT SNDR |
 | tables/ | gm/ID, on-resistance, off-current and gate-delay sweeps (make tables) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | the comparator's layout: PCell devices (KLayout), assembly and wiring (gdstk), its picture |
 | tests/ | pytest cases, their inputs in tests/cases, planted faults in tests/faults |

@@ -69,6 +69,56 @@ which has one input vector {dec, rst_n, clk} and one 27-bit output vector. The n
 indexes vectors MSB first and shifts a 32-bit integer, so no vector may reach 32 bits. Bridges
 switch at VDDD/2 with 20 ps input delay, 100 ps model delay and 100 ps output edges.
 
+## Comparator layout
+
+The comparator is the only drawn block so far. `make layout` builds it in two steps:
+`layout/comparator_devices.py` instantiates every device size once from the kit's PCells
+(KLayout's Python, library SG13_dev), and `layout/sar_comparator.py` (gdstk) places them, wires
+them and labels the ports. The result is `build/layout/sar_comparator.gds`, about 129 um x
+294 um.
+
+![Comparator layout](plots/sar_comparator_layout.png)
+
+From bottom to top the block holds the 16 trim-code inverters, the two R-2R ladders with the
+bridge between them, the capacitors, the input array, the latch and tail NMOS, the latch and
+reset PMOS, and the output and decision-latch gates. Each resistor is drawn in 85 um rhigh
+pieces (16.5 um for the bridge) joined in series with both ends at the top, so the ladders hang
+from their own wiring channel; LVS merges the pieces.
+
+Every row is a mirror image about the block's axis, with p-side nets on the left. The input
+array is a common centroid of two-finger units with the drain in the middle: dummy, INP, INN,
+INP, INN, trim_p, trim_n, dummy on the left and its mirror image on the right, so each net sits
+symmetrically about the axis. A gap in the middle carries the vertical wiring, because columns
+over the interleaved drains had loaded drain_n 0.5 fF more than drain_p. The integration, kick and trim capacitors, the latch and the
+reset devices all mirror their partners, and outm and outp each drive their gate load across
+the same gap.
+
+Wiring follows one pattern. A device terminal goes down or up on Metal2 to a Metal3 track in the
+channel beside its row, and tracks of the same net in different channels meet on a Metal4
+column. The columns of the five pairs (drains, inputs, trim gates, latch outputs, ladder
+outputs) sit at mirrored places next to the axis, each pair between VSS columns except the
+latch outputs. A pair whose nets lie on opposite halves shares one track split at the axis; the
+drains and the gates of the input array, which lie on both halves, are nested around the tail.
+CLK, the tail, VDDA and VSS have a column on each side.
+
+Results of `signoff run signoff/sar_comparator.toml -j 2`, all on the extracted netlist of the
+comparator with the drivers' schematic:
+
+| Check or row | Result |
+|---|---|
+| DRC (KLayout deck, one thread) | no error, 168 s wall on a loaded machine (20 s alone) |
+| LVS (Magic and netgen) | match: 67 MOS (88 drawn devices with the fingers and 4 shorted dummies), 8 MIM, 104 rhigh pieces merged into 35 resistors |
+| Extraction | capacitance only; the drains carry 31.9 and 32.0 fF of wiring, outm and outp 16.3 and 16.2 fF |
+| decision_time at tt, 0 / 85 C | 3.46 / 3.78 ns |
+| decision_time at ss_cold, 0 / 85 C | 31 ns (DEC not cleared, decisions in 6.54 and 5.72 ns) / 6.68 ns |
+| decision_time at ff_hot, 0 / 85 C | 2.12 / 2.42 ns |
+| planted fault latch_unmirrored | caught by LVS |
+
+The whole run took 7 min 16 s of wall time and 14 min 24 s of CPU (`-j 2`). At ss_cold and 0 C
+both decisions are right, but the clear pulse no longer resets the decision latch, so DEC keeps
+the first decision (see the design notes, Layout). The row also stays open because the bench
+uses the drivers, which have no layout yet.
+
 ## Simulation time
 
 The kit's PSP model costs about 16 us per device per Newton iteration, and the whole converter

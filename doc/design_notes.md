@@ -203,6 +203,72 @@ below the transistor converter for inputs near 0 and agrees within 1 LSB near fu
 junction and gate capacitance that varies with VIN or with the unit's precharge voltage is not
 in it. Open; it keeps ramp_model_agreement unmet.
 
+## Layout
+
+Failures met while drawing the comparator (`make layout`, then `signoff run
+signoff/sar_comparator.toml --only drc,lvs,pex -j 2`).
+
+**The trim gates' kick capacitors could not be drawn (fixed).** The cmim PCell draws nothing
+below 1.14u a side, and the DRC deck also wants at least 1.30 um2 of MIM a device (MIM.f), so
+1.1u x 1.1u fails both ways. Fix: 1.15u x 1.15u in the schematic, about 9% more area, 2.2 fF
+instead of 2.0 fF. The trim bench has not been rerun with it.
+
+**Estimated wire loads refused by LVS (fixed).** The cparasitic instances on the drains, the
+latch outputs, CLK, DUMP_N and DEC are ideal elements, which LVS cannot match. They were taken
+out of the schematic, because the extracted netlist now carries the real wiring.
+
+**Full-width tracks coupled the latch outputs (fixed).** The first wiring ran every Metal3 track
+across the whole block to Metal4 columns at its two edges. Extraction gave 136 fF between outm
+and outp, 90 fF between the two drains and 45 fF from CLK to DUMP_N, and the decision bench on
+that netlist never resolved the second evaluation (31 ns at tt). Fix: each track ends at its
+last stub, and the columns sit near the axis.
+
+**A trim gate next to a latch output (fixed).** With the columns side by side, trim_p ran beside
+outm for about 140 um (5.2 fF). When outm fell in the first evaluation, trim_p moved by about
+18 mV, and its 500 kOhm ladder had not restored it 60 ns later: a hand copy of the decision deck
+showed trim_p 2.6 mV above trim_n at the second evaluation, 0.65 mV at the input, so the
+-0.5 mV step was decided as positive. Fix: every pair's columns run between VSS columns, the
+output logic moved next to the latch, and the trim pair's columns no longer share a height with
+outm and outp. The drift fell to 0.12 mV.
+
+**Wiring that is the same for both nets of a pair, but not mirrored (fixed).** Every later
+failure of the decision bench came from the two halves seeing a different neighbour, each worth
+a few tenths of a femtofarad, which the 0.5 mV bench does not forgive. A CLK column on one side
+only ran next to INN's via stack, the columns of CLK and the tail passed over one half of the
+input array, and in the channel under the array, whichever drain lay farther from the array
+carried about 1 fF more than the other; reversing the order reversed the sign, and each order
+failed one temperature at tt (a -0.5 mV input decided as positive, or +0.5 mV as negative at
+85 C). Fix: the two drain tracks swap at the axis, drain_p on Metal2 and drain_n on Metal1, so
+each drain runs half its length on either track. The drains then differ by 0.13 fF. On the way,
+the pairs whose nets lie on opposite halves were given one track split at the axis, CLK and the
+tail a column on each side, and the input array a gap in the middle for the columns.
+
+**Clear pulse lost in the wiring (fixed).** With the decision latch placed across the gate rows'
+gap from the clear-pulse nand, clear_n carried 34 fF, and the pulse of a few hundred ps only
+brought it down to 0.51 V, so DEC stayed high after a negative decision. Fix: the decision latch
+sits next to the nand and the slow inverter, and nets that stay in the gate rows take columns
+near their stubs. clear_n now carries 11 fF and falls to 0.12 V.
+
+**Clear pulse too weak at ss_cold, 0 C (open).** The whole run of the comparator's
+configuration met the decision time at tt and ff_hot and at ss_cold, 85 C (6.68 ns), but at
+ss_cold, 0 C DEC stayed high after the negative decision although both decisions were right
+(6.54 and 5.72 ns). The clear pulse, one slow inverter's delay, has little margin once clear_n
+carries its 11 fF of wiring. Shorter clear_n wiring is the next step in the layout; a wider
+pulse would be a schematic change.
+
+**Latch outputs loaded by their shields (fixed).** VSS columns on both sides of outm and outp
+added about 10 fF to each. They share no height with another pair's column, so they run without
+shields; each carries about 16 fF of wiring.
+
+**Small DRC slips of the first drawing (fixed).** Via landings on the 0.3u fingers were under
+Metal1's 0.09 um2 minimum area, so they now reach 0.2u below the finger. The row's NWell stopped
+short of the PCells' own wells and left notches (NW.b), so it now covers them. Two ntap1 side
+by side broke the 1.5u nBuLay spacing. The smallest MIM's top plate is narrower than
+TopMetal1's 1.64u minimum, so the plate is covered whole. Rhigh pieces at a 1.0u pitch left
+EXTBlock and SalBlock notches, so each resistor's implant and block layers are drawn as one
+rectangle over all its pieces. Tracks shorter than 0.8u, centred on an odd half-grid, were off
+the 5 nm grid.
+
 ## Logic
 
 **A 39-bit output vector reached ngspice scrambled.** The d_cosim shim for Verilator shifts a
