@@ -23,6 +23,7 @@ PORTS = ["INP", "INN", "CLK"] + [f"OFS{k}" for k in range(8)] + ["DEC", "DUMP_N"
 PAIRS = [("drain_p", "drain_n"), ("INP", "INN"), ("trim_p", "trim_n"), ("outm", "outp"),
          ("ladder_p", "ladder_n")]
 UNSHIELDED = [("outm", "outp"), ("ladder_p", "ladder_n")]
+PULSE_NETS = ["clear_n", "clk_late_n", "mid_clear", "held", "held_n", "mid_held_n"]
 
 library = gdstk.read_gds(DEVICES)
 cells = {cell.name: cell for cell in library.cells}
@@ -274,7 +275,10 @@ def track_entries(channel, split=()):
     if present:
         entries += [("VSS", "shield"), (None, None), (None, None)]
     middle = ["tail"] if nested else []
-    entries += [(net, "other") for net in sorted(channel.nets) if net not in pair_members + middle]
+    # the clear pulse's nets take the tracks nearest the row, for the shortest stubs
+    others = sorted((net for net in channel.nets if net not in pair_members + middle),
+                    key=lambda net: (net not in PULSE_NETS, net))
+    entries += [(net, "other") for net in others]
     return entries
 
 
@@ -420,10 +424,10 @@ gates_n = [
     ("n_0u3", ["mid_held", "VSS"], ["held_n"]),
     ("n_0u3", ["held_n", "mid_held_n"], ["clear_n"]),
     ("n_0u3", ["mid_held_n", "VSS"], ["held"]),
+    ("n_0u5", ["VSS", "DEC"], ["held_n"]),
     ("n_0u3", ["clear_n", "mid_clear"], ["CLK"]),
     ("n_0u3", ["mid_clear", "VSS"], ["clk_late_n"]),
     ("n_slow", ["VSS", "clk_late_n"], ["CLK"]),
-    ("n_0u5", ["VSS", "DEC"], ["held_n"]),
     ("ptap", "VSS"),
 ]
 gates_p = [
@@ -437,10 +441,10 @@ gates_p = [
     ("p_0u3", ["held", "VDDA"], ["held_n"]),
     ("p_0u3", ["VDDA", "held_n"], ["clear_n"]),
     ("p_0u3", ["held_n", "VDDA"], ["held"]),
+    ("p_1u", ["VDDA", "DEC"], ["held_n"]),
     ("p_0u3", ["VDDA", "clear_n"], ["CLK"]),
     ("p_0u3", ["clear_n", "VDDA"], ["clk_late_n"]),
     ("p_slow", ["VDDA", "clk_late_n"], ["CLK"]),
-    ("p_1u", ["VDDA", "DEC"], ["held_n"]),
     ("ntap", "VDDA"),
 ]
 
