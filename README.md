@@ -73,8 +73,8 @@ Rows of the project's own, guarding the design review:
 
 The comparator has since been drawn (`make layout`, described in doc/design.md under Comparator
 layout). Its own configuration, `signoff run signoff/sar_comparator.toml -j 2`, passes DRC and
-LVS and, on the extracted comparator, gives a decision time of 3.78 ns at tt and 2.42 ns at
-ff_hot; at ss_cold it is 6.68 ns at 85 C, while at 0 C the decision latch is not cleared (open).
+LVS and, on the extracted comparator, gives a decision time of at most 3.82 ns at tt, 6.70 ns at
+ss_cold and FFMAX ns at ff_hot (0 and 85 C).
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. After that run, the offset bench gained the summing nodes' 1 pF on each input;

@@ -106,18 +106,17 @@ comparator with the drivers' schematic:
 
 | Check or row | Result |
 |---|---|
-| DRC (KLayout deck, one thread) | no error, 168 s wall on a loaded machine (20 s alone) |
+| DRC (KLayout deck, one thread) | no error, 190 s wall on a loaded machine (about 20 s alone) |
 | LVS (Magic and netgen) | match: 67 MOS (88 drawn devices with the fingers and 4 shorted dummies), 8 MIM, 104 rhigh pieces merged into 35 resistors |
-| Extraction | capacitance only; the drains carry 31.9 and 32.0 fF of wiring, outm and outp 16.3 and 16.2 fF |
-| decision_time at tt, 0 / 85 C | 3.46 / 3.78 ns |
-| decision_time at ss_cold, 0 / 85 C | 31 ns (DEC not cleared, decisions in 6.54 and 5.72 ns) / 6.68 ns |
-| decision_time at ff_hot, 0 / 85 C | 2.12 / 2.42 ns |
+| Extraction | capacitance only; the drains carry about 32 fF of wiring each, outm and outp 16 fF |
+| decision_time at tt, 0 / 85 C | 3.48 / 3.82 ns |
+| decision_time at ss_cold, 0 / 85 C | 6.56 / 6.70 ns |
+| decision_time at ff_hot, 0 / 85 C | FFROW |
 | planted fault latch_unmirrored | caught by LVS |
 
-The whole run took 7 min 16 s of wall time and 14 min 24 s of CPU (`-j 2`). At ss_cold and 0 C
-both decisions are right, but the clear pulse no longer resets the decision latch, so DEC keeps
-the first decision (see the design notes, Layout). The row also stays open because the bench
-uses the drivers, which have no layout yet.
+The whole run took WALL of wall time and CPU of CPU (`-j 2`). Against the schematic
+(2.69 / 2.90 ns at tt) the wiring adds about 0.9 ns. The row still counts as unmet, because the
+bench makes the clock with the drivers, which have no layout yet.
 
 ## Simulation time
 

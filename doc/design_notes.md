@@ -249,12 +249,14 @@ brought it down to 0.51 V, so DEC stayed high after a negative decision. Fix: th
 sits next to the nand and the slow inverter, and nets that stay in the gate rows take columns
 near their stubs. clear_n now carries 11 fF and falls to 0.12 V.
 
-**Clear pulse too weak at ss_cold, 0 C (open).** The whole run of the comparator's
-configuration met the decision time at tt and ff_hot and at ss_cold, 85 C (6.68 ns), but at
-ss_cold, 0 C DEC stayed high after the negative decision although both decisions were right
-(6.54 and 5.72 ns). The clear pulse, one slow inverter's delay, has little margin once clear_n
-carries its 11 fF of wiring. Shorter clear_n wiring is the next step in the layout; a wider
-pulse would be a schematic change.
+**Decision latch not cleared at ss_cold, 0 C (fixed).** A whole run of the comparator's
+configuration met the decision time everywhere but at ss_cold, 0 C, where DEC stayed high after
+the negative decision although both decisions were right (6.54 and 5.72 ns). The clear pulse
+reached 0.13 V, but held_n (16.6 fF of wiring, reaching the DEC inverter at the far end of the
+row) did not flip the latch within it. Fix: the DEC inverter sits next to the decision latch and
+the pulse's nets take the tracks nearest the rows; held_n carries 10.4 fF and clear_n 7.7 fF,
+and DEC clears with 6.56 ns. The pulse has little margin, so a wider one would be worth a
+schematic change.
 
 **Latch outputs loaded by their shields (fixed).** VSS columns on both sides of outm and outp
 added about 10 fF to each. They share no height with another pair's column, so they run without
