@@ -74,7 +74,8 @@ Rows of the project's own, guarding the design review:
 The comparator has since been drawn (`make layout`, described in doc/design.md under Comparator
 layout). Its own configuration, `signoff run signoff/sar_comparator.toml -j 2`, passes DRC and
 LVS and, on the extracted comparator, gives a decision time of at most 3.82 ns at tt, 6.70 ns at
-ss_cold and FFMAX ns at ff_hot (0 and 85 C).
+ss_cold and 2.44 ns at ff_hot (0 and 85 C). The row stays open only because the decision bench
+also uses the drivers, which have no layout yet.
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. After that run, the offset bench gained the summing nodes' 1 pF on each input;

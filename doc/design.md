@@ -111,10 +111,10 @@ comparator with the drivers' schematic:
 | Extraction | capacitance only; the drains carry about 32 fF of wiring each, outm and outp 16 fF |
 | decision_time at tt, 0 / 85 C | 3.48 / 3.82 ns |
 | decision_time at ss_cold, 0 / 85 C | 6.56 / 6.70 ns |
-| decision_time at ff_hot, 0 / 85 C | FFROW |
+| decision_time at ff_hot, 0 / 85 C | 2.14 / 2.44 ns |
 | planted fault latch_unmirrored | caught by LVS |
 
-The whole run took WALL of wall time and CPU of CPU (`-j 2`). Against the schematic
+The whole run took 8 min 41 s of wall time and 16 min 40 s of CPU (`-j 2`). Against the schematic
 (2.69 / 2.90 ns at tt) the wiring adds about 0.9 ns. The row still counts as unmet, because the
 bench makes the clock with the drivers, which have no layout yet.
 
