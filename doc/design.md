@@ -98,7 +98,8 @@ channel beside its row, and tracks of the same net in different channels meet on
 column. The columns of the five pairs (drains, inputs, trim gates, latch outputs, ladder
 outputs) sit at mirrored places next to the axis, each pair between VSS columns except the
 latch outputs. A pair whose nets lie on opposite halves shares one track split at the axis; the
-drains and the gates of the input array, which lie on both halves, are nested around the tail.
+drains and the gates of the input array, which lie on both halves, are nested around the tail,
+and the two drain tracks swap places at the axis so each drain runs half its length on either.
 CLK, the tail, VDDA and VSS have a column on each side.
 
 Results of `signoff run signoff/sar_comparator.toml -j 2`, all on the extracted netlist of the
