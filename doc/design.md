@@ -111,6 +111,56 @@ injection bench gives only the sum of a kept and a dumped unit, so how that char
 the branches, which acts like a weight error, is not in the model. Chain units below c0 get no
 leakage.
 
+## Comparator layout
+
+The comparator is the only drawn block so far. `make layout` builds it in two steps:
+`layout/comparator_devices.py` instantiates every device size once from the kit's PCells
+(KLayout's Python, library SG13_dev), and `layout/sar_comparator.py` (gdstk) places them, wires
+them and labels the ports. The result is `build/layout/sar_comparator.gds`, about 129 um x
+294 um.
+
+![Comparator layout](plots/sar_comparator_layout.png)
+
+From bottom to top the block holds the 16 trim-code inverters, the two R-2R ladders with the
+bridge between them, the capacitors, the input array, the latch and tail NMOS, the latch and
+reset PMOS, and the output and decision-latch gates. Each resistor is drawn in 85 um rhigh
+pieces (16.5 um for the bridge) joined in series with both ends at the top, so the ladders hang
+from their own wiring channel; LVS merges the pieces.
+
+Every row is a mirror image about the block's axis, with p-side nets on the left. The input
+array is a common centroid of two-finger units with the drain in the middle: dummy, INP, INN,
+INP, INN, trim_p, trim_n, dummy on the left and its mirror image on the right, so each net sits
+symmetrically about the axis. A gap in the middle carries the vertical wiring, because columns
+over the interleaved drains had loaded drain_n 0.5 fF more than drain_p. The integration, kick and trim capacitors, the latch and the
+reset devices all mirror their partners, and outm and outp each drive their gate load across
+the same gap.
+
+Wiring follows one pattern. A device terminal goes down or up on Metal2 to a Metal3 track in the
+channel beside its row, and tracks of the same net in different channels meet on a Metal4
+column. The columns of the five pairs (drains, inputs, trim gates, latch outputs, ladder
+outputs) sit at mirrored places next to the axis, each pair between VSS columns except the
+latch outputs. A pair whose nets lie on opposite halves shares one track split at the axis; the
+drains and the gates of the input array, which lie on both halves, are nested around the tail,
+and the two drain tracks swap places at the axis so each drain runs half its length on either.
+CLK, the tail, VDDA and VSS have a column on each side.
+
+Results of `signoff run signoff/sar_comparator.toml -j 2`, all on the extracted netlist of the
+comparator with the drivers' schematic:
+
+| Check or row | Result |
+|---|---|
+| DRC (KLayout deck, one thread) | no error, 190 s wall on a loaded machine (about 20 s alone) |
+| LVS (Magic and netgen) | match: 67 MOS (88 drawn devices with the fingers and 4 shorted dummies), 8 MIM, 104 rhigh pieces merged into 35 resistors |
+| Extraction | capacitance only; the drains carry about 32 fF of wiring each, outm and outp 16 fF |
+| decision_time at tt, 0 / 85 C | 3.48 / 3.82 ns |
+| decision_time at ss_cold, 0 / 85 C | 6.56 / 6.70 ns |
+| decision_time at ff_hot, 0 / 85 C | 2.14 / 2.44 ns |
+| planted fault latch_unmirrored | caught by LVS |
+
+The whole run took 8 min 41 s of wall time and 16 min 40 s of CPU (`-j 2`). Against the schematic
+(2.69 / 2.90 ns at tt) the wiring adds about 0.9 ns. The row still counts as unmet, because the
+bench makes the clock with the drivers, which have no layout yet.
+
 ## Simulation time
 
 The kit's PSP model costs about 10 to 16 us per device per Newton iteration, and the whole
