@@ -35,8 +35,8 @@ C_TERMINAL = 1.85 * W_TG       # fF per absent terminal per unit weight
 # holds the shared tail up, so the pair's INP side is off. Its 31 fF at VDD/2 (capacitance run) is
 # therefore not sampling capacitance, and Cs stays as sized (convert bench: one unit less made the
 # gain 2.6% low at tt).
-CS_UNITS = 30
-CS_TRIM = 0.0
+CS_UNITS = 29
+CS_TRIM = 9.58
 
 # tie balance, tuned with the tie bench at tt, ss_cold and ff_hot
 PARTNER_UNITS = 32
