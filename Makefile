@@ -63,7 +63,7 @@ benchmark: logic
 
 # block benches at the crossings the specification's ranges allow, outside CI
 CROSSED_CORNERS := ss_hot ff_cold_low ss_cold_bcs ff_hot_wcs
-CROSSED_BENCHES := sampler tie injection leakage trim drivers
+CROSSED_BENCHES := sampler tie injection leakage trim decision drivers
 crossed: logic
 	mkdir -p $(BUILD)/crossed
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \

@@ -133,8 +133,11 @@ Second review
      - The sampling switch, every precharge and every clear open together at the rising edge of
        cycle 3; R is tied afterwards while S holds.
      - ``drivers`` bench: the spread of the sampling switch, precharge and clear openings at the
-       sampling edge (row ``sampling_edge_skew``, at most 0.5 ns). A converter bench with a shared
-       supply impedance is still to come.
+       sampling edge (row ``sampling_edge_skew``, at most 0.5 ns). The ``supply`` bench converts on
+       the converter's 8 Ohm share of the supply grid against a stiff supply (row
+       ``supply_code_shift`` at ff_hot, open: one marginal last decision moves). Two converters on
+       one resistor crash ngspice's d_cosim with two Verilator instances, so one converter stands
+       for all of them.
 
 Review of the first cut
 -----------------------
@@ -176,10 +179,12 @@ Review of the first cut
      - high
      - The sampler's TG resistance varied over the swing; THD -38.7 dBc at ss_cold for a
        -0.5 dBFS sine near fs/2.
-     - The SNDR sine is 497.8 kHz at 1 MS/s. The sampler PMOS is 16 um at L = 0.35 um, the
-       NMOS 8 um at 0.13 um.
+     - The SNDR sine is 497.8 kHz at 1 MS/s. A TG of 8 um NMOS and 16 um PMOS at L = 0.35 um
+       reached -59.5 / -50.1 / -64.0 dBc, but its large injection dummies, held on while S moves,
+       bent the converter's low end by 11 LSB at ss_cold. The sampler is back at 4 um switches
+       (PMOS at L = 0.35 um) with half-size dummies.
      - ``sampler_thd`` bench at every corner; its harmonics go into the ``sndr`` bench. The
-       -65 dBc bound is not met (see the design notes).
+       -65 dBc bound is not met, and the sndr row stays open (see the design notes).
    * - DR16
      - medium
      - The tie bench loaded R with a grounded NMOS instead of the comparator in reset.
@@ -188,7 +193,7 @@ Review of the first cut
    * - DR17
      - medium
      - The sampler's off copy on R leaked about 15 nA toward VIN at ff_hot from the tie onward.
-     - PMOS at L = 0.35 um (0.43 nA/um), NMOS kept at 0.13 um (1.2 nA/um).
+     - PMOS at L = 0.35 um (0.43 nA/um), NMOS kept at 0.13 um (1.2 nA/um), both 4 um.
      - ``leakage`` bench: S and R against VIN, in the model.
    * - DR18
      - medium

@@ -50,6 +50,19 @@ lowers its on-resistance raises its off current at ff_hot to 7.7 nA/um against 1
 sweep, VDS 0.66 V), and its off TG put 124 nA on R and S toward VIN. The tracking harmonics go
 into the `sndr` bench at each corner.
 
+**Large sampler dummies bent the converter's low end (fixed by going back).** With the 8 um / 16 um
+TG and its 9 um / 14 um dummies the `convert` bench read 26, 267, 510, 765 and 1009 for codes 15,
+260, 512, 765 and 1008 at ss_cold (11 LSB, limit 8) and 10 to 1015 at ff_hot. Cause: the dummies
+switch on at the sampling edge with S at VIN and stay on while S moves to about VDD/2 during the
+conversion, while R's copies sit at VDD/2 throughout. Their channel charge follows S between the
+thresholds, so S loses or gains up to about 10 fC depending on VIN, and the PMOS dummy (4.9 um2
+of gate at L 0.35 um) turns on only above |Vtp|, which puts a kink in the transfer curve. Fix: the
+TG is 4 um / 0.13 um NMOS and 4 um / 0.35 um PMOS with half-size dummies (0.26 and 0.7 um2 of
+gate), Cs is 30 whole units (S at 1106.5 fF against 1106.9 for 32 unit nodes, capacitance run at
+tt) and the tie plate is 86.5 fF (tie bench +0.18, +0.01 and -0.13 LSB at tt, ss_cold and
+ff_hot). The sampler's tracking distortion is back near the first cut's, so the sndr row stays
+open; a switch that is both linear and light on S is the next attempt.
+
 ## Reference DAC
 
 **Tie 14.7 LSB low at tt.** The twins' own switch parasitics (about 7% of each twin) had no
@@ -417,6 +430,37 @@ static memory and frees its context at the end of set-up, so we suspect a use of
 0.25 Ohm) against the same converter on a stiff supply, which stands for every converter in the
 array converting the same input. Different inputs on one resistor need a shim that keeps its
 state per instance.
+
+## Crossed corners
+
+Each block's shortest bench ran once outside CI (`make crossed`, configuration
+benches/crossed.toml) at four crossings the specification's ranges allow: ss_hot (slow MOS,
+1.08 V, 85 C, passives wcs), ff_cold_low (fast MOS, 1.08 V, 0 C, passives bcs), ss_cold_bcs (slow
+MOS, 1.08 V, 0 C, passives bcs) and ff_hot_wcs (fast MOS, 1.32 V, 85 C, passives wcs).
+Schematic runs, except the comparator, which is extracted once its layout landed.
+
+| Bench (row) | ss_hot | ff_cold_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| sampler (sampler_tracking, LSB) | 0.0013 | 0.0019 | 0.0001 | 0.032 |
+| injection (dump_injection, fC per unit) | -0.017 | -0.018 | -0.010 | +0.012 |
+| trim (step / range / residual, mV) | 0.19 / 24.8 / 0.13 | 0.20 / 25.3 / 0.06 | 0.20 / 25.3 / 0.09 | 0.23 / 30.3 / 0.08 |
+| decision (decision_time, ns, worse of 0 and 85 C) | 5.32 | 2.62 | 4.62 | 2.74 |
+| drivers (driver_gap, ns) | **0.090** | 0.233 | 0.397 | 0.178 |
+| tie (tie_error at the corner / at 27 C, LSB) | -0.93 / -0.75 | **+1.56** / +1.39 | **+3.22** / +3.14 | **-3.37** / -2.79 |
+
+The sampler, injection and trim rows ran on the design before the last sampler change; the
+tie rows on the final one. Two findings:
+
+**The tie depends on MIM against MOS.** The charged half keeps its balance in junctions (the
+partner's 180 TG fingers, the comparator's input, the sampler's copies) and the discharged half in
+MIM, so a MIM corner opposite the MOS corner moves the tie by up to 3.4 LSB. The row holds 1 LSB
+only at the locked corners. The static trim set at 27 C takes a part's tie error with its offset,
+so what reaches the DNL is the drift from 27 C, at most 0.58 LSB (ff_hot_wcs). Listed in
+signoff/pending; the mend is a replica whose MIM share matches the charged half's.
+
+**The drivers' track/hold gap is 0.090 ns at ss_hot** against 0.1 ns, the only driver miss.
+Slow devices at 85 C slow the feedback of the non-overlap pair less than its output edges.
+Listed with the tie; not mended yet.
 
 ## Layout
 
