@@ -38,15 +38,23 @@ def per_unit(value, name):
     raise ValueError(f"{name}: expected a scalar, 9 or 10 values or a mapping, got shape {array.shape}")
 
 
-def injection_function(spec):
-    """Sampler injection on S against VIN, from a constant, two (vin, charge) points or a callable."""
+def plain_function(spec):
+    """A function of VIN for None (zero), a callable or a constant, else None."""
     if spec is None:
         return lambda vin: np.zeros_like(vin)
     if callable(spec):
         return lambda vin: np.broadcast_to(np.asarray(spec(vin), dtype=float), vin.shape)
+    if np.ndim(spec) == 0:
+        return lambda vin: np.full_like(vin, float(spec))
+    return None
+
+
+def injection_function(spec):
+    """Sampler injection on S against VIN, from a constant, two (vin, charge) points or a callable."""
+    plain = plain_function(spec)
+    if plain is not None:
+        return plain
     array = np.asarray(spec, dtype=float)
-    if array.ndim == 0:
-        return lambda vin: np.full_like(vin, float(array))
     if array.shape == (2, 2):
         (vin_a, charge_a), (vin_b, charge_b) = array
         if vin_a == vin_b:
@@ -68,13 +76,10 @@ def halve_chain(capacitances, start):
 
 def current_function(spec, name):
     """A current against VIN from a constant or (vin, current) points, linear between them."""
-    if spec is None:
-        return lambda vin: np.zeros_like(vin)
-    if callable(spec):
-        return lambda vin: np.broadcast_to(np.asarray(spec(vin), dtype=float), vin.shape)
+    plain = plain_function(spec)
+    if plain is not None:
+        return plain
     array = np.asarray(spec, dtype=float)
-    if array.ndim == 0:
-        return lambda vin: np.full_like(vin, float(array))
     if array.ndim == 2 and array.shape[1] == 2 and array.shape[0] >= 2 and np.all(np.diff(array[:, 0]) > 0):
         return lambda vin: np.interp(vin, array[:, 0], array[:, 1])
     raise ValueError(f"{name}: expected a constant, rising (vin, current) points or a callable")

@@ -22,7 +22,7 @@ discharged half so the tie lands at VDD/2.
 
 | Block | File | Contents |
 |---|---|---|
-| sar_sampler | circuits/sar_sampler.spice | TG from VIN to S (NMOS 8 um / 0.13 um, PMOS 16 um / 0.35 um), anti-phase dummies on S, an off copy of the TG and dummies held on, on R |
+| sar_sampler | circuits/sar_sampler.spice | TG from VIN to S (NMOS 4 um / 0.13 um, PMOS 4 um / 0.35 um), half-size anti-phase dummies on S, an off copy of the TG and dummies held on, on R |
 | sar_sigdac | circuits/sar_sigdac.spice | Cs with the 4-bit slope array, u2 to u6, the c0 to c4 chain, precharge, clear, dump, share and halving switches |
 | sar_refdac | circuits/sar_refdac.spice | C_R0, the twins, the tie switches and the R-load replica |
 | sar_comparator | circuits/sar_comparator.spice | StrongARM latch, DEC latch cleared at each evaluation, DUMP_N, offset trim by a ratioed auxiliary pair |
@@ -48,12 +48,13 @@ overlap charge that is left. That PMOS is off at every voltage a floating unit t
 |---|---|---|
 | Share error per unit weight, kept plus dumped | -0.009 / -0.010 / +0.011 fC | `injection` |
 | Same, chain unit c0 with c1 | +0.067 / +0.045 / +0.28 fC | `injection` |
-| Sampler injection on S at VDD/16 and 15 VDD/16 | +0.03 and +0.13 / +0.14 and +0.26 / +0.24 and +0.41 fC | `sampler` |
-| Tie against VDD/2 | +0.30 / +0.21 / -0.30 LSB | `tie` |
+| Sampler injection on S at VDD/16 and 15 VDD/16, tt | -1.64 and +0.57 fC | `sampler` |
+| Tie against VDD/2, drawn comparator | -0.11 / -0.68 / +0.08 LSB | `tie` |
 
 The chain figure holds c0's own precharge injection (about 0.11 fC, because c0 carries the same
 precharge PMOS as u2 at a sixteenth of the capacitance) and, at ff_hot, leakage while c1 waits at
-ground. All are schematic figures from `signoff sim` runs of these benches.
+ground. All are figures from `signoff sim` runs of these benches; the share errors were taken with
+the larger sampler of an earlier attempt, which does not load those benches.
 
 ## Conversion
 
@@ -158,14 +159,17 @@ comparator with the drivers' schematic:
 | planted fault latch_unmirrored | caught by LVS |
 
 The whole run took 8 min 41 s of wall time and 16 min 40 s of CPU (`-j 2`). Against the schematic
-(2.69 / 2.90 ns at tt) the wiring adds about 0.9 ns. The row still counts as unmet, because the
-bench makes the clock with the drivers, which have no layout yet.
+(2.69 / 2.90 ns at tt) the wiring adds about 0.9 ns. The decision bench has since taken its own
+clock buffer in place of the drivers, which have no layout, so the row is judged on the
+comparator alone. In signoff/sar.toml the comparator's `layout` key makes every bench, sar10
+included, simulate the extracted comparator; sar10 is no listed cell, and the decks include it.
 
 ## Simulation time
 
 The kit's PSP model costs about 10 to 16 us per device per Newton iteration, and the whole
-converter has 772 MOS (sampler 8, signal DAC 253, reference DAC 198, comparator 111, drivers
-202; `python3 circuits/mos_count.py`). The benches start from a supply ramp rather than an
+converter has 622 MOS as schematics (sampler 8, signal DAC 218, reference DAC 127, comparator 67,
+drivers 202; `python3 circuits/mos_count.py`), and the extracted comparator has 88 because its
+fingers are separate devices. The benches start from a supply ramp rather than an
 operating point (which took 40 s of gmin stepping), with gear integration, reltol = 1e-4,
 xtrtol = 7 and a 4 ns maximum step. ngspice would otherwise lower trtol to 1 because of the
 XSPICE devices. A looser reltol of 1e-3 stopped with "timestep too small" at ss_cold in the
