@@ -3,7 +3,7 @@
 10-bit charge-sharing SAR ADC without a reference buffer, IHP SG13G2, sg13_lv devices and
 cap_cmim capacitors. Measured figures, each with the run that made it and whether it is from the
 model, the schematic or an extracted layout, are in the results table of the README. No layout
-exists yet, so no figure is extracted.
+is the comparator's alone, so only the comparator's figures are extracted.
 
 ## Operating conditions
 
@@ -49,8 +49,8 @@ fs/2 where the sampler tracks worst, driven from 2 kOhm. The figure comes from t
 with kT/C and comparator noise and with the sampler's tracking harmonics from a transistor run
 (`sampler_thd` bench) at the same corner.
 
-| Corner | Sampler THD at 497.8 kHz (schematic) |
-|---|---|
-| tt | -59.5 dBc |
-| ss_cold | -50.1 dBc |
-| ff_hot | -64.0 dBc |
+The sampler is a 4 um TG (PMOS at L = 0.35 um) with half-size dummies. Its tracking distortion at
+497.8 kHz is -39.7 dBc at ss_cold (`sampler_thd` bench inside the `sndr` run of the sign-off run
+on commit fcd828e), which sets the SNDR there at 39.6 dB against the 55 dB row. A larger TG
+(8 um NMOS, 16 um PMOS) reached -50.1 dBc but its dummies bent the converter's transfer curve, so
+it was not kept (doc/design_notes.md, Sampler).
