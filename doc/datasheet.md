@@ -3,7 +3,7 @@
 10-bit charge-sharing SAR ADC without a reference buffer, IHP SG13G2, sg13_lv devices and
 cap_cmim capacitors. Measured figures, each with the run that made it and whether it is from the
 model, the schematic or an extracted layout, are in the results table of the README. The only layout
-is the comparator's alone, so only the comparator's figures are extracted.
+drawn so far is the comparator's, so only the comparator's figures are extracted.
 
 ## Operating conditions
 
