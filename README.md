@@ -30,8 +30,10 @@ The design is described in [doc/design.md](doc/design.md); the review of the pla
 
 Figures come from the `.ci/run` started on commit fcd828e in a clean clone with an empty HOME
 (`signoff run` on signoff/sar.toml, then signoff/sar_comparator.toml), read from its run
-folders while it ran; it had not finished when this table was made, so the planted faults and
-the comparator's own configuration have no figure from it yet. Every row ran at tt, ss_cold and
+folders while it ran. Its sign-off of signoff/sar.toml ended its spec check OPEN, 17 of 26 items
+passed and every failure on the pending list, after 3178 s; the planted faults and the
+comparator's own configuration were still running when this table was made, so they have no
+figure from it. Every row ran at tt, ss_cold and
 ff_hot unless the row names fewer. The comparator is drawn and extracted; the other blocks are
 schematics with estimated wire loads. "Model" means the Python charge model with parameters from
 block runs at the same corner; "extracted comparator" means a bench or sar10 with the
@@ -42,7 +44,7 @@ comparator's extracted netlist and every other block as schematic.
 | convert_typical | at most 4 LSB at tt | 1 LSB | extracted comparator, whole converter with logic | met |
 | convert_corners | at most 8 LSB | 6 LSB (ff_hot); 4 at ss_cold | extracted comparator, whole converter | met |
 | ramp_model_agreement | within 1 LSB of the model | 8 LSB (ss_cold); 5 at ff_hot, 2 at tt | extracted comparator against the model | open |
-| rate_2msps (stretch) | within 1 LSB at 2 MS/s, tt | not finished when this table was made | extracted comparator against the model | open |
+| rate_2msps (stretch) | within 1 LSB at 2 MS/s, tt | not measured: the bench passed its 15-minute time-out | extracted comparator against the model | open |
 | power | at most 25 uW at tt | 16.3 uW | extracted comparator, whole converter | met |
 | decision_time | at most 8 ns at 0.5 mV, 0 and 85 C | 6.72 ns (ss_cold, 85 C); 3.80 at tt, 2.44 at ff_hot | extracted comparator | met |
 | offset_sigma | at most 5 mV, 30 samples | 2.97 mV (ff_hot); 2.72 at tt, 2.60 at ss_cold | extracted comparator, mismatch | met |
@@ -50,7 +52,7 @@ comparator's extracted netlist and every other block as schematic.
 | dnl | below 1 LSB, 20 draws | 2.26 LSB (ff_hot); 1.24 at ss_cold, 1.00 at tt | model | open |
 | missing_codes | none, 20 draws | 1 (ss_cold and ff_hot); 0 at tt | model | open |
 | inl | at most 1.5 LSB, 20 draws | 1.79 LSB (ff_hot); 1.00 at ss_cold, 0.89 at tt | model | open |
-| sndr | at least 55 dB | 39.6 dB at ss_cold (sampler THD -39.7 dBc); tt and ff_hot not finished when this table was made | model | open |
+| sndr | at least 55 dB | 39.6 dB at ss_cold (sampler THD -39.7 dBc); at tt and ff_hot the model's comparator noise run fails on the extracted comparator | model | open |
 | sndr_stretch (stretch) | at least 57 dB | as sndr | model | open |
 | logic_bench | no failure | 0 failures | Icarus | met |
 | logic_reset | no unknown output | 0 | Icarus | met |
@@ -69,8 +71,8 @@ Rows of the project's own, guarding the design review:
 | trim_range | at least 20 mV each way | 26.3 mV (ss_cold) | extracted comparator | met |
 | trim_residual | at most 0.21 mV at 0 and 85 C after a 27 C trim | 0.163 mV (ff_hot); 0.132 at tt, 0.095 at ss_cold | extracted comparator | met |
 | dump_injection | share error per unit weight within 0.02 fC | -0.0103 fC (ss_cold); +0.0106 at ff_hot | schematic | met |
-| supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 0 codes (S - R moves 0.029 LSB; 11.8 mV droop), from `signoff sim signoff/sar.toml supply --corner ff_hot` on the same netlist, the CI figure not finished when this table was made | extracted comparator, whole converter | met |
-| decision_time in sar_comparator.toml | at most 8 ns on the drawn comparator, DRC and LVS clean | 6.70 ns (ss_cold, 85 C) from `signoff run signoff/sar_comparator.toml` before the bench took its own clock buffer; not yet rerun in CI when this table was made | extracted, own configuration | met |
+| supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 0 codes (S - R moves 0.029 LSB; 11.8 mV droop) | extracted comparator, whole converter | met |
+| decision_time in sar_comparator.toml | at most 8 ns on the drawn comparator, DRC and LVS clean | 6.70 ns (ss_cold, 85 C) from `signoff run signoff/sar_comparator.toml` before the bench took its own clock buffer; not yet rerun in CI when this table was made | extracted, own configuration | met outside CI, not yet in CI |
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners that the specification's ranges allow (slow MOS when
@@ -95,9 +97,9 @@ conversion), fewer devices in the comparator (111 to 67), the DACs (451 to 345) 
 (260 to 202), and cheaper block runs (the tie run 48 s to 4 s, the capacitance run 38.6 s to
 7.2 s, offset and trim steps that stop at the decision).
 
-The `.ci/run` started at 08:11 on this machine (8 cores) was still in its sign-off at 09:05,
-with the converter benches, the model benches and most block benches done; the planted faults
-and the comparator's configuration were still to run. Its CPU total is printed at its end. It
+The `.ci/run` started at 08:11 on this machine (8 cores) finished its spec check after 53
+minutes (3178 s) and was then running the planted faults, with the comparator's configuration
+still to come. Its CPU total is printed at its end. It
 will not fit the 150 CPU-minute budget or a 2-core machine: the previous estimate was about 270
 CPU-minutes, and the comparator's extraction and layout checks add to it. The longest parts are
 the ramps (eight conversions a corner, three runs at a time), the 60 linearity samples (each
