@@ -49,7 +49,7 @@ XLN1 dec_b dec vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XWDEC dec vss cparasitic c=5f
 
 .control
-save dec xdut.outm xdut.outp
+save xdut.outm xdut.outp
 
 * A step counts only once the latch outputs have split to 90% of the supply. In an undecided
 * step the measure fails, and because its value is used below, the whole run is void instead

@@ -55,7 +55,7 @@ XLN1 dec_b dec vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XWDEC dec vss cparasitic c=5f
 
 .control
-save dec xdut.outm xdut.outp
+save xdut.outm xdut.outp
 
 * Each search below is a bisection of the input, one evaluation a step. The windows sit
 * slightly off centre, so that no step lands exactly on the balance point of a mismatch-free

@@ -16,8 +16,6 @@ from model.netlist import NOMINAL_SLOPE, SLOPE_NODES, TOP, node_capacitance, par
 ROOT = Path(__file__).resolve().parent.parent
 # the top level is no listed cell, so that the drawn blocks' layouts reach it, and is read from here
 TOP_LEVEL = ROOT / "circuits" / "sar10.spice"
-
-
 RESIDUAL_WINDOW_MV = 1.9
 
 
