@@ -170,6 +170,25 @@ ground after the dump at ss_cold (`injection` bench), so it was not kept. Share 
 at 0.13 um would cut the dumped branch sixfold at a higher share resistance at ss_cold. That is not
 tried yet.
 
+**The tie's drift from 27 C sets most of the DNL at ff_hot (open, third attempt on the DNL row).**
+We replayed two mismatch samples of `signoff sim signoff/sar.toml linearity --corner ff_hot
+--samples 2` (schematic blocks, extracted comparator) in the model, taking their block figures
+from the run and removing one effect at a time. The worst-sign DNL was 1.17 and 1.68 LSB and the
+draw-free DNL 0.86 and 1.17. Without leakage and share error it was still 0.73 and 0.65 LSB, and
+with the tie also exact 0.06 and 0.08. The nominal `tie` bench at ff gives +0.75 LSB at 27 C and
++0.08 at 85 C, so the 27 C trim leaves -0.66 LSB (at ss_cold the drift is +0.07). Runs of the
+tie deck at ff with parts removed locate it in the reference DAC. Without the comparator and
+sampler the drift is -0.63 LSB, and with the partner's junction fingers replaced by a 50 fF MIM
+plate it is -0.73. At 85 C the off share and tie TGs from R into the cleared twins draw about
+160 nA (operating point at ff, R at VDDA, 15 nA at 27 C), and R's 0.3 um precharge PMOS lets it
+sit 0.63 mV below VDDA before the tie. A 2 um precharge PMOS, with the replica plate 2.9 fF
+larger, cut the drift to -0.44 LSB and read -0.62, +0.05 and +0.60 LSB at ss_cold, tt and ff_hot.
+It was reverted, because the wider PMOS leaks into R for the whole conversion. The `leakage`
+bench put R at +4.42 nA at mid-scale against +1.11 nA, and the same two samples then gave
+2.03 and 2.26 LSB of DNL with 15 and 37 missing codes. The precharge strength and the off
+current of a switch trade against each other, so the next step is to keep the twins' TGs from
+seeing VDDA across them before the tie.
+
 **Too many devices.** Each unit's missing share, halving and tie switches were separate dummies.
 They became one dummy TG of the summed width per unit and twin (530 DAC transistors to 451), and
 are now cparasitic. The dump and clear stacks are one stack on every unit and twin, the slope
