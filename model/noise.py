@@ -177,9 +177,15 @@ def read_spectrum(path):
 
 
 def comparator_noise(header, netlist, folder):
-    """Comparator sigma at its input (V) and the integration time (s), from the noise bench."""
-    integration = block_figures("noise", header, netlist, folder, ["integration_ns"])["integration_ns"] * 1e-9
+    """Comparator sigma at its input (V) and the integration time (s), from the noise benches."""
+    spectrum = Path(folder) / "noise_density.txt"
+    spectrum.unlink(missing_ok=True)
+    points = block_figures("noise", header, netlist, folder, ["noise_points"])["noise_points"]
+    frequency, density = read_spectrum(spectrum)
+    if frequency.size != points:
+        raise BenchError(f"noise run wrote {frequency.size} of its {points:.0f} points")
+
+    integration = block_figures("noise_timing", header, netlist, folder, ["integration_ns"])["integration_ns"] * 1e-9
     if integration <= 0:
-        raise BenchError("noise run found no end of integration")
-    frequency, density = read_spectrum(Path(folder) / "noise_density.txt")
+        raise BenchError("noise timing run found no end of integration")
     return boxcar_sigma(frequency, density, integration), integration

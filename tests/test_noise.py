@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
+import model.noise
+from model.blocks import BenchError
 from model.charge import SarModel
-from model.noise import (NODES, boxcar_sigma, charge_covariance, ktc_sigma, noisy_codes,
+from model.noise import (NODES, boxcar_sigma, charge_covariance, comparator_noise, ktc_sigma, noisy_codes,
                          open_switches, read_spectrum, root_sum_square, thermal_energy)
 
 UNIT = 32.5e-15
@@ -120,3 +122,35 @@ def test_read_spectrum(tmp_path):
         read_spectrum(garbled)
     with pytest.raises(FileNotFoundError):
         read_spectrum(tmp_path / "missing.txt")
+
+
+def fake_benches(monkeypatch, rows, points, figures):
+    """Stand-ins for the noise and noise_timing runs: the first writes rows of the spectrum."""
+    def run(bench, header, netlist, folder, names):
+        if bench == "noise":
+            if rows:
+                (folder / "noise_density.txt").write_text("".join(f"{f} 1e-8\n" for f in np.logspace(3, 11, rows)))
+            return {"noise_points": points}
+        return figures
+    monkeypatch.setattr(model.noise, "block_figures", run)
+
+
+def test_comparator_noise_from_both_runs(tmp_path, monkeypatch):
+    fake_benches(monkeypatch, 161, 161, {"integration_ns": 2.0})
+    sigma, integration = comparator_noise("h", "n", tmp_path)
+    assert integration == pytest.approx(2e-9)
+    # white 10 nV/sqrt(Hz) over a noise bandwidth of 1/(2T)
+    assert sigma == pytest.approx(1e-8 * math.sqrt(0.5 / 2e-9), rel=0.02)
+
+
+def test_comparator_noise_ignores_an_old_spectrum(tmp_path, monkeypatch):
+    (tmp_path / "noise_density.txt").write_text("1e3 1e-8\n1e4 1e-8\n")
+    fake_benches(monkeypatch, 0, 2, {"integration_ns": 2.0})
+    with pytest.raises(FileNotFoundError):
+        comparator_noise("h", "n", tmp_path)
+
+
+def test_comparator_noise_refuses_a_short_spectrum(tmp_path, monkeypatch):
+    fake_benches(monkeypatch, 40, 61, {"integration_ns": 2.0})
+    with pytest.raises(BenchError):
+        comparator_noise("h", "n", tmp_path)

@@ -530,6 +530,53 @@ EXTBlock and SalBlock notches, so each resistor's implant and block layers are d
 rectangle over all its pieces. Tracks shorter than 0.8u, centred on an odd half-grid, were off
 the 5 nm grid.
 
+**Noise bench stopped on the extracted comparator (fixed).** The noise deck ran its `.noise`
+and then a timing transient in one circuit, and the 1 MH chokes that hold drain_p, drain_n, outm
+and outp at VDDA for the operating point stayed in the transient. On the extracted netlist the
+transient stopped at its first steps with 'timestep too small' at ss_cold and ff_hot, on ofs0 or
+ofs7 (the trim inputs have nothing to do with it, they were only the nodes that moved most). The
+same deck ran once the chokes were taken out, and also with 1 Ohm in series with each choke, while
+trapezoidal integration, maxord=2, rshunt, a 5 ps step limit and the default abstol all stopped
+the same way. We take it that the chokes' branch rows (L/h, near 1e19 at the first steps) leave
+the matrix badly conditioned, and that the schematic, with fewer nodes, got through by luck. The
+extracted netlist keeps the schematic's node names, so the chokes and the noise output were on
+the right nets. The 1.06 mV read at ff_hot was the deck's total from 1 kHz to 100 GHz, which no
+figure uses; the schematic gives 1.10 mV for the same total. The 0.163 mV it was compared with is
+the boxcar figure.
+
+Fix: the `.noise` stays in the noise deck, with its chokes and the clock held high, and the timing
+transient moved to its own deck (`noise_timing`) without chokes. The timing deck runs at the
+default abstol, which the old deck had raised to 1e-10 for what was probably the same fault. It
+uses KLU, because it runs no `.noise`, and interpolates both crossings instead of taking the next
+time point (up to 20 ps off before). It prints no integration time when the latch outputs never
+leave VDDA, so such a run fails. The model deletes any old spectrum before the noise run and
+checks that the run wrote all its points.
+
+Noise row at 85 C, 1.08 V, from `signoff sim signoff/sar.toml noise --corner CORNER`, with and
+without `--schematic`. CPU time is user plus system for the whole command.
+
+| Corner | Comparator | integration_ns | comparator_noise_uv | noise_lsb | CPU |
+|---|---|---|---|---|---|
+| tt | extracted | 2.421 | 131.7 | 0.297 | 16.1 s |
+| tt | schematic | 1.783 | 149.0 | 0.333 | 9.4 s |
+| ss_cold | extracted | 3.520 | 117.9 | 0.271 | 16.1 s |
+| ss_cold | schematic | 2.624 | 133.2 | 0.303 | 10.6 s |
+| ff_hot | extracted | 1.732 | 145.0 | 0.323 | 16.0 s |
+| ff_hot | schematic | 1.262 | 165.1 | 0.364 | 10.9 s |
+
+The extracted comparator integrates 34 to 37% longer, and its wiring accounts for that. The
+schematic with the extracted wiring totals as grounded capacitors (32 fF on each drain, 16 fF on
+each latch output, 35 fF on the tail) integrates for 2.45 ns at tt against 2.42 ns extracted; the
+drains' share alone gives 2.03 ns. CLK's 96 fF of wiring behind the deck's 1 kOhm adds 0.08 ns of
+the extracted time. The input-referred densities agree within 2% (8.64 against 8.51 nV/sqrt(Hz)
+at 100 MHz, tt), and the schematic's density averaged over the extracted integration time gives
+130.4, 116.9 and 143.4 uV, within 1.1% of the extracted figures. So the extracted comparator is
+quieter only because it integrates longer.
+
+The timing transient on the extracted netlist took 11.6 s of CPU with the sparse solver, 7.2 s of
+it in factorisation. KLU brought it to 4.0 s with the same integration time to five digits at tt, and
+starting the clock at 1 ns and stopping at 10 ns to 2.2 to 3.5 s. The `.noise` takes 1.7 s.
+
 ## Logic
 
 **A 39-bit output vector reached ngspice scrambled.** The d_cosim shim for Verilator shifts a
