@@ -534,14 +534,14 @@ the 5 nm grid.
 and then a timing transient in one circuit, and the 1 MH chokes that hold drain_p, drain_n, outm
 and outp at VDDA for the operating point stayed in the transient. On the extracted netlist the
 transient stopped at its first steps with 'timestep too small' at ss_cold and ff_hot, on ofs0 or
-ofs7 (the trim inputs have nothing to do with it, they were only the nodes that moved most). The
+ofs7 (only the nodes that moved most, not the cause). The
 same deck ran once the chokes were taken out, and also with 1 Ohm in series with each choke, while
 trapezoidal integration, maxord=2, rshunt, a 5 ps step limit and the default abstol all stopped
 the same way. We take it that the chokes' branch rows (L/h, near 1e19 at the first steps) leave
 the matrix badly conditioned, and that the schematic, with fewer nodes, got through by luck. The
 extracted netlist keeps the schematic's node names, so the chokes and the noise output were on
 the right nets. The 1.06 mV read at ff_hot was the deck's total from 1 kHz to 100 GHz, which no
-figure uses; the schematic gives 1.10 mV for the same total. The 0.163 mV it was compared with is
+figure uses, and the schematic gives 1.10 mV for the same total. The 0.163 mV it was compared with is
 the boxcar figure.
 
 Fix: the `.noise` stays in the noise deck, with its chokes and the clock held high, and the timing
@@ -566,8 +566,8 @@ without `--schematic`. CPU time is user plus system for the whole command.
 
 The extracted comparator integrates 34 to 37% longer, and its wiring accounts for that. The
 schematic with the extracted wiring totals as grounded capacitors (32 fF on each drain, 16 fF on
-each latch output, 35 fF on the tail) integrates for 2.45 ns at tt against 2.42 ns extracted; the
-drains' share alone gives 2.03 ns. CLK's 96 fF of wiring behind the deck's 1 kOhm adds 0.08 ns of
+each latch output, 35 fF on the tail) integrates for 2.45 ns at tt against 2.42 ns extracted, and
+the drains' share alone gives 2.03 ns. CLK's 96 fF of wiring behind the deck's 1 kOhm adds 0.08 ns of
 the extracted time. The input-referred densities agree within 2% (8.64 against 8.51 nV/sqrt(Hz)
 at 100 MHz, tt), and the schematic's density averaged over the extracted integration time gives
 130.4, 116.9 and 143.4 uV, within 1.1% of the extracted figures. So the extracted comparator is
@@ -576,6 +576,10 @@ quieter only because it integrates longer.
 The timing transient on the extracted netlist took 11.6 s of CPU with the sparse solver, 7.2 s of
 it in factorisation. KLU brought it to 4.0 s with the same integration time to five digits at tt, and
 starting the clock at 1 ns and stopping at 10 ns to 2.2 to 3.5 s. The `.noise` takes 1.7 s.
+
+The `sndr` bench runs the same two decks at the corner's own temperature and supply, and now
+reaches its figure everywhere: 48.6 dB at tt, 52.5 dB at ff_hot and 39.6 dB at ss_cold, within
+0.6 dB of its noise-free figure, so the sampler's distortion still sets it.
 
 ## Logic
 
