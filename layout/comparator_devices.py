@@ -1,12 +1,5 @@
 # Device cells of sar_comparator from the kit's PCells, one at a time (KLayout Python)
-import os
-import sys
-
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-sys.path.append(kit + "/python")
-sys.path.append(kit + "/python/pycell4klayout-api/source/python")
-import pya
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+from pcells import write_devices
 
 DEVICES = {
     "n_input": ("nmos", {"w": "4u", "l": "0.4u", "ng": "2"}),
@@ -34,16 +27,4 @@ DEVICES = {
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
 }
 
-layout = pya.Layout()
-layout.dbu = 0.001
-for name, (pcell, params) in DEVICES.items():
-    variant = layout.create_cell(pcell, "SG13_dev", params)
-    # a PCell that fails prints its error and leaves an empty cell
-    if variant.bbox().empty():
-        sys.exit(f"{name}: the PCell {pcell} {params} drew nothing")
-    cell = layout.create_cell(name)
-    cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
-    cell.flatten(True)
-
-os.makedirs("build/layout", exist_ok=True)
-layout.write("build/layout/comparator_devices.gds")
+write_devices(DEVICES, "build/layout/comparator_devices.gds")

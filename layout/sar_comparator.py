@@ -1,12 +1,11 @@
 # Layout of sar_comparator: kit PCells in rows, wired by Metal2 stubs onto Metal3 tracks and Metal4 columns
 import gdstk
 
+from drawing import (EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, MIM, NSD, PSD, SALBLOCK, VIA1, VIA2, Channel,
+                     Sheet, extent, snap)
+
 DEVICES = "build/layout/comparator_devices.gds"
 OUTPUT = "build/layout/sar_comparator.gds"
-
-ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = 1, 5, 6, 8, 19, 10, 29, 30
-VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, NWELL = 49, 50, 66, 67, 125, 126, 31
-NSD, PSD, SALBLOCK, EXTBLOCK = 7, 14, 28, 111
 
 TRACK_PITCH = 0.5
 COLUMN_PITCH = 0.5
@@ -15,7 +14,6 @@ INPUT_GAP = 17.0
 LOGIC_GAP = 20.0
 LADDER_TRACKS = 56
 CAP_GAP = 20.0
-DEVICE_GAP = 1.0
 
 PORTS = ["INP", "INN", "CLK"] + [f"OFS{k}" for k in range(8)] + ["DEC", "DUMP_N", "VDDA", "VSS"]
 
@@ -25,128 +23,10 @@ PAIRS = [("drain_p", "drain_n"), ("INP", "INN"), ("trim_p", "trim_n"), ("outm", 
 UNSHIELDED = [("outm", "outp"), ("ladder_p", "ladder_n")]
 PULSE_NETS = ["clear_n", "clk_late_n", "mid_clear", "held", "held_n", "mid_held_n"]
 
-library = gdstk.read_gds(DEVICES)
-cells = {cell.name: cell for cell in library.cells}
-top = gdstk.Cell("sar_comparator")
-
-
-def snap(value):
-    return round(value / 0.01) * 0.01
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer))
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def extent(cell, layer):
-    boxes = [p.bounding_box() for p in cell.polygons if p.layer == layer and p.datatype == 0]
-    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
-            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
-
-
-def shapes(cell, layer):
-    boxes = {tuple(map(tuple, p.bounding_box())) for p in cell.polygons
-             if p.layer == layer and p.datatype == 0}
-    return sorted(boxes)
-
-
-# stubs: (net, x, y of the via on Metal2, channel)
-stubs = []
-
-
-class Channel:
-    def __init__(self, name):
-        self.name = name
-        self.nets = []
-        self.y = {}
-
-    def use(self, net):
-        if net not in self.nets:
-            self.nets.append(net)
-
-
-channels = []
-
-
-def new_channel(name):
-    channel = Channel(name)
-    channels.append(channel)
-    return channel
-
-
-# device rows
-
-def mos_terminals(cell, x, y, diffusion, gates, below, above):
-    strips = shapes(cell, METAL1)
-    polys = [b for b in shapes(cell, GATPOLY)]
-    assert len(strips) == len(diffusion) and len(polys) == len(gates), cell.name
-    for ((x0, y0), (x1, y1)), net in zip(strips, diffusion):
-        xc = x + (x0 + x1) / 2
-        yv = y + y0 + 0.125
-        rect(METAL1, xc - 0.105, yv - 0.325, xc + 0.105, yv + 0.145)
-        square(VIA1, xc, yv, 0.095)
-        stubs.append((net, xc, yv, below))
-        below.use(net)
-    for ((x0, y0), (x1, y1)), net in zip(polys, gates):
-        xc = x + (x0 + x1) / 2
-        yt = y + y1
-        half = max(0.15, (x1 - x0) / 2)
-        rect(GATPOLY, xc - half, yt - 0.05, xc + half, yt + 0.4)
-        square(CONT, xc, yt + 0.25, 0.08)
-        rect(METAL1, xc - 0.14, yt + 0.07, xc + 0.14, yt + 0.43)
-        square(VIA1, xc, yt + 0.25, 0.095)
-        stubs.append((net, xc, yt + 0.25, above))
-        above.use(net)
-
-
-def tap_terminal(cell, x, y, net, below):
-    x0, y0, x1, y1 = extent(cell, METAL1)
-    xc, yc = x + (x0 + x1) / 2, y + (y0 + y1) / 2
-    square(VIA1, xc, yc, 0.095)
-    stubs.append((net, xc, yc, below))
-    below.use(net)
-
-
-def item_width(item):
-    if item[0] == "gap":
-        return item[1]
-    x0, _, x1, _ = extent(cells[item[0]], ACTIV)
-    return x1 - x0
-
-
-def device_row(name, items, y, well=False):
-    """items: (cell, diffusion nets left to right, gate nets), (tap cell, net) or ("gap", width)"""
-    below, above = new_channel(name + "_sd"), new_channel(name + "_gate")
-    width = sum(item_width(item) for item in items) + DEVICE_GAP * (len(items) - 1)
-    x = snap(-width / 2)
-    gaps = [k for k, item in enumerate(items) if item[0] == "gap"]
-    if gaps:
-        # the gap is centred on the axis
-        left = items[:gaps[0]]
-        x = snap(-items[gaps[0]][1] / 2 - sum(item_width(item) for item in left) - DEVICE_GAP * len(left))
-    x_start = x
-    top_y = well_top = y
-    for item in items:
-        if item[0] == "gap":
-            x += item[1] + DEVICE_GAP
-            continue
-        cell = cells[item[0]]
-        top.add(gdstk.Reference(cell, (x, y)))
-        if len(item) == 2:
-            tap_terminal(cell, x, y, item[1], below)
-        else:
-            mos_terminals(cell, x, y, item[1], item[2], below, above)
-        top_y = max(top_y, y + extent(cell, GATPOLY)[3] + 0.43 if len(item) == 3 else y + 1.0)
-        if len(item) == 3 and well:
-            well_top = max(well_top, y + extent(cell, NWELL)[3])
-        x += item_width(item) + DEVICE_GAP
-    if well:
-        rect(NWELL, x_start - 0.5, y - 0.5, x - DEVICE_GAP + 0.5, well_top)
-    return below, above, top_y, width
+sheet = Sheet("sar_comparator", DEVICES)
+top, cells, stubs, channels, cap_vias = sheet.top, sheet.cells, sheet.stubs, sheet.channels, sheet.cap_vias
+rect, square, new_channel, device_row = sheet.rect, sheet.square, sheet.new_channel, sheet.device_row
+tap_terminal, capacitor = sheet.tap_terminal, sheet.capacitor
 
 
 # ladder row: rhigh pieces in series, both ends of each resistor at the bottom
@@ -207,43 +87,6 @@ def ptap_at(x, y, below):
     cell = cells["ptap"]
     top.add(gdstk.Reference(cell, (x, y)))
     tap_terminal(cell, x, y, "VSS", below)
-
-
-# capacitor row: top plate (first net) and bottom plate brought down to Metal2
-
-def via_stack(x, y, lowest=METAL2):
-    for via, metal in ((VIA2, METAL3), (VIA3, METAL4), (VIA4, METAL5)):
-        square(via, x, y, 0.095)
-        square(metal, x, y, 0.2)
-    square(METAL2, x, y, 0.2)
-
-
-cap_vias = []
-
-
-def capacitor(x, y, name, plate, bottom, outer_right, below):
-    cell = cells[name]
-    top.add(gdstk.Reference(cell, (x, y)))
-    w = extent(cell, 36)[2]
-    if outer_right:
-        rect(METAL5, x + w + 0.5, y, x + w + 2.0, y + 1.0)
-        xb = x + w + 1.3
-    else:
-        rect(METAL5, x - 2.0, y, x - 0.5, y + 1.0)
-        xb = x - 1.3
-    cap_vias.extend([xb, x + w / 2])
-    via_stack(xb, y + 0.5)
-    stubs.append((bottom, xb, y + 0.5, below))
-    xc = x + w / 2
-    # the smallest plate is narrower than TopMetal1's minimum width, so it is covered whole
-    rect(TOPMETAL1, xc - 0.82, y - 3.2, xc + 0.82, y + (w + 0.06 if w < 2.1 else 0.5))
-    rect(METAL5, xc - 0.4, y - 2.9, xc + 0.4, y - 2.1)
-    square(TOPVIA1, xc, y - 2.5, 0.21)
-    via_stack(xc, y - 2.5)
-    stubs.append((plate, xc, y - 2.5, below))
-    below.use(plate)
-    below.use(bottom)
-    return w
 
 
 pair_members = [net for pair in PAIRS for net in pair]
@@ -361,13 +204,13 @@ cap_right = [("c_11u", "drain_n", "VSS"), ("c_2u9", "CLK", "INN"),
              ("c_1u1", "CLK", "trim_n"), ("c_14u", "trim_n", "VSS")]
 x = -CAP_GAP / 2
 for name, plate, bottom in cap_left:
-    w = extent(cells[name], 36)[2]
+    w = extent(cells[name], MIM)[2]
     x -= w
     capacitor(x, CAP_Y, name, plate, bottom, False, cap_below)
     x -= 6.0
 x = CAP_GAP / 2
 for name, plate, bottom in cap_right:
-    w = extent(cells[name], 36)[2]
+    w = extent(cells[name], MIM)[2]
     capacitor(x, CAP_Y, name, plate, bottom, True, cap_below)
     x += w + 6.0
 
@@ -606,28 +449,19 @@ for channel in channels:
 
 for net, x, yv, channel in stubs:
     ty = sided_y.get((channel.name, net, x > 0), track_y.get((channel.name, net)))
-    if ty < yv:
-        rect(METAL2, x - 0.1, ty - 0.15, x + 0.1, yv + 0.145)
-    else:
-        rect(METAL2, x - 0.1, yv - 0.145, x + 0.1, ty + 0.15)
-    square(VIA2, x, ty, 0.095)
+    sheet.stub(x, yv, ty)
 
 for net, x in columns:
     ys = [ty for n, ty, x0, x1 in tracks if n == net and x0 < x - 0.2 and x1 > x + 0.2]
-    rect(METAL4, x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 0.15)
-    for ty in ys:
-        square(VIA3, x, ty, 0.095)
+    sheet.column(x, ys)
 
 # ports on their first track, with a pin box inside the metal
 for port in PORTS:
     channel = nets_channels[port][0]
     ty = track_y[(channel.name, port)]
     tx = track_span[(channel.name, port)][0] + 0.15
-    top.add(gdstk.Label(port, (tx, ty), layer=METAL3, texttype=25))
-    top.add(gdstk.rectangle((tx - 0.06, ty - 0.06), (tx + 0.06, ty + 0.06), layer=METAL3, datatype=2))
+    sheet.pin(port, METAL3, tx, ty)
 
-output = gdstk.Library(unit=1e-6, precision=1e-9)
-output.add(top, *top.dependencies(True))
-output.write_gds(OUTPUT)
+sheet.write(OUTPUT)
 print(f"{OUTPUT}: {len(stubs)} stubs, {len(tracks)} tracks, {len(columns)} columns, "
       f"{top.bounding_box()}")
