@@ -1,8 +1,9 @@
-# Layout of sar_sigdac: unit capacitors in a common-centroid array inside a ring of dummies, the
-# other plates in a row below it, and the switches and their gates in rows under that
+# Layout of sar_sigdac: unit capacitors in a common-centroid array inside a ring of dummies, the unit
+# switches right under it, then the slope trim, the switch gates and the odd plates at the bottom
 import gdstk
 
-from drawing import METAL3, METAL4, METAL5, MIM, NWELL, TOPMETAL1, TOPVIA1, VIA3, VIA4, Sheet, extent, snap
+from drawing import (METAL3, METAL4, METAL5, MIM, NWELL, TOPMETAL1, TOPVIA1, VIA3, VIA4, Sheet, extent,
+                     snap)
 from sigdac_netlist import cell_name, pieces, read_devices, read_ports
 
 DEVICES = "build/layout/sigdac_devices.gds"
@@ -10,11 +11,18 @@ OUTPUT = "build/layout/sar_sigdac.gds"
 
 TRACK_PITCH = 0.5
 COLUMN_PITCH = 0.5
-ROW_WIDTH = 90.0
+TRACK_GAP = 0.6
+ROW_WIDTH = 100.0
 TAP_SPACING = 12.0
 GAP_X, GAP_Y = 1.0, 4.0
 ARRAY_ROWS, ARRAY_COLUMNS = 5, 13
+RISER_OFFSET = 1.4
 UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
+FLOATING = ["S"] + UNITS
+
+# Metal3 added to each unit's track beside its switches (um), so that every unit node carries the
+# same wiring per unit capacitor; set from the extracted capacitance of each node
+PAD = {}
 
 sheet = Sheet("sar_sigdac", DEVICES)
 top, cells, stubs = sheet.top, sheet.cells, sheet.stubs
@@ -29,7 +37,72 @@ units = [device for device in caps if device[3] == unit_side]
 plates = [device for device in caps if device[3] != unit_side]
 
 
-# device rows: unit switches nearest the array, then the slope trim, then the gates at the bottom
+# unit array: symmetric pairs of places about the centre, filled in proportion to each group's pairs
+
+def array_pairs():
+    centre = ((ARRAY_ROWS - 1) / 2, (ARRAY_COLUMNS - 1) / 2)
+    places = sorted(((r, c) for r in range(ARRAY_ROWS) for c in range(ARRAY_COLUMNS)),
+                    key=lambda p: ((p[0] - centre[0]) ** 2 + ((p[1] - centre[1]) * 1.2) ** 2, p))
+    pairs, seen = [], set()
+    for r, c in places:
+        if (r, c) not in seen:
+            mirror = (ARRAY_ROWS - 1 - r, ARRAY_COLUMNS - 1 - c)
+            seen.update({(r, c), mirror})
+            pairs.append(((r, c), mirror))
+    return pairs
+
+
+counts = {}
+for device in units:
+    counts[device[1][0]] = counts.get(device[1][0], 0) + 1
+assert sum(counts.values()) == ARRAY_ROWS * ARRAY_COLUMNS, counts
+net_of = {}
+# The centre, which has no mirror, takes a one-unit group; the other one-unit groups and the odd
+# unit of Cs take the nearest pairs, one on each side.
+centre, *pairs = array_pairs()
+singles = [net for net in counts if counts[net] % 2]
+net_of[centre[0]] = singles.pop(0)
+counts[net_of[centre[0]]] -= 1
+while singles:
+    a, b = pairs.pop(0)
+    net_of[a] = singles.pop(0)
+    net_of[b] = singles.pop(0) if singles else max(counts, key=lambda net: counts[net] if counts[net] % 2 == 0 else 0)
+    counts[net_of[a]] -= 1
+    counts[net_of[b]] -= 1
+halves = {net: count // 2 for net, count in counts.items() if count}
+total = sum(halves.values())
+given = {net: 0 for net in halves}
+for k, (a, b) in enumerate(pairs):
+    net = max(halves, key=lambda net: (halves[net] * (k + 1) / total - given[net], halves[net]))
+    given[net] += 1
+    net_of[a] = net_of[b] = net
+assert given == halves, given
+
+PX, PY = unit_side + GAP_X, unit_side + GAP_Y
+X0 = snap(-(ARRAY_COLUMNS + 2) * PX / 2 + GAP_X / 2)
+
+
+def centre_x(c):
+    return X0 + (c + 1) * PX + unit_side / 2
+
+
+# risers: one Metal4 drop for each floating net inside the array, beside a column of its own caps
+# where it has one, at least a column apart from the others
+riser_x = {}
+taken = set()
+for net in sorted(FLOATING, key=lambda net: (sum(n == net for n in net_of.values()), net)):
+    columns = sorted({c for (r, c), n in net_of.items() if n == net},
+                     key=lambda c: abs(c - (ARRAY_COLUMNS - 1) / 2))
+    spans = [[c for (r, c), n in net_of.items() if n == net and r == row] for row in range(ARRAY_ROWS)]
+    inside = [c for c in range(ARRAY_COLUMNS) if all(min(s) <= c <= max(s) for s in spans if s)]
+    choices = [(c, side) for c in columns + sorted(inside, key=lambda c: abs(c - (ARRAY_COLUMNS - 1) / 2))
+               for side in (1, -1)]
+    c, side = next(choice for choice in choices if choice not in taken)
+    taken.add((c, side))
+    riser_x[net] = snap(centre_x(c) + side * RISER_OFFSET)
+
+
+# device rows: unit switches nearest the array, in the order of their risers
 
 def unit_of(name):
     prefix, _, rest = name.partition("_")
@@ -60,7 +133,7 @@ def items_of(device):
 def rows_of(group, kind):
     chosen = [device for device in mos if group_of(device[0]) == group and device[2].endswith(kind)]
     if group == "unit":
-        chosen.sort(key=lambda device: UNITS.index(unit_of(device[0])))
+        chosen.sort(key=lambda device: riser_x[unit_of(device[0])])
     tap = ("ptap", "VSS") if kind == "nmos" else ("ntap", "VDDA")
     rows, row, width, since_tap = [], [tap], sheet.item_width(tap), 0.0
     for entry in [entry for device in chosen for entry in items_of(device)]:
@@ -68,7 +141,8 @@ def rows_of(group, kind):
         if width + size > ROW_WIDTH:
             rows.append(row + [tap])
             row, width, since_tap = [tap], sheet.item_width(tap), 0.0
-        if since_tap + size > TAP_SPACING:
+        # taps side by side would bring their buried layers too close
+        if since_tap + size > TAP_SPACING and row[-1] != tap:
             row.append(tap)
             width += sheet.item_width(tap) + 1.0
             since_tap = 0.0
@@ -79,98 +153,141 @@ def rows_of(group, kind):
     return rows
 
 
-def below_nets(items):
-    nets = []
-    for entry in items:
-        for net in [entry[1]] if len(entry) == 2 else entry[1]:
-            if net not in nets:
-                nets.append(net)
-    return nets
-
-
-row_channels = []
-y = 0.0
-order = []
+# Rows are drawn at height 0 and lifted once their channels are packed. Each entry holds the
+# row's first polygon, reference and stub, its channels and its extent.
+rows = []
 for group in ("gate", "trim", "unit"):
     for kind in ("nmos", "pmos"):
-        order += [(f"{group}_{kind[0]}{k}", items, kind == "pmos") for k, items in enumerate(rows_of(group, kind))]
-for name, items, well in order:
-    y_row = y + 1.2 + max(1, len(below_nets(items))) * TRACK_PITCH + 1.0
-    below, above, top_y, width = sheet.device_row(name, items, y_row, well)
-    if well:
-        # one well over the devices' and the taps' own, to avoid notches between them
-        wells = [extent(cells[entry[0]], NWELL) for entry in items]
-        rect(NWELL, snap(-width / 2) - 0.5, y_row + min(w[1] for w in wells), snap(-width / 2) + width + 0.5,
-             y_row + max(w[3] for w in wells))
-    below.base, below.step = y_row - 1.2, -TRACK_PITCH
-    above.base, above.step = top_y + 1.0, TRACK_PITCH
-    row_channels.append((below, above))
-    y = top_y + 1.0 + max(1, len(above.nets)) * TRACK_PITCH + 0.5
+        for k, items in enumerate(rows_of(group, kind)):
+            marks = len(top.polygons), len(top.references), len(stubs)
+            below, above, top_y, width = sheet.device_row(f"{group}_{kind[0]}{k}", items, 0.0, kind == "pmos")
+            if kind == "pmos":
+                # one well over the devices' and the taps' own, to avoid notches between them
+                wells = [extent(cells[entry[0]], NWELL) for entry in items]
+                rect(NWELL, snap(-width / 2) - 0.5, min(w[1] for w in wells), snap(-width / 2) + width + 0.5,
+                     max(w[3] for w in wells))
+            rows.append((marks, below, above, top_y, kind == "pmos"))
 
-# the plates beside the array: Cs trim, slope trim and dump-gate loads, top plate tabs below them
+# the odd plates at the bottom: Cs trim, slope trim and dump-gate loads, tabs and stubs below them
 plate_channel = sheet.new_channel("plates")
-CAP_Y = y + 4.2 + (len({device[1][0] for device in plates}) + 1) * TRACK_PITCH + 1.0
-x = snap(-sum(extent(cells[cell_name(*device[2:])], MIM)[2] + 4.0 for device in plates) / 2 + 2.0)
+plate_marks = len(top.polygons), len(top.references), len(stubs)
+widths = [extent(cells[cell_name(*device[2:])], MIM)[2] for device in plates]
+
+
+def plate_vias(x):
+    found = []
+    for w in widths:
+        found += [x - 1.3, x + w / 2]
+        x += w + 4.0
+    return found
+
+
+# S's riser passes the plates on its way to the Cs trim, so their vias keep clear of it
+start = snap(-sum(w + 4.0 for w in widths) / 2 + 2.0)
+x = next(start + 0.25 * k for k in range(40)
+         if all(abs(via - riser_x["S"]) > 0.7 for via in plate_vias(start + 0.25 * k)))
 for device in plates:
-    name = cell_name(*device[2:])
-    w = sheet.capacitor(x, CAP_Y, name, device[1][0], device[1][1], False, plate_channel)
-    x += w + 4.0
-plate_channel.base, plate_channel.step = CAP_Y - 4.2, -TRACK_PITCH
-plates_top = CAP_Y + max(extent(cells[cell_name(*device[2:])], MIM)[3] for device in plates)
+    x += sheet.capacitor(x, 0.0, cell_name(*device[2:]), device[1][0], device[1][1], False, plate_channel) + 4.0
+plates_height = max(extent(cells[cell_name(*device[2:])], MIM)[3] for device in plates)
+
+# columns: VSS left of everything, the floating nets on their risers, the others near their stubs
+nets_channels = {}
+for channel in sheet.channels:
+    for net in channel.nets:
+        nets_channels.setdefault(net, set()).add(channel.name)
+joined = [net for net, used in nets_channels.items() if len(used) > 1]
+left = min([X0 - 0.6] + [x for _, x, _, _ in stubs]) - 2.0
+column_x = dict(riser_x, VSS=snap(left))
+stub_x = {}
+for net, x, yv, channel in stubs:
+    stub_x.setdefault(net, []).append(x)
+kept_clear = list(sheet.cap_vias) + list(riser_x.values())
+slots = [snap(left + 1.0 + k * COLUMN_PITCH) for k in range(int(-2 * left / COLUMN_PITCH))]
+slots = [slot for slot in slots if all(abs(slot - x) > 0.6 for x in kept_clear)]
+for net in sorted((net for net in joined if net not in column_x), key=lambda net: (-len(stub_x[net]), net)):
+    mean = sum(stub_x[net]) / len(stub_x[net])
+    column_x[net] = min(slots, key=lambda slot: abs(slot - mean))
+    slots.remove(column_x[net])
 
 
-# unit array: symmetric pairs of places about the centre, filled in proportion to each group's pairs
+# tracks: each net's span from its stubs to its column, packed left to right onto lines
 
-def array_places():
-    centre = ((ARRAY_ROWS - 1) / 2, (ARRAY_COLUMNS - 1) / 2)
-    places = sorted(((r, c) for r in range(ARRAY_ROWS) for c in range(ARRAY_COLUMNS)),
-                    key=lambda p: ((p[0] - centre[0]) ** 2 + ((p[1] - centre[1]) * 1.2) ** 2, p))
-    pairs, seen = [], set()
-    for r, c in places:
-        mirror = (ARRAY_ROWS - 1 - r, ARRAY_COLUMNS - 1 - c)
-        if (r, c) in seen:
-            continue
-        seen.update({(r, c), mirror})
-        pairs.append(((r, c), mirror))
-    return pairs
+def pack(spans):
+    """spans: {net: (x0, x1)}; returns {net: line}, lines counted from the row outwards"""
+    ends, line_of = [], {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        line = next((k for k, end in enumerate(ends) if end + TRACK_GAP <= x0), len(ends))
+        if line == len(ends):
+            ends.append(x1)
+        ends[line] = x1
+        line_of[net] = line
+    return line_of
 
 
-counts = {}
-for device in units:
-    counts[device[1][0]] = counts.get(device[1][0], 0) + 1
-assert sum(counts.values()) == ARRAY_ROWS * ARRAY_COLUMNS, counts
-pairs = array_places()
-net_of = {}
-# The one place without a mirror (the centre) takes the odd unit of a one-unit group; the other
-# one-unit groups and the odd unit of Cs take the nearest pairs, one on each side.
-centre, *pairs = pairs
-singles = [net for net in counts if counts[net] % 2]
-net_of[centre[0]] = singles.pop(0)
-counts[net_of[centre[0]]] -= 1
-while singles:
-    a, b = pairs.pop(0)
-    net_of[a] = singles.pop(0)
-    net_of[b] = singles.pop(0) if singles else max(counts, key=lambda net: counts[net] if counts[net] % 2 == 0 else 0)
-    counts[net_of[a]] -= 1
-    counts[net_of[b]] -= 1
-halves = {net: count // 2 for net, count in counts.items() if count}
-total = sum(halves.values())
-given = {net: 0 for net in halves}
-for k, (a, b) in enumerate(pairs):
-    net = max(halves, key=lambda net: (halves[net] * (k + 1) / total - given[net], halves[net]))
-    given[net] += 1
-    net_of[a] = net_of[b] = net
-assert all(given[net] == halves[net] for net in halves), given
+def spans_of(channel):
+    spans = {}
+    for net in channel.nets:
+        xs = [x for n, x, yv, c in stubs if n == net and c is channel]
+        if net in column_x:
+            xs.append(column_x[net])
+        x0, x1 = min(xs) - 0.25, max(xs) + 0.25 + PAD.get(net, 0.0) * channel.name.startswith("unit_n")
+        if x1 - x0 < 0.8:
+            x0 = snap((x0 + x1) / 2 - 0.4)
+            x1 = x0 + 0.8
+        spans[net] = (x0, x1)
+    return spans
 
-PX, PY = unit_side + GAP_X, unit_side + GAP_Y
-X0 = snap(-(ARRAY_COLUMNS + 2) * PX / 2 + GAP_X / 2)
-Y0 = snap(plates_top + 9.0)
+
+line_of = {channel.name: pack(spans_of(channel)) for channel in sheet.channels}
+
+
+def height(channel):
+    return (max(line_of[channel.name].values(), default=0) + 1) * TRACK_PITCH
+
+
+def lift(marks, ends, dy):
+    for polygon in top.polygons[marks[0]:ends[0]]:
+        polygon.translate(0, dy)
+    for reference in top.references[marks[1]:ends[1]]:
+        reference.origin = (reference.origin[0], reference.origin[1] + dy)
+    stubs[marks[2]:ends[2]] = [(net, x, y + dy, channel) for net, x, y, channel in stubs[marks[2]:ends[2]]]
+
+
+# heights, bottom up: plates with their channel, then the rows
+everything = len(top.polygons), len(top.references), len(stubs)
+plate_y = snap(4.2 + height(plate_channel))
+lift(plate_marks, everything, plate_y)
+plate_channel.base, plate_channel.step = plate_y - 4.2, -TRACK_PITCH
+y = plate_y + plates_height + 2.0
+for k, (marks, below, above, top_y, well) in enumerate(rows):
+    ends = rows[k + 1][0] if k + 1 < len(rows) else plate_marks
+    # two wells one above the other keep the buried layer's spacing
+    y_row = snap(y + 1.2 + height(below) + 1.0 + (1.5 if well and rows[k - 1][4] else 0.0))
+    lift(marks, ends, y_row)
+    below.base, below.step = y_row - 1.2, -TRACK_PITCH
+    above.base, above.step = y_row + top_y + 1.0, TRACK_PITCH
+    y = y_row + top_y + 1.0 + height(above) + 0.5
+
+tracks = []
+track_y = {}
+for channel in sheet.channels:
+    for net, (x0, x1) in spans_of(channel).items():
+        ty = channel.base + line_of[channel.name][net] * channel.step
+        rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
+        tracks.append((net, ty, x0, x1))
+        track_y[(channel.name, net)] = ty
+
+for net, x, yv, channel in stubs:
+    sheet.stub(x, yv, track_y[(channel.name, net)])
+
+# the array over the rows, with its tracks in the gap under each row: every line of floating nets
+# lies between two VSS shields
+Y0 = snap(y + 6.0)
 unit_cell = cells[cell_name("cap_cmim", unit_side, unit_side, 1)]
-array_tracks = []
-array_stubs = {}
+array_lines = []
 for i in range(ARRAY_ROWS + 2):
     yb = Y0 + i * PY
-    row_nets = []
+    landings = []
     for j in range(ARRAY_COLUMNS + 2):
         xl = X0 + j * PX
         xc = xl + unit_side / 2
@@ -187,79 +304,44 @@ for i in range(ARRAY_ROWS + 2):
             continue
         square(VIA4, xc, yb - 2.0, 0.095)
         square(METAL4, xc, yb - 2.0, 0.2)
-        array_stubs.setdefault(i, []).append((net, xc))
-        if net not in row_nets:
-            row_nets.append(net)
-    for k, net in enumerate(row_nets):
-        array_tracks.append((net, yb - 2.7 - k * TRACK_PITCH, i))
-array_top = Y0 + (ARRAY_ROWS + 2) * PY - GAP_Y
-
-# columns: the array's nets and VSS in a band left of everything, the other nets near their stubs
-nets_channels = {}
-for channel in sheet.channels:
-    for net in channel.nets:
-        nets_channels.setdefault(net, []).append(channel.name)
-for net, ty, i in array_tracks:
-    nets_channels.setdefault(net, []).append(f"array{i}")
-joined = [net for net, used in nets_channels.items() if len(set(used)) > 1]
-left = min([X0 - 0.6] + [x for _, x, _, _ in stubs]) - 2.0
-band = [net for net in ["VSS"] + UNITS + ["S"] if net in joined]
-# VSS has Metal4 landings under the spine, so the next column keeps one more pitch away
-column_x = {net: snap(left - k * COLUMN_PITCH - (0.5 if k else 0.0)) for k, net in enumerate(band)}
-stub_x = {}
-for net, x, yv, channel in stubs:
-    stub_x.setdefault(net, []).append(x)
-slots = [snap(left + 1.0 + k * COLUMN_PITCH) for k in range(int((-2 * left) / COLUMN_PITCH))]
-for net in sorted((net for net in joined if net not in column_x), key=lambda net: -len(stub_x[net])):
-    mean = sum(stub_x[net]) / len(stub_x[net])
-    column_x[net] = min(slots, key=lambda slot: abs(slot - mean))
-    slots.remove(column_x[net])
-
-# tracks: one for each net in each channel, from its column to its farthest stub
-tracks = []
-track_y = {}
-for channel in sheet.channels:
-    for k, net in enumerate(channel.nets):
-        ty = channel.base + k * channel.step
-        xs = [x for n, x, yv, c in stubs if n == net and c is channel]
-        if net in column_x:
-            xs.append(column_x[net])
-        x0, x1 = min(xs) - 0.25, max(xs) + 0.25
-        if x1 - x0 < 0.8:
-            x0 = snap((x0 + x1) / 2 - 0.4)
-            x1 = x0 + 0.8
+        landings.append((net, xc))
+    if not landings:
+        continue
+    spans = {}
+    for net, xc in landings:
+        x0, x1 = spans.get(net, (riser_x[net], riser_x[net]))
+        spans[net] = (min(x0, xc), max(x1, xc))
+    spans = {net: (x0 - 0.25, x1 + 0.25) for net, (x0, x1) in spans.items()}
+    lines = pack(spans)
+    count = max(lines.values()) + 1
+    shield = (X0 - 0.6, X0 + (ARRAY_COLUMNS + 2) * PX - GAP_X + 0.6)
+    for k in range(count + 1):
+        ty = yb - 2.7 - 2 * k * TRACK_PITCH
+        rect(METAL3, column_x["VSS"] - 0.25, ty - 0.1, shield[1], ty + 0.1)
+        tracks.append(("VSS", ty, column_x["VSS"] - 0.25, shield[1]))
+    lowest = yb - 2.7 - (2 * count - 1) * TRACK_PITCH
+    for net, (x0, x1) in spans.items():
+        ty = yb - 2.7 - (2 * lines[net] + 1) * TRACK_PITCH
         rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
         tracks.append((net, ty, x0, x1))
-        track_y[(channel.name, net)] = ty
-for net, ty, i in array_tracks:
-    xs = [x for n, x in array_stubs[i] if n == net] + [column_x[net]]
-    rect(METAL3, min(xs) - 0.25, ty - 0.1, max(xs) + 0.25, ty + 0.1)
-    tracks.append((net, ty, min(xs) - 0.25, max(xs) + 0.25))
-
-for net, x, yv, channel in stubs:
-    sheet.stub(x, yv, track_y[(channel.name, net)])
-
-# each unit's Metal4 drop runs to the row's lowest track, so every unit carries the same length
-for i, entries in array_stubs.items():
-    lowest = min(ty for net, ty, row in array_tracks if row == i)
-    yb = Y0 + i * PY
-    for net, xc in entries:
-        ty = next(ty for n, ty, row in array_tracks if row == i and n == net)
+    # each landing's Metal4 drop runs to the lowest line, so every unit carries the same length
+    for net, xc in landings:
+        ty = yb - 2.7 - (2 * lines[net] + 1) * TRACK_PITCH
         rect(METAL4, xc - 0.1, lowest - 0.15, xc + 0.1, yb - 2.0)
         square(VIA3, xc, ty, 0.095)
+array_top = Y0 + (ARRAY_ROWS + 2) * PY - GAP_Y
 
 for net, x in column_x.items():
     ys = [ty for n, ty, x0, x1 in tracks if n == net and x0 < x - 0.2 and x1 > x + 0.2]
     sheet.column(x, ys)
 
-# VSS reaches the array's bottom plates through a Metal5 spine over the band
+# VSS reaches the array's bottom plates through a Metal5 spine over its column
 spine = column_x["VSS"]
 rect(METAL5, spine - 0.4, Y0 - 3.4, X0, array_top + 0.6)
+rect(METAL4, spine - 0.1, Y0, spine + 0.1, array_top)
 for i in range(ARRAY_ROWS + 2):
     square(VIA4, spine, Y0 + i * PY + unit_side / 2, 0.095)
     square(METAL4, spine, Y0 + i * PY + unit_side / 2, 0.2)
-rect(METAL4, spine - 0.1, Y0, spine + 0.1, array_top)
-rect(METAL4, spine - 0.1, max(ty for n, ty, x0, x1 in tracks if n == "VSS"), spine + 0.1, Y0)
 
 # ports on their first track
 for port in ports:
