@@ -90,13 +90,14 @@ class Sheet:
         below.use(net)
 
     def item_width(self, item):
-        if item[0] == "gap":
+        if item[0] in ("gap", "space"):
             return item[1]
         x0, _, x1, _ = extent(self.cells[item[0]], ACTIV)
         return x1 - x0
 
     def device_row(self, name, items, y, well=False):
-        """items: (cell, diffusion nets left to right, gate nets), (tap cell, net) or ("gap", width)"""
+        """items: (cell, diffusion nets left to right, gate nets), (tap cell, net), ("gap", width) or
+        ("space", width); the first gap is centred on the axis, a space only moves the next item"""
         below, above = self.new_channel(name + "_sd"), self.new_channel(name + "_gate")
         width = sum(self.item_width(item) for item in items) + DEVICE_GAP * (len(items) - 1)
         x = snap(-width / 2)
@@ -108,7 +109,7 @@ class Sheet:
         x_start = x
         top_y = well_top = y
         for item in items:
-            if item[0] == "gap":
+            if item[0] in ("gap", "space"):
                 x += item[1] + DEVICE_GAP
                 continue
             cell = self.cells[item[0]]

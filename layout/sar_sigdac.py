@@ -18,6 +18,7 @@ GAP_X, GAP_Y = 1.0, 4.0
 ARRAY_ROWS, ARRAY_COLUMNS = 5, 13
 RISER_OFFSET = 1.4
 UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
+SWITCH_ROWS = [["u2", "u3"], ["u4", "u6", "c0", "c1", "c2", "c3", "c4", "u5"]]
 FLOATING = ["S"] + UNITS
 
 # Metal3 added to each unit's track beside its switches (um), so that every unit node carries the
@@ -78,31 +79,7 @@ for k, (a, b) in enumerate(pairs):
     net_of[a] = net_of[b] = net
 assert given == halves, given
 
-PX, PY = unit_side + GAP_X, unit_side + GAP_Y
-X0 = snap(-(ARRAY_COLUMNS + 2) * PX / 2 + GAP_X / 2)
-
-
-def centre_x(c):
-    return X0 + (c + 1) * PX + unit_side / 2
-
-
-# risers: one Metal4 drop for each floating net inside the array, beside a column of its own caps
-# where it has one, at least a column apart from the others
-riser_x = {}
-taken = set()
-for net in sorted(FLOATING, key=lambda net: (sum(n == net for n in net_of.values()), net)):
-    columns = sorted({c for (r, c), n in net_of.items() if n == net},
-                     key=lambda c: abs(c - (ARRAY_COLUMNS - 1) / 2))
-    spans = [[c for (r, c), n in net_of.items() if n == net and r == row] for row in range(ARRAY_ROWS)]
-    inside = [c for c in range(ARRAY_COLUMNS) if all(min(s) <= c <= max(s) for s in spans if s)]
-    choices = [(c, side) for c in columns + sorted(inside, key=lambda c: abs(c - (ARRAY_COLUMNS - 1) / 2))
-               for side in (1, -1)]
-    c, side = next(choice for choice in choices if choice not in taken)
-    taken.add((c, side))
-    riser_x[net] = snap(centre_x(c) + side * RISER_OFFSET)
-
-
-# device rows: unit switches nearest the array, in the order of their risers
+# device rows: unit switches nearest the array, the one-unit groups in the middle under their caps
 
 def unit_of(name):
     prefix, _, rest = name.partition("_")
@@ -130,15 +107,12 @@ def items_of(device):
     return found
 
 
-def rows_of(group, kind):
-    chosen = [device for device in mos if group_of(device[0]) == group and device[2].endswith(kind)]
-    if group == "unit":
-        chosen.sort(key=lambda device: riser_x[unit_of(device[0])])
-    tap = ("ptap", "VSS") if kind == "nmos" else ("ntap", "VDDA")
+def tapped(entries, tap, most=ROW_WIDTH):
+    """entries in rows of at most `most`, with a tap at each end and within every TAP_SPACING"""
     rows, row, width, since_tap = [], [tap], sheet.item_width(tap), 0.0
-    for entry in [entry for device in chosen for entry in items_of(device)]:
+    for entry in entries:
         size = sheet.item_width(entry) + 1.0
-        if width + size > ROW_WIDTH:
+        if width + size > most:
             rows.append(row + [tap])
             row, width, since_tap = [tap], sheet.item_width(tap), 0.0
         # taps side by side would bring their buried layers too close
@@ -149,24 +123,64 @@ def rows_of(group, kind):
         row.append(entry)
         width += size
         since_tap += size
-    rows.append(row + [tap])
+    return rows + [row + [tap]]
+
+
+def width_of(items):
+    return sum(sheet.item_width(entry) + 1.0 for entry in items)
+
+
+def rows_of(group, kind):
+    chosen = [device for device in mos if group_of(device[0]) == group and device[2].endswith(kind)]
+    tap = ("ptap", "VSS") if kind == "nmos" else ("ntap", "VDDA")
+    if group != "unit":
+        return tapped([entry for device in chosen for entry in items_of(device)], tap)
+    # each unit's NMOS and PMOS take the same stretch of their two rows, so its track stays short
+    rows = []
+    for units in SWITCH_ROWS:
+        row = []
+        for unit in units:
+            own, other = [[entry for device in mos if unit_of(device[0]) == unit and device[2].endswith(side)
+                           for entry in items_of(device)] for side in (kind, "pmos" if kind == "nmos" else "nmos")]
+            own = tapped(own, tap, 1e9)[0][:-1]
+            other = tapped(other, ("ntap", "VDDA") if kind == "nmos" else ("ptap", "VSS"), 1e9)[0][:-1]
+            row += own + [("space", max(0.0, width_of(other) - width_of(own)) - 1.0)]
+        rows.append(row + [tap])
     return rows
 
 
 # Rows are drawn at height 0 and lifted once their channels are packed. Each entry holds the
 # row's first polygon, reference and stub, its channels and its extent.
 rows = []
-for group in ("gate", "trim", "unit"):
-    for kind in ("nmos", "pmos"):
-        for k, items in enumerate(rows_of(group, kind)):
-            marks = len(top.polygons), len(top.references), len(stubs)
-            below, above, top_y, width = sheet.device_row(f"{group}_{kind[0]}{k}", items, 0.0, kind == "pmos")
-            if kind == "pmos":
-                # one well over the devices' and the taps' own, to avoid notches between them
-                wells = [extent(cells[entry[0]], NWELL) for entry in items]
-                rect(NWELL, snap(-width / 2) - 0.5, min(w[1] for w in wells), snap(-width / 2) + width + 0.5,
-                     max(w[3] for w in wells))
-            rows.append((marks, below, above, top_y, kind == "pmos"))
+order = [(f"{group}_{kind[0]}{k}", kind, items) for group in ("gate", "trim") for kind in ("nmos", "pmos")
+         for k, items in enumerate(rows_of(group, kind))]
+# a unit's NMOS row and PMOS row are neighbours
+unit_rows = {kind: rows_of("unit", kind) for kind in ("nmos", "pmos")}
+order += [(f"unit_{kind[0]}{k}", kind, unit_rows[kind][k]) for k in range(len(SWITCH_ROWS))
+          for kind in ("nmos", "pmos")]
+for name, kind, items in order:
+    marks = len(top.polygons), len(top.references), len(stubs)
+    below, above, top_y, width = sheet.device_row(name, items, 0.0, kind == "pmos")
+    if kind == "pmos":
+        # one well over the devices' and the taps' own, to avoid notches between them
+        wells = [extent(cells[entry[0]], NWELL) for entry in items if entry[0] != "space"]
+        rect(NWELL, snap(-width / 2) - 0.5, min(w[1] for w in wells), snap(-width / 2) + width + 0.5,
+             max(w[3] for w in wells))
+    rows.append((marks, below, above, top_y, kind == "pmos"))
+
+# risers: one Metal4 drop for each floating net from the array to its switches, over their middle,
+# clear of the landings and of each other
+PX, PY = unit_side + GAP_X, unit_side + GAP_Y
+X0 = snap(-(ARRAY_COLUMNS + 2) * PX / 2 + GAP_X / 2)
+landing_x = [X0 + j * PX + unit_side / 2 for j in range(ARRAY_COLUMNS + 2)]
+riser_x = {}
+for net in ["S"] + [unit for units in SWITCH_ROWS for unit in units]:
+    xs = [x for n, x, yv, channel in stubs if n == net and channel.name.startswith("unit")]
+    middle = sum(xs) / len(xs)
+    free = [snap(middle + k * 0.1) for k in range(-200, 201)]
+    riser_x[net] = min((x for x in free if all(abs(x - landing) > 0.8 for landing in landing_x)
+                        and all(abs(x - other) > 2.0 for other in riser_x.values())),
+                       key=lambda x: abs(x - middle))
 
 # the odd plates at the bottom: Cs trim, slope trim and dump-gate loads, tabs and stubs below them
 plate_channel = sheet.new_channel("plates")
