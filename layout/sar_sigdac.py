@@ -15,13 +15,14 @@ TRACK_GAP = 0.6
 ROW_WIDTH = 100.0
 TAP_SPACING = 12.0
 GAP_X, GAP_Y = 1.0, 4.0
-ARRAY_ROWS, ARRAY_COLUMNS = 5, 13
-RISER_OFFSET = 1.4
+ARRAY_ROWS = 4
+# each row's landing and Metal4 line sit at their own offset from the middle of the column
+LINE_OFFSETS = [-1.02, -0.34, 0.34, 1.02]
 UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
 SWITCH_ROWS = [["u2", "u3"], ["u4", "u6", "c0", "c1", "c2", "c3", "c4", "u5"]]
 FLOATING = ["S"] + UNITS
 
-# Metal3 added to each unit's track beside its switches (um), so that every unit node carries the
+# Metal3 added to each floating net's bus under the array (um), so that every unit node carries the
 # same wiring per unit capacitor; set from the extracted capacitance of each node
 PAD = {}
 
@@ -38,46 +39,33 @@ units = [device for device in caps if device[3] == unit_side]
 plates = [device for device in caps if device[3] != unit_side]
 
 
-# unit array: symmetric pairs of places about the centre, filled in proportion to each group's pairs
+# unit array: groups in whole columns mirrored about the middle one, so each is centred in x and
+# spans the full height; the one-unit groups and u5 share the three middle columns
+MIDDLE = {0: ["u6", "c0", "c1", "c2"], -1: ["c3", "u5", "S", None], 1: ["c4", "u5", None, None]}
+OUTWARDS = [("u4", "S"), "u3", "u2", "u2", "S", "S", "S"]
 
-def array_pairs():
-    centre = ((ARRAY_ROWS - 1) / 2, (ARRAY_COLUMNS - 1) / 2)
-    places = sorted(((r, c) for r in range(ARRAY_ROWS) for c in range(ARRAY_COLUMNS)),
-                    key=lambda p: ((p[0] - centre[0]) ** 2 + ((p[1] - centre[1]) * 1.2) ** 2, p))
-    pairs, seen = [], set()
-    for r, c in places:
-        if (r, c) not in seen:
-            mirror = (ARRAY_ROWS - 1 - r, ARRAY_COLUMNS - 1 - c)
-            seen.update({(r, c), mirror})
-            pairs.append(((r, c), mirror))
-    return pairs
-
-
+net_of = {}
+for column, nets in MIDDLE.items():
+    for row, net in enumerate(nets):
+        net_of[(row, column)] = net
+for k, fill in enumerate(OUTWARDS):
+    for side in (-1, 1):
+        for row in range(ARRAY_ROWS):
+            if isinstance(fill, tuple):
+                net_of[(row, side * (k + 2))] = fill[0] if 0 < row < ARRAY_ROWS - 1 else fill[1]
+            else:
+                net_of[(row, side * (k + 2))] = fill
 counts = {}
 for device in units:
     counts[device[1][0]] = counts.get(device[1][0], 0) + 1
-assert sum(counts.values()) == ARRAY_ROWS * ARRAY_COLUMNS, counts
-net_of = {}
-# The centre, which has no mirror, takes a one-unit group; the other one-unit groups and the odd
-# unit of Cs take the nearest pairs, one on each side.
-centre, *pairs = array_pairs()
-singles = [net for net in counts if counts[net] % 2]
-net_of[centre[0]] = singles.pop(0)
-counts[net_of[centre[0]]] -= 1
-while singles:
-    a, b = pairs.pop(0)
-    net_of[a] = singles.pop(0)
-    net_of[b] = singles.pop(0) if singles else max(counts, key=lambda net: counts[net] if counts[net] % 2 == 0 else 0)
-    counts[net_of[a]] -= 1
-    counts[net_of[b]] -= 1
-halves = {net: count // 2 for net, count in counts.items() if count}
-total = sum(halves.values())
-given = {net: 0 for net in halves}
-for k, (a, b) in enumerate(pairs):
-    net = max(halves, key=lambda net: (halves[net] * (k + 1) / total - given[net], halves[net]))
-    given[net] += 1
-    net_of[a] = net_of[b] = net
-assert given == halves, given
+placed = {}
+for net in net_of.values():
+    if net:
+        placed[net] = placed.get(net, 0) + 1
+assert placed == counts, (placed, counts)
+HALF = len(OUTWARDS) + 1
+RING = HALF + 1
+
 
 # device rows: unit switches nearest the array, the one-unit groups in the middle under their caps
 
@@ -168,17 +156,24 @@ for name, kind, items in order:
              max(w[3] for w in wells))
     rows.append((marks, below, above, top_y, kind == "pmos"))
 
-# risers: one Metal4 drop for each floating net from the array to its switches, over their middle,
-# clear of the landings and of each other
+# risers: one Metal4 drop for each floating net from its bus under the array to its switches, over
+# their middle, clear of the array's lines and of each other
 PX, PY = unit_side + GAP_X, unit_side + GAP_Y
-X0 = snap(-(ARRAY_COLUMNS + 2) * PX / 2 + GAP_X / 2)
-landing_x = [X0 + j * PX + unit_side / 2 for j in range(ARRAY_COLUMNS + 2)]
+X0 = snap(-(2 * RING + 1) * PX / 2 + GAP_X / 2)
+
+
+def column_middle(column):
+    return X0 + (column + RING) * PX + unit_side / 2
+
+
+line_x = {(row, column): snap(column_middle(column) + LINE_OFFSETS[row])
+          for row in range(ARRAY_ROWS) for column in range(-HALF, HALF + 1)}
 riser_x = {}
 for net in ["S"] + [unit for units in SWITCH_ROWS for unit in units]:
     xs = [x for n, x, yv, channel in stubs if n == net and channel.name.startswith("unit")]
     middle = sum(xs) / len(xs)
     free = [snap(middle + k * 0.1) for k in range(-200, 201)]
-    riser_x[net] = min((x for x in free if all(abs(x - landing) > 0.8 for landing in landing_x)
+    riser_x[net] = min((x for x in free if all(abs(x - line) > 0.6 for line in line_x.values())
                         and all(abs(x - other) > 2.0 for other in riser_x.values())),
                        key=lambda x: abs(x - middle))
 
@@ -244,7 +239,7 @@ def spans_of(channel):
         xs = [x for n, x, yv, c in stubs if n == net and c is channel]
         if net in column_x:
             xs.append(column_x[net])
-        x0, x1 = min(xs) - 0.25, max(xs) + 0.25 + PAD.get(net, 0.0) * channel.name.startswith("unit_n")
+        x0, x1 = min(xs) - 0.25, max(xs) + 0.25
         if x1 - x0 < 0.8:
             x0 = snap((x0 + x1) / 2 - 0.4)
             x1 = x0 + 0.8
@@ -294,55 +289,50 @@ for channel in sheet.channels:
 for net, x, yv, channel in stubs:
     sheet.stub(x, yv, track_y[(channel.name, net)])
 
-# the array over the rows, with its tracks in the gap under each row: every line of floating nets
-# lies between two VSS shields
-Y0 = snap(y + 6.0)
+# The array over the rows. Every capacitor has its own Metal4 line over the full height of the array
+# down to the lowest bus under it, so each carries the same wire; the buses join each group's lines
+# and lie between VSS shields.
+bus_nets = ["VSS", "S"] + UNITS
+bus_y = {net: snap(y + 2.0 + (2 * k + 1) * TRACK_PITCH) for k, net in enumerate(bus_nets[::-1])}
+shields = [snap(y + 2.0 + 2 * k * TRACK_PITCH) for k in range(len(bus_nets) + 1)]
+Y0 = snap(max(shields) + 8.0)
+lines_top = Y0 + ARRAY_ROWS * PY - 1.8
 unit_cell = cells[cell_name("cap_cmim", unit_side, unit_side, 1)]
-array_lines = []
+spans = {}
 for i in range(ARRAY_ROWS + 2):
     yb = Y0 + i * PY
-    landings = []
-    for j in range(ARRAY_COLUMNS + 2):
+    for j in range(2 * RING + 1):
         xl = X0 + j * PX
-        xc = xl + unit_side / 2
+        row, column = i - 1, j - RING
+        net = net_of.get((row, column), "ring")
+        xc = line_x[(row, column)] if net != "ring" else xl + unit_side / 2
         top.add(gdstk.Reference(unit_cell, (xl, yb)))
         # every plate has the same tab and landing, the dummies' joined to their own bottom plate
         rect(TOPMETAL1, xc - 0.85, yb - 2.7, xc + 0.85, yb + 0.5)
         rect(METAL5, xc - 0.4, yb - 2.4, xc + 0.4, yb - 1.6)
         square(TOPVIA1, xc, yb - 2.0, 0.21)
-        if j < ARRAY_COLUMNS + 1:
-            rect(METAL5, xl + unit_side - 1.2, yb - 3.4, xl + PX + 1.2, yb - 0.6)
-        net = net_of.get((i - 1, j - 1)) if 0 < i <= ARRAY_ROWS and 0 < j <= ARRAY_COLUMNS else None
-        if net is None:
+        if j < 2 * RING:
+            rect(METAL5, xl + unit_side - 0.3, yb - 3.4, xl + PX + 0.3, yb - 0.6)
+        if net in ("ring", None):
             rect(METAL5, xc - 0.4, yb - 2.4, xc + 0.4, yb - 0.6)
+        if net == "ring":
             continue
+        net = net or "VSS"
         square(VIA4, xc, yb - 2.0, 0.095)
         square(METAL4, xc, yb - 2.0, 0.2)
-        landings.append((net, xc))
-    if not landings:
-        continue
-    spans = {}
-    for net, xc in landings:
-        x0, x1 = spans.get(net, (riser_x[net], riser_x[net]))
+        rect(METAL4, xc - 0.1, min(shields) - 0.15, xc + 0.1, lines_top)
+        square(VIA3, xc, bus_y[net], 0.095)
+        x0, x1 = spans.get(net, (xc, xc))
         spans[net] = (min(x0, xc), max(x1, xc))
-    spans = {net: (x0 - 0.25, x1 + 0.25) for net, (x0, x1) in spans.items()}
-    lines = pack(spans)
-    count = max(lines.values()) + 1
-    shield = (X0 - 0.6, X0 + (ARRAY_COLUMNS + 2) * PX - GAP_X + 0.6)
-    for k in range(count + 1):
-        ty = yb - 2.7 - 2 * k * TRACK_PITCH
-        rect(METAL3, column_x["VSS"] - 0.25, ty - 0.1, shield[1], ty + 0.1)
-        tracks.append(("VSS", ty, column_x["VSS"] - 0.25, shield[1]))
-    lowest = yb - 2.7 - (2 * count - 1) * TRACK_PITCH
-    for net, (x0, x1) in spans.items():
-        ty = yb - 2.7 - (2 * lines[net] + 1) * TRACK_PITCH
-        rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
-        tracks.append((net, ty, x0, x1))
-    # each landing's Metal4 drop runs to the lowest line, so every unit carries the same length
-    for net, xc in landings:
-        ty = yb - 2.7 - (2 * lines[net] + 1) * TRACK_PITCH
-        rect(METAL4, xc - 0.1, lowest - 0.15, xc + 0.1, yb - 2.0)
-        square(VIA3, xc, ty, 0.095)
+right = X0 + (2 * RING + 1) * PX - GAP_X + 0.6
+for ty in shields:
+    rect(METAL3, snap(left) - 0.25, ty - 0.1, right, ty + 0.1)
+    tracks.append(("VSS", ty, snap(left) - 0.25, right))
+for net in bus_nets:
+    ends = [*spans[net], riser_x.get(net, spans[net][0])]
+    x0, x1 = min(ends) - 0.25, max(ends) + 0.25 + PAD.get(net, 0.0)
+    rect(METAL3, x0, bus_y[net] - 0.1, x1, bus_y[net] + 0.1)
+    tracks.append((net, bus_y[net], x0, x1))
 array_top = Y0 + (ARRAY_ROWS + 2) * PY - GAP_Y
 
 for net, x in column_x.items():
@@ -352,7 +342,7 @@ for net, x in column_x.items():
 # VSS reaches the array's bottom plates through a Metal5 spine over its column
 spine = column_x["VSS"]
 rect(METAL5, spine - 0.4, Y0 - 3.4, X0, array_top + 0.6)
-rect(METAL4, spine - 0.1, Y0, spine + 0.1, array_top)
+rect(METAL4, spine - 0.1, max(shields), spine + 0.1, array_top)
 for i in range(ARRAY_ROWS + 2):
     square(VIA4, spine, Y0 + i * PY + unit_side / 2, 0.095)
     square(METAL4, spine, Y0 + i * PY + unit_side / 2, 0.2)
