@@ -14,17 +14,20 @@ COLUMN_PITCH = 0.5
 TRACK_GAP = 0.6
 ROW_WIDTH = 100.0
 TAP_SPACING = 12.0
-GAP_X, GAP_Y = 1.0, 4.0
+GAP_X, GAP_Y = 2.0, 4.0
 ARRAY_ROWS = 4
-# each row's landing and Metal4 line sit at their own offset from the middle of the column
-LINE_OFFSETS = [-1.02, -0.34, 0.34, 1.02]
+# each row's landing and Metal4 line sit at their own offset from the middle of the column, with
+# VSS lines between and beside them
+LINE_OFFSETS = [-1.5, -0.5, 0.5, 1.5]
+SHIELD_OFFSETS = [-2.0, -1.0, 0.0, 1.0, 2.0]
 UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
-SWITCH_ROWS = [["u2", "u3"], ["u4", "u6", "c0", "c1", "c2", "c3", "c4", "u5"]]
+SWITCH_ROWS = [["u2", "u3"], ["u4", "c4", "c3", "c2", "c1", "c0", "u6", "u5"]]
 FLOATING = ["S"] + UNITS
 
-# Metal3 added to each floating net's bus under the array (um), so that every unit node carries the
-# same wiring per unit capacitor; set from the extracted capacitance of each node
-PAD = {}
+# Each unit's lines run on over the top of the array by this much (um), so that every unit node
+# carries the same wiring per unit capacitor; set from the extracted capacitance of each node
+EXTEND = {}
+EXTEND_ROOM = 20.0
 
 sheet = Sheet("sar_sigdac", DEVICES)
 top, cells, stubs = sheet.top, sheet.cells, sheet.stubs
@@ -41,7 +44,7 @@ plates = [device for device in caps if device[3] != unit_side]
 
 # unit array: groups in whole columns mirrored about the middle one, so each is centred in x and
 # spans the full height; the one-unit groups and u5 share the three middle columns
-MIDDLE = {0: ["u6", "c0", "c1", "c2"], -1: ["c3", "u5", "S", None], 1: ["c4", "u5", None, None]}
+MIDDLE = {-1: ["c4", "c3", "c2", "u5"], 0: ["c1", "c0", "S", None], 1: ["u6", None, None, "u5"]}
 OUTWARDS = [("u4", "S"), "u3", "u2", "u2", "S", "S", "S"]
 
 net_of = {}
@@ -168,13 +171,14 @@ def column_middle(column):
 
 line_x = {(row, column): snap(column_middle(column) + LINE_OFFSETS[row])
           for row in range(ARRAY_ROWS) for column in range(-HALF, HALF + 1)}
+shield_x = [snap(column_middle(column) + offset) for column in range(-HALF, HALF + 1) for offset in SHIELD_OFFSETS]
 riser_x = {}
 for net in ["S"] + [unit for units in SWITCH_ROWS for unit in units]:
     xs = [x for n, x, yv, channel in stubs if n == net and channel.name.startswith("unit")]
     middle = sum(xs) / len(xs)
     free = [snap(middle + k * 0.1) for k in range(-200, 201)]
-    riser_x[net] = min((x for x in free if all(abs(x - line) > 0.6 for line in line_x.values())
-                        and all(abs(x - other) > 2.0 for other in riser_x.values())),
+    riser_x[net] = min((x for x in free if all(abs(x - line) > 0.6 for line in [*line_x.values(), *shield_x])
+                        and all(abs(x - other) > 1.0 for other in riser_x.values())),
                        key=lambda x: abs(x - middle))
 
 # the odd plates at the bottom: Cs trim, slope trim and dump-gate loads, tabs and stubs below them
@@ -305,32 +309,39 @@ for i in range(ARRAY_ROWS + 2):
         xl = X0 + j * PX
         row, column = i - 1, j - RING
         net = net_of.get((row, column), "ring")
-        xc = line_x[(row, column)] if net != "ring" else xl + unit_side / 2
+        xm = xl + unit_side / 2
+        xc = line_x[(row, column)] if net != "ring" else xm
         top.add(gdstk.Reference(unit_cell, (xl, yb)))
-        # every plate has the same tab and landing, the dummies' joined to their own bottom plate
-        rect(TOPMETAL1, xc - 0.85, yb - 2.7, xc + 0.85, yb + 0.5)
-        rect(METAL5, xc - 0.4, yb - 2.4, xc + 0.4, yb - 1.6)
-        square(TOPVIA1, xc, yb - 2.0, 0.21)
+        # Every plate has the same tab, as wide as its own TopMetal1, and a landing that reaches from
+        # its TopVia1 to its line; the dummies' landings are joined to their own bottom plate.
+        xv = min(max(xc, xm - 1.2), xm + 1.2)
+        rect(TOPMETAL1, xl + 0.41, yb - 2.7, xl + unit_side - 0.41, yb + 0.5)
+        rect(METAL5, min(xv, xc) - 0.4, yb - 2.4, max(xv, xc) + 0.4, yb - 1.6)
+        square(TOPVIA1, xv, yb - 2.0, 0.21)
         if j < 2 * RING:
-            rect(METAL5, xl + unit_side - 0.3, yb - 3.4, xl + PX + 0.3, yb - 0.6)
+            # the bottom plates joined across the columns and over the gap between rows
+            rect(METAL5, xl + unit_side, yb - 0.6, xl + PX, yb + unit_side + 0.6)
+            rect(METAL5, xl + unit_side + 0.2, yb - 3.4, xl + PX - 0.2, yb - 0.6)
         if net in ("ring", None):
-            rect(METAL5, xc - 0.4, yb - 2.4, xc + 0.4, yb - 0.6)
+            rect(METAL5, xv - 0.4, yb - 2.4, xv + 0.4, yb - 0.6)
         if net == "ring":
             continue
         net = net or "VSS"
         square(VIA4, xc, yb - 2.0, 0.095)
-        square(METAL4, xc, yb - 2.0, 0.2)
-        rect(METAL4, xc - 0.1, min(shields) - 0.15, xc + 0.1, lines_top)
+        rect(METAL4, xc - 0.1, min(shields) - 0.15, xc + 0.1, lines_top + EXTEND.get(net, 0.0))
         square(VIA3, xc, bus_y[net], 0.095)
         x0, x1 = spans.get(net, (xc, xc))
         spans[net] = (min(x0, xc), max(x1, xc))
+for x in shield_x:
+    rect(METAL4, x - 0.1, min(shields) - 0.15, x + 0.1, lines_top + EXTEND_ROOM + 0.5)
+    square(VIA3, x, min(shields), 0.095)
 right = X0 + (2 * RING + 1) * PX - GAP_X + 0.6
 for ty in shields:
     rect(METAL3, snap(left) - 0.25, ty - 0.1, right, ty + 0.1)
     tracks.append(("VSS", ty, snap(left) - 0.25, right))
 for net in bus_nets:
     ends = [*spans[net], riser_x.get(net, spans[net][0])]
-    x0, x1 = min(ends) - 0.25, max(ends) + 0.25 + PAD.get(net, 0.0)
+    x0, x1 = min(ends) - 0.25, max(ends) + 0.25
     rect(METAL3, x0, bus_y[net] - 0.1, x1, bus_y[net] + 0.1)
     tracks.append((net, bus_y[net], x0, x1))
 array_top = Y0 + (ARRAY_ROWS + 2) * PY - GAP_Y
