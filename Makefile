@@ -27,15 +27,18 @@ dac:
 plots:
 	python3 doc/plots.py build/signoff/sar
 
-# comparator layout: kit PCells in KLayout's Python, then the gdstk assembly
+# drawn blocks: kit PCells in KLayout's Python, then the gdstk assembly
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout:
 	mkdir -p $(BUILD)/layout
 	$(KLAYOUT_PYTHON) layout/comparator_devices.py
 	python3 layout/sar_comparator.py
+	$(KLAYOUT_PYTHON) layout/sigdac_devices.py
+	python3 layout/sar_sigdac.py
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_comparator.gds doc/plots/sar_comparator_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/layout/sar_sigdac.gds doc/plots/sar_sigdac_layout.png
 
 # Icarus benches of the logic
 logic-bench:

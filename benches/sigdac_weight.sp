@@ -1,58 +1,80 @@
 * sar_sigdac weights: u2 against 256 times c3, and u2 against the lower units at mid-scale
 
-* Each weight is the charge a unit gives to S (held at 0 V) when it is shared. The deck runs twice,
-* once with the units precharged and once with them dumped, and takes the difference, so the
-* switches' own charge drops out.
-.param charged=1 tedge=100p
-.options method=gear reltol=1e-4 chgtol=1e-17
+* Each weight is the charge a unit gives to S, held at 0 V, when it is shared. Two copies run side
+* by side, one starting with the units charged and one with them empty, and the difference of
+* their charges leaves out what the switches themselves move.
+.param tedge=100p
+.options method=gear reltol=1e-4
 
 VDDA vdda 0 {vdd}
 VSS vss 0 0
-VS s 0 0
+VSA sa 0 0
+VSB sb 0 0
 
-* precharge (charged run) or dump (dumped run) from 2 to 150 ns, c1 to c4 cleared alongside
-VPRE pre_b 0 pwl(0 {vdd} 2n {vdd} {2n+tedge} {vdd*(1-charged)} 150n {vdd*(1-charged)} {150n+tedge} {vdd})
-VDMP dump 0 pwl(0 0 2n 0 {2n+tedge} {vdd*(1-charged)} 150n {vdd*(1-charged)} {150n+tedge} 0)
-VCLR clr 0 pwl(0 0 2n 0 {2n+tedge} {vdd} 150n {vdd} {150n+tedge} 0)
+* The charged copy starts precharged and the empty one dumped, and both open at 4 ns, so the weights
+* keep what the precharge and the dump leave on the units as they open; c1 to c4 are cleared in both.
+VPREA pre_a 0 pwl(0 0 4n 0 {4n+tedge} {vdd})
+VPREB pre_b 0 {vdd}
+VDMPB dump_b 0 pwl(0 {vdd} 4n {vdd} {4n+tedge} 0)
+VCLR clr 0 pwl(0 {vdd} 4n {vdd} {4n+tedge} 0)
+VOFF off 0 0
 
 * chain halvings, 12 ns each with 3 ns gaps
-VHV1 halve1 0 pulse(0 {vdd} 160n {tedge} {tedge} 12n 1)
-VHV2 halve2 0 pulse(0 {vdd} 175n {tedge} {tedge} 12n 1)
-VHV3 halve3 0 pulse(0 {vdd} 190n {tedge} {tedge} 12n 1)
-VHV4 halve4 0 pulse(0 {vdd} 205n {tedge} {tedge} 12n 1)
+VHV1 halve1 0 pulse(0 {vdd} 20n {tedge} {tedge} 12n 1)
+VHV2 halve2 0 pulse(0 {vdd} 35n {tedge} {tedge} 12n 1)
+VHV3 halve3 0 pulse(0 {vdd} 50n {tedge} {tedge} 12n 1)
+VHV4 halve4 0 pulse(0 {vdd} 65n {tedge} {tedge} 12n 1)
 
 * shares: u2, then c3 alone, then u3 to c2 together
-VSH2 share2 0 pulse(0 {vdd} 225n {tedge} {tedge} 1 2)
-VSH10 share10 0 pulse(0 {vdd} 255n {tedge} {tedge} 1 2)
-VSHR share_rest 0 pulse(0 {vdd} 285n {tedge} {tedge} 1 2)
+VSH2 share2 0 pulse(0 {vdd} 85n {tedge} {tedge} 1 2)
+VSH10 share10 0 pulse(0 {vdd} 115n {tedge} {tedge} 1 2)
+VSHR share_rest 0 pulse(0 {vdd} 145n {tedge} {tedge} 1 2)
 
-XDUT s pre_b dump dump dump dump dump dump vss vss vss
+XA sa pre_a off off off off off off off off off
 + share2 share_rest share_rest share_rest share_rest share_rest share_rest share_rest share10
-+ halve1 halve2 halve3 halve4 clr vss vss vss vss vss vdda vss sar_sigdac
++ halve1 halve2 halve3 halve4 clr off off off off off vdda vss sar_sigdac
+XB sb pre_b dump_b dump_b dump_b dump_b dump_b dump_b dump_b dump_b dump_b
++ share2 share_rest share_rest share_rest share_rest share_rest share_rest share_rest share10
++ halve1 halve2 halve3 halve4 clr off off off off off vdda vss sar_sigdac
 
-.save i(vs)
+* u2 to u6 and c0 precharged, c1 to c4 cleared; the other copy all empty
+.ic v(xa.u2)={vdd} v(xa.u3)={vdd} v(xa.u4)={vdd} v(xa.u5)={vdd} v(xa.u6)={vdd} v(xa.c0)={vdd}
++ v(xa.c1)=0 v(xa.c2)=0 v(xa.c3)=0 v(xa.c4)=0
++ v(xb.u2)=0 v(xb.u3)=0 v(xb.u4)=0 v(xb.u5)=0 v(xb.u6)=0 v(xb.c0)=0
++ v(xb.c1)=0 v(xb.c2)=0 v(xb.c3)=0 v(xb.c4)=0
+
+* The charge into each S is counted on 1 pF (1 mV a fC) by the simulator's own integration; a
+* measure that integrates the saved current was 5% off on c3 at reltol 1e-4. The counters are held
+* at zero until the shares begin, because the start from .ic sends them about 1 nC.
+FA 0 qa VSA 1
+CA qa 0 1p
+SA qa 0 hold 0 counter_reset
+FB 0 qb VSB 1
+CB qb 0 1p
+SB qb 0 hold 0 counter_reset
+VHOLD hold 0 pwl(0 1 78n 1 79n 0)
+.model counter_reset sw vt=0.5 vh=0 ron=1 roff=1e16
+
+.save v(qa) v(qb)
 .control
-tran 1n 315n
-meas tran qa2 integ i(vs) from=220n to=250n
-meas tran qa10 integ i(vs) from=250n to=280n
-meas tran qar integ i(vs) from=280n to=315n
-set a2 = $&qa2
-set a10 = $&qa10
-set ar = $&qar
-alterparam charged=0
-reset
-tran 1n 315n
-meas tran qb2 integ i(vs) from=220n to=250n
-meas tran qb10 integ i(vs) from=250n to=280n
-meas tran qbr integ i(vs) from=280n to=315n
+tran 1n 175n
+meas tran qa1 find v(qa) at=80n
+meas tran qa2 find v(qa) at=110n
+meas tran qa3 find v(qa) at=140n
+meas tran qa4 find v(qa) at=175n
+meas tran qb1 find v(qb) at=80n
+meas tran qb2 find v(qb) at=110n
+meas tran qb3 find v(qb) at=140n
+meas tran qb4 find v(qb) at=175n
 
-let w2 = $a2 - qb2
-let w10 = $a10 - qb10
-let wrest = $ar - qbr
+* charges in pC
+let w2 = (qa2 - qa1) - (qb2 - qb1)
+let w10 = (qa3 - qa2) - (qb3 - qb2)
+let wrest = (qa4 - qa3) - (qb4 - qb3)
 let lsb = w10
 let u2_error_lsb = w2 / lsb - 256
-let midscale_error_lsb = (w2 - wrest - w10) / lsb
-let lsb_fc = lsb * 1e15
+let midscale_error_lsb = (w2 - wrest - w10) / (w2 / 256)
+let lsb_fc = lsb * 1e3
 echo "u2_error_lsb = $&u2_error_lsb"
 echo "midscale_error_lsb = $&midscale_error_lsb"
 echo "lsb_fc = $&lsb_fc"

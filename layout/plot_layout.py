@@ -1,4 +1,4 @@
-# Picture of the comparator layout for the documents (KLayout Python)
+# Picture of a drawn block for the documents (KLayout Python)
 import sys
 
 import klayout.db as db
