@@ -1,10 +1,10 @@
-* sar_sigdac weights: u2 against 256 times c3, and u2 against the lower units at mid-scale
+* sar_sigdac weights: u2 against the units below it at mid-scale, and c3 against u2 / 256
 
 * Each weight is the charge a unit gives to S, held at 0 V, when it is shared. Two copies run side
 * by side, one starting with the units charged and one with them empty, and the difference of
 * their charges leaves out what the switches themselves move.
 .param tedge=100p
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 VDDA vdda 0 {vdd}
 VSS vss 0 0
@@ -71,12 +71,13 @@ meas tran qb4 find v(qb) at=175n
 let w2 = (qa2 - qa1) - (qb2 - qb1)
 let w10 = (qa3 - qa2) - (qb3 - qb2)
 let wrest = (qa4 - qa3) - (qb4 - qb3)
-let lsb = w10
-let u2_error_lsb = w2 / lsb - 256
-let midscale_error_lsb = (w2 - wrest - w10) / (w2 / 256)
+let lsb = w2 / 256
+let c3_weight_lsb = w10 / lsb
+* u2 against all the units below it and one LSB more, which c3 stands for
+let midscale_error_lsb = (w2 - wrest - 2 * w10) / lsb
 let lsb_fc = lsb * 1e3
-echo "u2_error_lsb = $&u2_error_lsb"
 echo "midscale_error_lsb = $&midscale_error_lsb"
+echo "c3_weight_lsb = $&c3_weight_lsb"
 echo "lsb_fc = $&lsb_fc"
 .endc
 

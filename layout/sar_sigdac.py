@@ -22,12 +22,13 @@ LINE_OFFSETS = [-1.5, -0.5, 0.5, 1.5]
 SHIELD_OFFSETS = [-2.0, -1.0, 0.0, 1.0, 2.0]
 UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
 SWITCH_ROWS = [["u2", "u3"], ["u4", "c4", "c3", "c2", "c1", "c0", "u6", "u5"]]
-FLOATING = ["S"] + UNITS
 
-# Each unit's lines run on over the top of the array by this much (um), so that every unit node
-# carries the same wiring per unit capacitor; set from the extracted capacitance of each node
-EXTEND = {}
-EXTEND_ROOM = 20.0
+# Each unit's lines run on over the top of the array by this much (um), about 0.36 fF a um, so that
+# every unit node carries the same wiring per unit capacitor (38.3 fF, from the extracted nodes). c0
+# and u6 need none, their risers being the longest. u2 has 0.35 um more, which moves the mid-scale
+# step by +0.45 LSB and centres it over the corners; the schematic alone gives -0.6 LSB at tt.
+EXTEND = {"u2": 38.45, "u3": 34.4, "u4": 29.2, "u5": 15.6, "c1": 9.4, "c2": 10.4, "c3": 14.8, "c4": 13.7}
+EXTEND_ROOM = 40.0
 
 sheet = Sheet("sar_sigdac", DEVICES)
 top, cells, stubs = sheet.top, sheet.cells, sheet.stubs
@@ -43,9 +44,10 @@ plates = [device for device in caps if device[3] != unit_side]
 
 
 # unit array: groups in whole columns mirrored about the middle one, so each is centred in x and
-# spans the full height; the one-unit groups and u5 share the three middle columns
+# spans the full height, with columns of Cs between the groups, whose top plates would couple across;
+# the one-unit groups and u5 share the three middle columns
 MIDDLE = {-1: ["c4", "c3", "c2", "u5"], 0: ["c1", "c0", "S", None], 1: ["u6", None, None, "u5"]}
-OUTWARDS = [("u4", "S"), "u3", "u2", "u2", "S", "S", "S"]
+OUTWARDS = [("u4", "S"), "S", "u3", "S", "u2", "u2", "S"]
 
 net_of = {}
 for column, nets in MIDDLE.items():
@@ -178,7 +180,7 @@ for net in ["S"] + [unit for units in SWITCH_ROWS for unit in units]:
     middle = sum(xs) / len(xs)
     free = [snap(middle + k * 0.1) for k in range(-200, 201)]
     riser_x[net] = min((x for x in free if all(abs(x - line) > 0.6 for line in [*line_x.values(), *shield_x])
-                        and all(abs(x - other) > 1.0 for other in riser_x.values())),
+                        and all(abs(x - other) > 2.5 for other in riser_x.values())),
                        key=lambda x: abs(x - middle))
 
 # the odd plates at the bottom: Cs trim, slope trim and dump-gate loads, tabs and stubs below them

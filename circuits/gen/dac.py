@@ -266,8 +266,8 @@ def sigdac():
     o.append("")
     o.append(".ends sar_sigdac")
     # The signal DAC is drawn: its extraction gives the wiring, and LVS takes no ideal element, so
-    # the estimated wire loads and the pads of absent terminals are left out.
-    return [line for line in o if not line.startswith("XW")]
+    # the estimated wire loads and the pads of absent terminals are left out, with their notes.
+    return [line for line in o if not line.startswith("XW") and "padded" not in line and "cparasitic" not in line]
 
 
 def refdac():
