@@ -130,11 +130,12 @@ def rows_of(group, kind):
         return tapped([entry for device in chosen for entry in items_of(device)], tap)
     # each unit's NMOS and PMOS take the same stretch of their two rows, so its track stays short
     rows = []
-    for units in SWITCH_ROWS:
+    for members in SWITCH_ROWS:
         row = []
-        for unit in units:
+        for unit in members:
             own, other = [[entry for device in mos if unit_of(device[0]) == unit and device[2].endswith(side)
-                           for entry in items_of(device)] for side in (kind, "pmos" if kind == "nmos" else "nmos")]
+                           for entry in items_of(device)]
+                          for side in (kind, "pmos" if kind == "nmos" else "nmos")]
             own = tapped(own, tap, 1e9)[0][:-1]
             other = tapped(other, ("ntap", "VDDA") if kind == "nmos" else ("ptap", "VSS"), 1e9)[0][:-1]
             row += own + [("space", max(0.0, width_of(other) - width_of(own)) - 1.0)]
@@ -173,9 +174,10 @@ def column_middle(column):
 
 line_x = {(row, column): snap(column_middle(column) + LINE_OFFSETS[row])
           for row in range(ARRAY_ROWS) for column in range(-HALF, HALF + 1)}
-shield_x = [snap(column_middle(column) + offset) for column in range(-HALF, HALF + 1) for offset in SHIELD_OFFSETS]
+shield_x = [snap(column_middle(column) + offset)
+            for column in range(-HALF, HALF + 1) for offset in SHIELD_OFFSETS]
 riser_x = {}
-for net in ["S"] + [unit for units in SWITCH_ROWS for unit in units]:
+for net in ["S"] + [unit for members in SWITCH_ROWS for unit in members]:
     xs = [x for n, x, yv, channel in stubs if n == net and channel.name.startswith("unit")]
     middle = sum(xs) / len(xs)
     free = [snap(middle + k * 0.1) for k in range(-200, 201)]
@@ -202,7 +204,8 @@ start = snap(-sum(w + 4.0 for w in widths) / 2 + 2.0)
 x = next(start + 0.25 * k for k in range(40)
          if all(abs(via - riser_x["S"]) > 0.7 for via in plate_vias(start + 0.25 * k)))
 for device in plates:
-    x += sheet.capacitor(x, 0.0, cell_name(*device[2:]), device[1][0], device[1][1], False, plate_channel) + 4.0
+    plate, bottom = device[1]
+    x += sheet.capacitor(x, 0.0, cell_name(*device[2:]), plate, bottom, False, plate_channel) + 4.0
 plates_height = max(extent(cells[cell_name(*device[2:])], MIM)[3] for device in plates)
 
 # columns: VSS left of everything, the floating nets on their risers, the others near their stubs

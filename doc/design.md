@@ -114,10 +114,11 @@ leakage.
 
 ## Comparator layout
 
-The comparator is the only drawn block so far. `make layout` builds it in two steps:
-`layout/comparator_devices.py` instantiates every device size once from the kit's PCells
-(KLayout's Python, library SG13_dev), and `layout/sar_comparator.py` (gdstk) places them, wires
-them and labels the ports. The result is `build/layout/sar_comparator.gds`, about 129 um x
+`make layout` builds each drawn block in two steps: a device script instantiates every device
+size once from the kit's PCells (KLayout's Python, library SG13_dev), and a gdstk script places
+them, wires them and labels the ports. The helpers both gdstk scripts use (device rows with their
+stubs, capacitors, stubs, columns and pins) are in `layout/drawing.py`. For the comparator the
+scripts are `layout/comparator_devices.py` and `layout/sar_comparator.py`. The result is `build/layout/sar_comparator.gds`, about 129 um x
 294 um.
 
 ![Comparator layout](plots/sar_comparator_layout.png)
@@ -163,6 +164,52 @@ The whole run took 8 min 41 s of wall time and 16 min 40 s of CPU (`-j 2`). Agai
 clock buffer in place of the drivers, which have no layout, so the row is judged on the
 comparator alone. In signoff/sar.toml the comparator's `layout` key makes every bench, sar10
 included, simulate the extracted comparator; sar10 is no listed cell, and the decks include it.
+
+## Signal DAC layout
+
+`layout/sigdac_devices.py` and `layout/sar_sigdac.py` read every size from
+circuits/sar_sigdac.spice, so a resize in circuits/gen/dac.py reaches the layout through `make
+dac` and `make layout`. The block is about 127 um x 231 um.
+
+![Signal DAC layout](plots/sar_sigdac_layout.png)
+
+From top to bottom it holds the unit array, the buses under it, the unit switches, the slope
+trim, the switch gates, and a row of the odd plates (the Cs trim plate, the eight slope plates
+and the dump-gate loads). The 65 unit capacitors sit in 4 rows of 17 columns inside a ring of
+dummies, with three more dummies in the middle columns; every dummy has both plates on VSS, so
+LVS drops it and the schematic needs none. Each group fills whole columns placed in mirrored
+pairs, so each is centred in x and spans the full height:
+
+| Columns from the middle | Units |
+|---|---|
+| 0 and +-1 | c0 to c4, u6, u5 (one on each side), one Cs unit, three dummies |
+| +-2 | u4 in the two middle rows, Cs at top and bottom |
+| +-3, +-5, +-8 | Cs |
+| +-4 | u3 |
+| +-6, +-7 | u2 |
+
+The units are floating nodes, so their wiring counts in their weight and has to scale with it.
+Every capacitor therefore has its own TopMetal1 tab and Metal4 line, the same for all, from the
+top of the array down to the buses, between VSS lines. A bus for each group, between VSS
+shields, joins its lines and drops on a riser to the group's switches, which sit beside each
+other in two pairs of rows with each group's NMOS and PMOS over the same stretch. A group's own
+bus, riser and switch tracks do not scale, so each group's lines run on over the top of the
+array by a length set from the extracted capacitance of its node. Every unit node then carries
+about 38.3 fF of wiring per 32.6 fF capacitor (c0 42.8 fF); the bottom plates are one VSS sheet.
+
+Results of `signoff run signoff/sar_sigdac.toml -j 2`, on the extracted netlist:
+
+| Check or row | Result |
+|---|---|
+| DRC (KLayout deck, one thread) | no error |
+| LVS (Magic and netgen) | match: 218 MOS and 82 MIM; the 46 ring and 3 inner dummies are dropped |
+| Extraction | capacitance only, 3784 fF of wiring in all |
+| Area | 29374 um2 |
+| midscale_weight at tt / ss_cold / ff_hot | -0.20 / +0.13 / -0.18 LSB (limit +-0.5 LSB) |
+
+The bench runs two copies of the block side by side, one charged and one dumped, and takes the
+difference of what each unit gives to S, so the switches' own charge drops out. It takes about
+25 s of CPU a corner.
 
 ## Simulation time
 

@@ -530,6 +530,54 @@ EXTBlock and SalBlock notches, so each resistor's implant and block layers are d
 rectangle over all its pieces. Tracks shorter than 0.8u, centred on an odd half-grid, were off
 the 5 nm grid.
 
+### Signal DAC
+
+Failures met while drawing sar_sigdac (`make layout`, then `signoff run signoff/sar_sigdac.toml
+-j 2`). The row of that configuration is the mid-scale step on the extracted netlist: the
+charge of u2 against that of u3 to c3 and one LSB more, counted by benches/sigdac_weight.sp.
+
+**Estimated loads refused by LVS (fixed, with a cost).** The cparasitic loads of the signal DAC
+are ideal elements, as on the comparator, and they also held the pads of absent switch terminals
+and of the unscaled precharge device. circuits/gen/dac.py now leaves them out of sar_sigdac only.
+The twins in sar_refdac keep their estimates (0.3 fF of route per unit weight plus the pads),
+while each signal unit now carries about 38 fF of drawn wiring per unit capacitor (below), so the
+balance of S against R, the tie and the share settling must be looked at again before sar.toml
+takes this layout.
+
+**Wiring that did not scale with the weight (fixed).** The first drawing ran each group's caps
+onto Metal3 tracks in the gaps of a common-centroid array and joined them by Metal4 columns in a
+band left of the array. Extraction gave 134 fF of wiring on c0 (four times its capacitor) against
+12 fF a unit on u2, and 41 fF between the columns of u2 and u3; even with the switches lined up
+under their groups, the step at mid-scale was about 13 LSB off. In a charge-sharing DAC every unit node floats, so its wiring is part of its
+weight, and it must scale with the weight to about 0.1%. Fix: the groups fill whole columns,
+mirrored about the middle one (Cs outermost and between the groups, the one-unit groups and u5
+in the three middle columns). Every capacitor has its own Metal4 line from the top of the array
+down to the buses under it, between VSS lines, so each capacitor carries the same wire (about
+22 fF). What still differs is the group's own bus, riser and switch tracks, up to 13 fF for a
+one-unit group. That is evened out by running each group's lines on over the top of the array,
+0.36 fF a micrometre, to 38.3 fF per unit capacitor for u2 to u6 and c1 to c4; c0 keeps 42.8 fF.
+
+**Top plates of neighbouring groups coupled (fixed).** With u2's columns next to u3's, the
+TopMetal1 plates gave 2.95 fF between u2 and u3, and risers 1 um apart gave 1.65 fF between u2
+and c3, enough to pull c3 down by about 28 mV when u2 was shared. Fix: columns of Cs sit between
+the groups and the risers are 2.5 um apart; the couplings between u2 to u6 are now below
+0.12 fF. The chain units, stacked in the middle columns, still couple to each other by up to
+0.9 fF.
+
+**Mid-scale step of the schematic itself.** The schematic gives -0.59, -0.61 and -0.27 LSB at
+tt, ss_cold and ff_hot. u2's lines run 0.35 um farther than the others' (+0.45 LSB), which
+centres the drawn block at -0.20, +0.13 and -0.18 LSB. The LSB unit is not right yet: c3 weighs
+0.77, 0.74 and 1.27 LSB (1.04 on the schematic at tt), so the odd-code steps are off by up to
+0.3 LSB.
+
+**Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
+narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
+Metal5 landing reaches from the TopVia1 to the line. A landing touched the VSS bridge of the
+bottom plates and shorted S to VSS. The tie mirror's 65 fingers of 0.163 um cannot be drawn on
+the 10 nm grid, so it is drawn as 20 fingers of 0.17 um and 45 of 0.16 um, 10.6 um in all. Gate
+landings on 0.15u fingers came within 0.07 um of their own contact pads (Gat.d), so the landing
+now starts at the end of the gate, in the comparator too.
+
 ## Logic
 
 **A 39-bit output vector reached ngspice scrambled.** The d_cosim shim for Verilator shifts a
