@@ -154,9 +154,9 @@ comparator with the drivers' schematic:
 | DRC (KLayout deck, one thread) | no error, 190 s wall on a loaded machine (about 20 s alone) |
 | LVS (Magic and netgen) | match: 67 MOS (88 drawn devices with the fingers and 4 shorted dummies), 8 MIM, 104 rhigh pieces merged into 35 resistors |
 | Extraction | capacitance only; the drains carry about 32 fF of wiring each, outm and outp 16 fF |
-| decision_time at tt, 0 / 85 C | 3.48 / 3.82 ns |
-| decision_time at ss_cold, 0 / 85 C | 6.56 / 6.70 ns |
-| decision_time at ff_hot, 0 / 85 C | 2.14 / 2.44 ns |
+| decision_time at tt, 0 / 85 C | 3.50 / 3.80 ns |
+| decision_time at ss_cold, 0 / 85 C | 6.60 / 6.72 ns |
+| decision_time at ff_hot, 0 / 85 C | 2.16 / 2.44 ns |
 | planted fault latch_unmirrored | caught by LVS |
 
 The whole run took 8 min 41 s of wall time and 16 min 40 s of CPU (`-j 2`). Against the schematic
