@@ -57,7 +57,7 @@ VHOLD hold 0 pwl(0 1 78n 1 79n 0)
 
 .save v(qa) v(qb)
 .control
-tran 1n 175n
+tran 4n 175n
 meas tran qa1 find v(qa) at=80n
 meas tran qa2 find v(qa) at=110n
 meas tran qa3 find v(qa) at=140n

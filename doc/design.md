@@ -205,11 +205,11 @@ Results of `signoff run signoff/sar_sigdac.toml -j 2`, on the extracted netlist:
 | LVS (Magic and netgen) | match: 218 MOS and 82 MIM; the 46 ring and 3 inner dummies are dropped |
 | Extraction | capacitance only, 3784 fF of wiring in all |
 | Area | 29374 um2 |
-| midscale_weight at tt / ss_cold / ff_hot | -0.20 / +0.13 / -0.18 LSB (limit +-0.5 LSB) |
+| midscale_weight at tt / ss_cold / ff_hot | -0.20 / +0.12 / -0.19 LSB (limit +-0.5 LSB) |
 
 The bench runs two copies of the block side by side, one charged and one dumped, and takes the
 difference of what each unit gives to S, so the switches' own charge drops out. It takes about
-25 s of CPU a corner.
+20 s of CPU a corner.
 
 ## Simulation time
 

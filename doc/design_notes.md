@@ -566,8 +566,8 @@ the groups and the risers are 2.5 um apart; the couplings between u2 to u6 are n
 
 **Mid-scale step of the schematic itself.** The schematic gives -0.59, -0.61 and -0.27 LSB at
 tt, ss_cold and ff_hot. u2's lines run 0.35 um farther than the others' (+0.45 LSB), which
-centres the drawn block at -0.20, +0.13 and -0.18 LSB. The LSB unit is not right yet: c3 weighs
-0.77, 0.74 and 1.27 LSB (1.04 on the schematic at tt), so the odd-code steps are off by up to
+centres the drawn block at -0.20, +0.12 and -0.19 LSB. The LSB unit is not right yet: c3 weighs
+0.77, 0.76 and 1.27 LSB (1.04 on the schematic at tt), so the odd-code steps are off by up to
 0.3 LSB.
 
 **Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
