@@ -24,10 +24,11 @@ UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
 SWITCH_ROWS = [["u2", "u3"], ["u4", "c4", "c3", "c2", "c1", "c0", "u6", "u5"]]
 
 # Each unit's lines run on over the top of the array by this much (um), about 0.36 fF a um, so that
-# every unit node carries the same wiring per unit capacitor (38.3 fF, from the extracted nodes). c0
-# and u6 need none, their risers being the longest. u2 has 0.35 um more, which moves the mid-scale
-# step by +0.45 LSB and centres it over the corners; the schematic alone gives -0.6 LSB at tt.
-EXTEND = {"u2": 38.45, "u3": 34.4, "u4": 29.2, "u5": 15.6, "c1": 9.4, "c2": 10.4, "c3": 14.8, "c4": 13.7}
+# every unit node carries the same wiring per unit capacitor (38.5 fF, from the extracted nodes); c0
+# needs none, its riser being the longest. u2's lines are 2.5 um shorter than that: with equal
+# wiring the mid-scale step came out +3.3 LSB at every corner, most likely from the unequal wiring
+# on the dump gates (31 to 70 fF), and the trim centres it over the corners.
+EXTEND = {"u2": 37.07, "u3": 35.84, "u4": 30.45, "u5": 15.6, "u6": 3.05, "c1": 9.5, "c2": 13.3, "c3": 15.6, "c4": 17.8}
 EXTEND_ROOM = 40.0
 
 sheet = Sheet("sar_sigdac", DEVICES)
@@ -219,9 +220,11 @@ column_x = dict(riser_x, VSS=snap(left))
 stub_x = {}
 for net, x, yv, channel in stubs:
     stub_x.setdefault(net, []).append(x)
-kept_clear = list(sheet.cap_vias) + list(riser_x.values())
+# A gate column beside a riser kicked its unit whenever that gate switched (2.2 fF between
+# dump_comp4 and c4), so the columns keep 2 um from the risers.
 slots = [snap(left + 1.0 + k * COLUMN_PITCH) for k in range(int(-2 * left / COLUMN_PITCH))]
-slots = [slot for slot in slots if all(abs(slot - x) > 0.6 for x in kept_clear)]
+slots = [slot for slot in slots if all(abs(slot - x) > 0.6 for x in sheet.cap_vias)
+         and all(abs(slot - x) > 2.0 for x in riser_x.values())]
 for net in sorted((net for net in joined if net not in column_x), key=lambda net: (-len(stub_x[net]), net)):
     mean = sum(stub_x[net]) / len(stub_x[net])
     column_x[net] = min(slots, key=lambda slot: abs(slot - mean))

@@ -169,7 +169,7 @@ included, simulate the extracted comparator; sar10 is no listed cell, and the de
 
 `layout/sigdac_devices.py` and `layout/sar_sigdac.py` read every size from
 circuits/sar_sigdac.spice, so a resize in circuits/gen/dac.py reaches the layout through `make
-dac` and `make layout`. The block is about 127 um x 231 um.
+dac` and `make layout`. The block is about 127 um x 246 um.
 
 ![Signal DAC layout](plots/sar_sigdac_layout.png)
 
@@ -195,7 +195,8 @@ shields, joins its lines and drops on a riser to the group's switches, which sit
 other in two pairs of rows with each group's NMOS and PMOS over the same stretch. A group's own
 bus, riser and switch tracks do not scale, so each group's lines run on over the top of the
 array by a length set from the extracted capacitance of its node. Every unit node then carries
-about 38.3 fF of wiring per 32.6 fF capacitor (c0 42.8 fF); the bottom plates are one VSS sheet.
+about 38.5 fF of wiring per 32.6 fF capacitor (c0 41.3 fF), apart from a trim of u2 on the
+mid-scale step (doc/design_notes.md, Signal DAC); the bottom plates are one VSS sheet.
 
 Results of `signoff run signoff/sar_sigdac.toml -j 2`, on the extracted netlist:
 
@@ -203,9 +204,10 @@ Results of `signoff run signoff/sar_sigdac.toml -j 2`, on the extracted netlist:
 |---|---|
 | DRC (KLayout deck, one thread) | no error |
 | LVS (Magic and netgen) | match: 218 MOS and 82 MIM; the 46 ring and 3 inner dummies are dropped |
-| Extraction | capacitance only, 3784 fF of wiring in all |
-| Area | 29374 um2 |
-| midscale_weight at tt / ss_cold / ff_hot | -0.20 / +0.12 / -0.19 LSB (limit +-0.5 LSB) |
+| Extraction | capacitance only, 4318 fF of wiring in all |
+| Area | 31215 um2 |
+| midscale_weight at tt / ss_cold / ff_hot | -0.08 / -0.11 / +0.11 LSB (limit +-0.5 LSB) |
+| c3 against u2 / 256 at tt / ss_cold / ff_hot | 0.98 / 0.97 / 1.47 LSB |
 
 The bench runs two copies of the block side by side, one charged and one dumped, and takes the
 difference of what each unit gives to S, so the switches' own charge drops out. It takes about

@@ -555,7 +555,7 @@ in the three middle columns). Every capacitor has its own Metal4 line from the t
 down to the buses under it, between VSS lines, so each capacitor carries the same wire (about
 22 fF). What still differs is the group's own bus, riser and switch tracks, up to 13 fF for a
 one-unit group. That is evened out by running each group's lines on over the top of the array,
-0.36 fF a micrometre, to 38.3 fF per unit capacitor for u2 to u6 and c1 to c4; c0 keeps 42.8 fF.
+0.36 fF a micrometre, to 38.5 fF per unit capacitor for u2 to u6 and c1 to c4; c0 keeps 41.3 fF.
 
 **Top plates of neighbouring groups coupled (fixed).** With u2's columns next to u3's, the
 TopMetal1 plates gave 2.95 fF between u2 and u3, and risers 1 um apart gave 1.65 fF between u2
@@ -564,11 +564,20 @@ the groups and the risers are 2.5 um apart; the couplings between u2 to u6 are n
 0.12 fF. The chain units, stacked in the middle columns, still couple to each other by up to
 0.9 fF.
 
-**Mid-scale step of the schematic itself.** The schematic gives -0.59, -0.61 and -0.27 LSB at
-tt, ss_cold and ff_hot. u2's lines run 0.35 um farther than the others' (+0.45 LSB), which
-centres the drawn block at -0.20, +0.12 and -0.19 LSB. The LSB unit is not right yet: c3 weighs
-0.77, 0.76 and 1.27 LSB (1.04 on the schematic at tt), so the odd-code steps are off by up to
-0.3 LSB.
+**Gate columns beside the risers kicked the units (fixed).** The dumped copy of the bench showed
+c0 at +33 mV and c4 at +25 mV after the dump pulse, carried down the chain, because the columns
+of dump_comp4 and dump_comp10 ran beside the risers of c4 and c0 (2.2 and 1.8 fF). c3 weighed
+0.77 LSB of u2 / 256. Fix: the gate columns keep 2 um from the risers; the kicks are now a few
+mV, and c3 weighs 0.98, 0.97 and 1.47 LSB at tt, ss_cold and ff_hot (1.04 on the schematic at
+tt; ff_hot is its leakage while it waits).
+
+**Mid-scale step (trimmed, cause open).** The schematic gives -0.59, -0.61 and -0.27 LSB at tt,
+ss_cold and ff_hot. With equal wiring per unit capacitor the drawn block gave +3.3, +3.2 and
++3.7 LSB, so u2's lines were shortened by 2.5 um (1.2 LSB a um) to -0.08, -0.11 and +0.11 LSB.
+The likely cause is the dump gates: their drawn wiring is 31 to 70 fF, while the schematic's
+plates make each gate's load 25 fF in all, so the gates fall at different rates and leave
+different charge on the dumped units. The plates and the pull-downs should be sized again with
+the extracted loads, and u2's trim set again after that.
 
 **Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
 narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
