@@ -328,6 +328,57 @@ outputs there (DEC follows them a few hundred ps later), and still runs to 30 ns
 `trim` bench at tt gives the same figures to the last digit in 22.9 s of CPU instead of 55 s, and
 the `offset` bench the same 2.767 mV sigma over 30 samples in 143 s instead of 346 s.
 
+**Noise bench stopped on the extracted comparator (fixed).** The noise deck ran its `.noise`
+and then a timing transient in one circuit, and the 1 MH chokes that hold drain_p, drain_n, outm
+and outp at VDDA for the operating point stayed in the transient. On the extracted netlist the
+transient stopped at its first steps with 'timestep too small' at ss_cold and ff_hot, on ofs0 or
+ofs7 (only the nodes that moved most, not the cause). The
+same deck ran once the chokes were taken out, and also with 1 Ohm in series with each choke, while
+trapezoidal integration, maxord=2, rshunt, a 5 ps step limit and the default abstol all stopped
+the same way. We take it that the chokes' branch rows (L/h, near 1e19 at the first steps) leave
+the matrix badly conditioned, and that the schematic, with fewer nodes, got through by luck. The
+extracted netlist keeps the schematic's node names, so the chokes and the noise output were on
+the right nets. The 1.06 mV read at ff_hot was the deck's total from 1 kHz to 100 GHz, which no
+figure uses, and the schematic gives 1.10 mV for the same total. The 0.163 mV it was compared with is
+the boxcar figure.
+
+Fix: the `.noise` stays in the noise deck, with its chokes and the clock held high, and the timing
+transient moved to its own deck (`noise_timing`) without chokes. The timing deck runs at the
+default abstol, which the old deck had raised to 1e-10 for what was probably the same fault. It
+uses KLU, because it runs no `.noise`, and interpolates both crossings instead of taking the next
+time point (up to 20 ps off before). It prints no integration time when the latch outputs never
+leave VDDA, so such a run fails. The model deletes any old spectrum before the noise run and
+checks that the run wrote all its points.
+
+Noise row at 85 C, 1.08 V, from `signoff sim signoff/sar.toml noise --corner CORNER`, with and
+without `--schematic`. CPU time is user plus system for the whole command.
+
+| Corner | Comparator | integration_ns | comparator_noise_uv | noise_lsb | CPU |
+|---|---|---|---|---|---|
+| tt | extracted | 2.421 | 131.7 | 0.297 | 16.1 s |
+| tt | schematic | 1.783 | 149.0 | 0.333 | 9.4 s |
+| ss_cold | extracted | 3.520 | 117.9 | 0.271 | 16.1 s |
+| ss_cold | schematic | 2.624 | 133.2 | 0.303 | 10.6 s |
+| ff_hot | extracted | 1.732 | 145.0 | 0.323 | 16.0 s |
+| ff_hot | schematic | 1.262 | 165.1 | 0.364 | 10.9 s |
+
+The extracted comparator integrates 34 to 37% longer, and its wiring accounts for that. The
+schematic with the extracted wiring totals as grounded capacitors (32 fF on each drain, 16 fF on
+each latch output, 35 fF on the tail) integrates for 2.45 ns at tt against 2.42 ns extracted, and
+the drains' share alone gives 2.03 ns. CLK's 96 fF of wiring behind the deck's 1 kOhm adds 0.08 ns of
+the extracted time. The input-referred densities agree within 2% (8.64 against 8.51 nV/sqrt(Hz)
+at 100 MHz, tt), and the schematic's density averaged over the extracted integration time gives
+130.4, 116.9 and 143.4 uV, within 1.1% of the extracted figures. So the extracted comparator is
+quieter only because it integrates longer.
+
+The timing transient on the extracted netlist took 11.6 s of CPU with the sparse solver, 7.2 s of
+it in factorisation. KLU brought it to 4.0 s with the same integration time to five digits at tt, and
+starting the clock at 1 ns and stopping at 10 ns to 2.2 to 3.5 s. The `.noise` takes 1.7 s.
+
+The `sndr` bench runs the same two decks at the corner's own temperature and supply, and now
+reaches its figure everywhere: 48.6 dB at tt, 52.5 dB at ff_hot and 39.6 dB at ss_cold, within
+0.6 dB of its noise-free figure, so the sampler's distortion still sets it.
+
 ## Drivers
 
 **HOLD came out inverted and the track/hold pair oscillated for 0.2 ns.** The hold buffer was
@@ -549,56 +600,62 @@ EXTBlock and SalBlock notches, so each resistor's implant and block layers are d
 rectangle over all its pieces. Tracks shorter than 0.8u, centred on an odd half-grid, were off
 the 5 nm grid.
 
-**Noise bench stopped on the extracted comparator (fixed).** The noise deck ran its `.noise`
-and then a timing transient in one circuit, and the 1 MH chokes that hold drain_p, drain_n, outm
-and outp at VDDA for the operating point stayed in the transient. On the extracted netlist the
-transient stopped at its first steps with 'timestep too small' at ss_cold and ff_hot, on ofs0 or
-ofs7 (only the nodes that moved most, not the cause). The
-same deck ran once the chokes were taken out, and also with 1 Ohm in series with each choke, while
-trapezoidal integration, maxord=2, rshunt, a 5 ps step limit and the default abstol all stopped
-the same way. We take it that the chokes' branch rows (L/h, near 1e19 at the first steps) leave
-the matrix badly conditioned, and that the schematic, with fewer nodes, got through by luck. The
-extracted netlist keeps the schematic's node names, so the chokes and the noise output were on
-the right nets. The 1.06 mV read at ff_hot was the deck's total from 1 kHz to 100 GHz, which no
-figure uses, and the schematic gives 1.10 mV for the same total. The 0.163 mV it was compared with is
-the boxcar figure.
+### Signal DAC
 
-Fix: the `.noise` stays in the noise deck, with its chokes and the clock held high, and the timing
-transient moved to its own deck (`noise_timing`) without chokes. The timing deck runs at the
-default abstol, which the old deck had raised to 1e-10 for what was probably the same fault. It
-uses KLU, because it runs no `.noise`, and interpolates both crossings instead of taking the next
-time point (up to 20 ps off before). It prints no integration time when the latch outputs never
-leave VDDA, so such a run fails. The model deletes any old spectrum before the noise run and
-checks that the run wrote all its points.
+Failures met while drawing sar_sigdac (`make layout`, then `signoff run signoff/sar_sigdac.toml
+-j 2`). The row of that configuration is the mid-scale step on the extracted netlist: the
+charge of u2 against that of u3 to c3 and one LSB more, counted by benches/sigdac_weight.sp.
 
-Noise row at 85 C, 1.08 V, from `signoff sim signoff/sar.toml noise --corner CORNER`, with and
-without `--schematic`. CPU time is user plus system for the whole command.
+**Estimated loads refused by LVS (fixed, with a cost).** The cparasitic loads of the signal DAC
+are ideal elements, as on the comparator, and they also held the pads of absent switch terminals
+and of the unscaled precharge device. circuits/gen/dac.py now leaves them out of sar_sigdac only.
+The twins in sar_refdac keep their estimates (0.3 fF of route per unit weight plus the pads),
+while each signal unit now carries about 38 fF of drawn wiring per unit capacitor (below), so the
+balance of S against R, the tie and the share settling must be looked at again before sar.toml
+takes this layout.
 
-| Corner | Comparator | integration_ns | comparator_noise_uv | noise_lsb | CPU |
-|---|---|---|---|---|---|
-| tt | extracted | 2.421 | 131.7 | 0.297 | 16.1 s |
-| tt | schematic | 1.783 | 149.0 | 0.333 | 9.4 s |
-| ss_cold | extracted | 3.520 | 117.9 | 0.271 | 16.1 s |
-| ss_cold | schematic | 2.624 | 133.2 | 0.303 | 10.6 s |
-| ff_hot | extracted | 1.732 | 145.0 | 0.323 | 16.0 s |
-| ff_hot | schematic | 1.262 | 165.1 | 0.364 | 10.9 s |
+**Wiring that did not scale with the weight (fixed).** The first drawing ran each group's caps
+onto Metal3 tracks in the gaps of a common-centroid array and joined them by Metal4 columns in a
+band left of the array. Extraction gave 134 fF of wiring on c0 (four times its capacitor) against
+12 fF a unit on u2, and 41 fF between the columns of u2 and u3; even with the switches lined up
+under their groups, the step at mid-scale was about 13 LSB off. In a charge-sharing DAC every unit node floats, so its wiring is part of its
+weight, and it must scale with the weight to about 0.1%. Fix: the groups fill whole columns,
+mirrored about the middle one (Cs outermost and between the groups, the one-unit groups and u5
+in the three middle columns). Every capacitor has its own Metal4 line from the top of the array
+down to the buses under it, between VSS lines, so each capacitor carries the same wire (about
+22 fF). What still differs is the group's own bus, riser and switch tracks, up to 13 fF for a
+one-unit group. That is evened out by running each group's lines on over the top of the array,
+0.36 fF a micrometre, to 38.5 fF per unit capacitor for u2 to u6 and c1 to c4; c0 keeps 41.3 fF.
 
-The extracted comparator integrates 34 to 37% longer, and its wiring accounts for that. The
-schematic with the extracted wiring totals as grounded capacitors (32 fF on each drain, 16 fF on
-each latch output, 35 fF on the tail) integrates for 2.45 ns at tt against 2.42 ns extracted, and
-the drains' share alone gives 2.03 ns. CLK's 96 fF of wiring behind the deck's 1 kOhm adds 0.08 ns of
-the extracted time. The input-referred densities agree within 2% (8.64 against 8.51 nV/sqrt(Hz)
-at 100 MHz, tt), and the schematic's density averaged over the extracted integration time gives
-130.4, 116.9 and 143.4 uV, within 1.1% of the extracted figures. So the extracted comparator is
-quieter only because it integrates longer.
+**Top plates of neighbouring groups coupled (fixed).** With u2's columns next to u3's, the
+TopMetal1 plates gave 2.95 fF between u2 and u3, and risers 1 um apart gave 1.65 fF between u2
+and c3, enough to pull c3 down by about 28 mV when u2 was shared. Fix: columns of Cs sit between
+the groups and the risers are 2.5 um apart; the couplings between u2 to u6 are now below
+0.12 fF. The chain units, stacked in the middle columns, still couple to each other by up to
+0.9 fF.
 
-The timing transient on the extracted netlist took 11.6 s of CPU with the sparse solver, 7.2 s of
-it in factorisation. KLU brought it to 4.0 s with the same integration time to five digits at tt, and
-starting the clock at 1 ns and stopping at 10 ns to 2.2 to 3.5 s. The `.noise` takes 1.7 s.
+**Gate columns beside the risers kicked the units (fixed).** The dumped copy of the bench showed
+c0 at +33 mV and c4 at +25 mV after the dump pulse, carried down the chain, because the columns
+of dump_comp4 and dump_comp10 ran beside the risers of c4 and c0 (2.2 and 1.8 fF). c3 weighed
+0.77 LSB of u2 / 256. Fix: the gate columns keep 2 um from the risers; the kicks are now a few
+mV, and c3 weighs 0.98, 0.97 and 1.47 LSB at tt, ss_cold and ff_hot (1.04 on the schematic at
+tt; ff_hot is its leakage while it waits).
 
-The `sndr` bench runs the same two decks at the corner's own temperature and supply, and now
-reaches its figure everywhere: 48.6 dB at tt, 52.5 dB at ff_hot and 39.6 dB at ss_cold, within
-0.6 dB of its noise-free figure, so the sampler's distortion still sets it.
+**Mid-scale step (trimmed, cause open).** The schematic gives -0.59, -0.61 and -0.27 LSB at tt,
+ss_cold and ff_hot. With equal wiring per unit capacitor the drawn block gave +3.3, +3.2 and
++3.7 LSB, so u2's lines were shortened by 2.5 um (1.2 LSB a um) to -0.08, -0.11 and +0.11 LSB.
+The likely cause is the dump gates: their drawn wiring is 31 to 70 fF, while the schematic's
+plates make each gate's load 25 fF in all, so the gates fall at different rates and leave
+different charge on the dumped units. The plates and the pull-downs should be sized again with
+the extracted loads, and u2's trim set again after that.
+
+**Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
+narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
+Metal5 landing reaches from the TopVia1 to the line. A landing touched the VSS bridge of the
+bottom plates and shorted S to VSS. The tie mirror's 65 fingers of 0.163 um cannot be drawn on
+the 10 nm grid, so it is drawn as 20 fingers of 0.17 um and 45 of 0.16 um, 10.6 um in all. Gate
+landings on 0.15u fingers came within 0.07 um of their own contact pads (Gat.d), so the landing
+now starts at the end of the gate, in the comparator too.
 
 ## Logic
 
