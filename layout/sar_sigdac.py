@@ -10,7 +10,7 @@ DEVICES = "build/layout/sigdac_devices.gds"
 OUTPUT = "build/layout/sar_sigdac.gds"
 
 TRACK_PITCH = 0.5
-COLUMN_PITCH = 0.5
+COLUMN_PITCH = 0.6
 TRACK_GAP = 0.6
 ROW_WIDTH = 100.0
 TAP_SPACING = 12.0
@@ -23,12 +23,13 @@ SHIELD_OFFSETS = [-2.0, -1.0, 0.0, 1.0, 2.0]
 UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
 SWITCH_ROWS = [["u2", "u3"], ["u4", "c4", "c3", "c2", "c1", "c0", "u6", "u5"]]
 
-# Each unit's lines run on over the top of the array by this much (um), about 0.36 fF a um, so that
-# every unit node carries the same wiring per unit capacitor (38.5 fF, from the extracted nodes); c0
-# needs none, its riser being the longest. u2's lines are 2.5 um shorter than that: with equal
-# wiring the mid-scale step came out +3.3 LSB at every corner, most likely from the unequal wiring
-# on the dump gates (31 to 70 fF), and the trim centres it over the corners.
-EXTEND = {"u2": 37.07, "u3": 35.84, "u4": 30.45, "u5": 15.6, "u6": 3.05, "c1": 9.5, "c2": 13.3, "c3": 15.6, "c4": 17.8}
+# Each unit's lines run on over the top of the array by this much (um), about 0.33 fF a um, set from
+# the extracted nodes with layout/sigdac_balance.py. What is made equal per unit capacitor is the
+# wiring to nodes that hold still while the unit shares, less the schematic's pads of absent switch
+# terminals and of the unscaled precharge device (34.6 fF). Couplings to S and to the other shared
+# units carry no charge into S, so they are left out. c0 needs no extension, its riser being the
+# longest. c4 is never shared and matches c3's whole node instead, for the last halving.
+EXTEND = {"u2": 34.06, "u3": 32.6, "u4": 26.46, "u5": 13.09, "u6": 6.16, "c1": 15.88, "c2": 20.07, "c3": 22.51, "c4": 27.69}
 EXTEND_ROOM = 40.0
 
 sheet = Sheet("sar_sigdac", DEVICES)
