@@ -73,7 +73,7 @@ Rows of the project's own, guarding the design review:
 | dump_injection | share error per unit weight within 0.02 fC | -0.0103 fC (ss_cold); +0.0106 at ff_hot | schematic | met |
 | supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 0 codes (S - R moves 0.029 LSB; 11.8 mV droop) | extracted comparator, whole converter | met |
 | decision_time in sar_comparator.toml | at most 8 ns on the drawn comparator, DRC and LVS clean | 6.72 ns (ss_cold, 85 C) from `signoff run signoff/sar_comparator.toml`; not yet rerun in CI when this table was made | extracted, own configuration | met outside CI, not yet in CI |
-| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | -0.08 LSB (tt); -0.11 at ss_cold, +0.11 at ff_hot, from `signoff run signoff/sar_sigdac.toml` | extracted, own configuration | met outside CI, not yet in CI |
+| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | -0.38 LSB (tt); -0.42 at ss_cold, +0.08 at ff_hot, from `signoff run signoff/sar_sigdac.toml`, no trim | extracted, own configuration | met outside CI, not yet in CI |
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners that the specification's ranges allow (slow MOS when

@@ -171,7 +171,7 @@ included, simulate the extracted comparator; sar10 is no listed cell, and the de
 circuits/sar_sigdac_drawn.spice, the device netlist that circuits/gen/dac.py writes beside the
 simulated one without its estimated wire loads and pads, and the LVS reference of
 signoff/sar_sigdac.toml. A resize in circuits/gen/dac.py reaches the layout through `make
-dac` and `make layout`. The block is about 127 um x 246 um.
+dac` and `make layout`. The block is about 127 um x 250 um.
 
 ![Signal DAC layout](plots/sar_sigdac_layout.png)
 
@@ -196,9 +196,18 @@ top of the array down to the buses, between VSS lines. A bus for each group, bet
 shields, joins its lines and drops on a riser to the group's switches, which sit beside each
 other in two pairs of rows with each group's NMOS and PMOS over the same stretch. A group's own
 bus, riser and switch tracks do not scale, so each group's lines run on over the top of the
-array by a length set from the extracted capacitance of its node. Every unit node then carries
-about 38.5 fF of wiring per 32.6 fF capacitor (c0 41.3 fF), apart from a trim of u2 on the
-mid-scale step (doc/design_notes.md, Signal DAC); the bottom plates are one VSS sheet.
+array by a length set from the extracted nodes (`python3 layout/sigdac_balance.py` on the
+extracted netlist suggests the lengths). The bottom plates are one VSS sheet.
+
+Only the capacitance to nodes that hold still while a unit shares is weight. A coupling to S, or
+to another unit that ends up on S with it, moves no charge into S, so it is left out of the
+balance. The drawn block also lacks the schematic's pads for absent switch terminals (0.28 fF per
+terminal and unit weight) and for the one unscaled precharge device, so the wire makes up for
+them. For example, u2 has three absent terminals and c1 only one, so u2 carries 0.56 fF more
+wire per unit capacitor than c1. c4 is never shared and is matched to c3's whole node for the
+last halving. After the balance, every unit carries 34.6 fF per unit capacitor of wiring to held
+nodes, less its pads, within 0.02 fF. The whole wiring of a unit node is 36.6 fF per unit
+capacitor on u2 and up to 41.5 fF on the single units, on a 32.6 fF capacitor.
 
 Results of `signoff run signoff/sar_sigdac.toml -j 2`, on the extracted netlist:
 
@@ -206,10 +215,13 @@ Results of `signoff run signoff/sar_sigdac.toml -j 2`, on the extracted netlist:
 |---|---|
 | DRC (KLayout deck, one thread) | no error |
 | LVS (Magic and netgen) | match: 218 MOS and 82 MIM; the 46 ring and 3 inner dummies are dropped |
-| Extraction | capacitance only, 4318 fF of wiring in all |
-| Area | 31215 um2 |
-| midscale_weight at tt / ss_cold / ff_hot | -0.08 / -0.11 / +0.11 LSB (limit +-0.5 LSB) |
-| c3 against u2 / 256 at tt / ss_cold / ff_hot | 0.98 / 0.97 / 1.47 LSB |
+| Extraction | capacitance only, 4386 fF of wiring in all |
+| Area | 31736 um2 |
+| Wiring per unit capacitor, held nodes less pads | 34.6 fF for every unit (c4: matched to c3's node) |
+| Largest coupling between two groups | 0.93 fF (c2 to c3, chain units stacked in one column) |
+| Coupling of a unit to S | 0.99 fF per unit capacitor on u2, up to 4.4 fF on c0 |
+| midscale_weight at tt / ss_cold / ff_hot | -0.38 / -0.42 / +0.08 LSB (limit +-0.5 LSB) |
+| c3 against u2 / 256 at tt / ss_cold / ff_hot | 1.02 / 1.01 / 1.48 LSB |
 
 The bench runs two copies of the block side by side, one charged and one dumped, and takes the
 difference of what each unit gives to S, so the switches' own charge drops out. It takes about

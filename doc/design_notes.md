@@ -610,7 +610,7 @@ charge of u2 against that of u3 to c3 and one LSB more, counted by benches/sigda
 are ideal elements, as on the comparator, and they also held the pads of absent switch terminals
 and of the unscaled precharge device. circuits/gen/dac.py now leaves them out of sar_sigdac only.
 The twins in sar_refdac keep their estimates (0.3 fF of route per unit weight plus the pads),
-while each signal unit now carries about 38 fF of drawn wiring per unit capacitor (below), so the
+while each signal unit now carries 37 to 42 fF of drawn wiring per unit capacitor (below), so the
 balance of S against R, the tie and the share settling must be looked at again before sar.toml
 takes this layout.
 
@@ -625,7 +625,7 @@ in the three middle columns). Every capacitor has its own Metal4 line from the t
 down to the buses under it, between VSS lines, so each capacitor carries the same wire (about
 22 fF). What still differs is the group's own bus, riser and switch tracks, up to 13 fF for a
 one-unit group. That is evened out by running each group's lines on over the top of the array,
-0.36 fF a micrometre, to 38.5 fF per unit capacitor for u2 to u6 and c1 to c4; c0 keeps 41.3 fF.
+about 0.33 fF a micrometre, as set out in the note on the mid-scale step.
 
 **Top plates of neighbouring groups coupled (fixed).** With u2's columns next to u3's, the
 TopMetal1 plates gave 2.95 fF between u2 and u3, and risers 1 um apart gave 1.65 fF between u2
@@ -641,13 +641,57 @@ of dump_comp4 and dump_comp10 ran beside the risers of c4 and c0 (2.2 and 1.8 fF
 mV, and c3 weighs 0.98, 0.97 and 1.47 LSB at tt, ss_cold and ff_hot (1.04 on the schematic at
 tt; ff_hot is its leakage while it waits).
 
-**Mid-scale step (trimmed, cause open).** The schematic gives -0.59, -0.61 and -0.27 LSB at tt,
-ss_cold and ff_hot. With equal wiring per unit capacitor the drawn block gave +3.3, +3.2 and
-+3.7 LSB, so u2's lines were shortened by 2.5 um (1.2 LSB a um) to -0.08, -0.11 and +0.11 LSB.
-The likely cause is the dump gates: their drawn wiring is 31 to 70 fF, while the schematic's
-plates make each gate's load 25 fF in all, so the gates fall at different rates and leave
-different charge on the dumped units. The plates and the pull-downs should be sized again with
-the extracted loads, and u2's trim set again after that.
+**Couplings to S counted as weight (fixed).** The schematic gives -0.59, -0.61 and -0.27 LSB at
+tt, ss_cold and ff_hot. The first drawing, with the same whole wiring per unit capacitor on every
+unit, gave +3.3, +3.2 and +3.7 LSB, and u2's lines had been shortened by 2.5 um to centre it. We
+looked for the cause with the weight bench at tt on the extracted netlist of that drawing, one
+change at a time, starting from u2's trim undone (14.4 fF added to u2):
+
+| Change to the extracted netlist | midscale_error_lsb at tt |
+|---|---|
+| none, u2 trimmed | -0.08 |
+| u2's trim undone | +3.18 |
+| and every dump gate's wiring made up to 70.3 fF | +3.13 |
+| and the dump gates' wiring removed | +3.65 |
+| and the dump complements' wiring removed | +3.14 |
+| and the units' couplings to S tied to VSS instead | -0.11 |
+
+So the suspected dump-gate loads were not the cause. The bench holds S and counts the charge into
+it, and a unit's coupling to S moves no charge when the unit joins S, so it is no part of the
+weight. u2 has 0.99 fF to S per unit capacitor, where its neighbours' Cs plates face it on one
+side only, against 1.4 to 4.4 fF on the rest, which made u2 about 14 fF too heavy. The same holds
+for a coupling between two units that both end up on S. Fix: the lines are balanced on the
+capacitance to nodes that hold still while a unit shares, with the trim gone. A first balance
+that left out only S gave +0.48 LSB at tt, and the couplings among u3 to c0 (about 1.2 fF) made
+up most of the difference.
+
+**Pads missing on the drawn units (fixed).** The drawn block has no cparasitic, so the pads of
+absent switch terminals and of the unscaled precharge device are missing: u2 to u6 lack three
+terminals (0.83 fF per unit capacitor) and c1 to c3 only one. Adding the schematic's pads to the
+extracted netlist moved the step by +0.20 LSB at tt. Fix: the balance takes the pads off each
+unit's wiring, so the wire makes up for them (`layout/sigdac_balance.py` suggests the lengths
+from an extracted netlist, at 0.334 fF per um of one line). Every unit then carries 34.6 fF of
+wiring to held nodes per unit capacitor, less its pads, within 0.02 fF.
+
+**Dump-gate wiring moves the step by about -0.45 LSB (open).** With the balance done, the step
+was -0.41 LSB at tt. On that extracted netlist, removing the dump gates' wiring gave +0.07 LSB,
+while removing their MIM plates instead gave -0.50 LSB, and equal wiring on every gate (above)
+changed almost nothing. What matters is therefore u2's gate, with 24 fF of discharge devices,
+against the others, rather than the spread between gates. The schematic sizes each gate to 25 fF
+with its plate, and the drawn gates carry 30 to 65 fF of wiring on top, so no plate size can meet
+it. DUMP_GATE_LOAD (25 fF) and the plates in circuits/gen/dac.py are therefore unchanged. The gate
+columns were spread from a 0.5 um to a 0.6 um pitch, the most the channel allows, which took
+the worst gate from 70 to 65 fF. `signoff run signoff/sar_sigdac.toml -j 2` then gave -0.38,
+-0.42 and +0.08 LSB at tt, ss_cold and ff_hot, which leaves 0.08 LSB of margin at ss_cold.
+Drawing the gate drivers next to their unit switches would take most of this wiring away.
+
+**Wiring per unit capacitor still about 37 fF (open).** Every unit node carries 36.6 to 41.5 fF
+of wiring per 32.6 fF capacitor, so the reference DAC's twins, C_R0, the share settling and the
+precharge power would all have to follow it. c0 sets the level, having no extension: its
+full-height line is 52.6 um long between VSS lines (about 17 fF), its riser 29 um, its bus and
+switch tracks 48 um of Metal3, and 6.2 fF of it couples to S and the other shared units. Going to
+about 12 fF needs a different floorplan, in which no capacitor has a line over the whole array
+and the one-unit groups' switches sit right under their own capacitors, without a bus or riser.
 
 **Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
 narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
