@@ -641,8 +641,9 @@ of dump_comp4 and dump_comp10 ran beside the risers of c4 and c0 (2.2 and 1.8 fF
 mV, and c3 weighs 0.98, 0.97 and 1.47 LSB at tt, ss_cold and ff_hot (1.04 on the schematic at
 tt; ff_hot is its leakage while it waits).
 
-**Couplings to S counted as weight (fixed).** The schematic gives -0.59, -0.61 and -0.27 LSB at
-tt, ss_cold and ff_hot. The first drawing, with the same whole wiring per unit capacitor on every
+**Couplings to S counted as weight (fixed).** The weight bench on the simulated schematic
+(circuits/sar_sigdac.spice, with its estimated wire loads) gives -0.18, -0.18 and +0.12 LSB at tt,
+ss_cold and ff_hot. The first drawing, with the same whole wiring per unit capacitor on every
 unit, gave +3.3, +3.2 and +3.7 LSB, and u2's lines had been shortened by 2.5 um to centre it. We
 looked for the cause with the weight bench at tt on the extracted netlist of that drawing, one
 change at a time, starting from u2's trim undone (14.4 fF added to u2):
@@ -652,7 +653,7 @@ change at a time, starting from u2's trim undone (14.4 fF added to u2):
 | none, u2 trimmed | -0.08 |
 | u2's trim undone | +3.18 |
 | and every dump gate's wiring made up to 70.3 fF | +3.13 |
-| and the dump gates' wiring removed | +3.65 |
+| and the dump gates' wiring removed, with its couplings to the units | +3.65 |
 | and the dump complements' wiring removed | +3.14 |
 | and the units' couplings to S tied to VSS instead | -0.11 |
 
@@ -673,17 +674,17 @@ unit's wiring, so the wire makes up for them (`layout/sigdac_balance.py` suggest
 from an extracted netlist, at 0.334 fF per um of one line). Every unit then carries 34.6 fF of
 wiring to held nodes per unit capacitor, less its pads, within 0.02 fF.
 
-**Dump-gate wiring moves the step by about -0.45 LSB (open).** With the balance done, the step
-was -0.41 LSB at tt. On that extracted netlist, removing the dump gates' wiring gave +0.07 LSB,
-while removing their MIM plates instead gave -0.50 LSB, and equal wiring on every gate (above)
-changed almost nothing. What matters is therefore u2's gate, with 24 fF of discharge devices,
-against the others, rather than the spread between gates. The schematic sizes each gate to 25 fF
-with its plate, and the drawn gates carry 30 to 65 fF of wiring on top, so no plate size can meet
-it. DUMP_GATE_LOAD (25 fF) and the plates in circuits/gen/dac.py are therefore unchanged. The gate
-columns were spread from a 0.5 um to a 0.6 um pitch, the most the channel allows, which took
-the worst gate from 70 to 65 fF. `signoff run signoff/sar_sigdac.toml -j 2` then gave -0.38,
--0.42 and +0.08 LSB at tt, ss_cold and ff_hot, which leaves 0.08 LSB of margin at ss_cold.
-Drawing the gate drivers next to their unit switches would take most of this wiring away.
+**Dump-gate loads (checked, small).** The schematic sizes each dump gate's load to 25 fF with its
+plate, and the drawn gates carry 30 to 65 fF of wiring on top. On the balanced netlist at tt, the
+gates' wiring removed, with its couplings to the units kept as loads to VSS, moved the step by
++0.13 LSB, nearly all of it from u2's gate (the other gates alone: -0.01 LSB). Removing the
+wiring together with those couplings moves it by +0.41 LSB, but that takes weight off the units
+and says nothing about the gates. u2's gate has 24 fF of discharge devices and no plate, so no
+plate size can bring it to 25 fF, and DUMP_GATE_LOAD (25 fF) and the plates in circuits/gen/dac.py
+are unchanged. The gate columns were spread from a 0.5 um to a 0.6 um pitch, the most the channel
+allows, which took the worst gate from 70 to 65 fF. `signoff run signoff/sar_sigdac.toml -j 2`
+then gave -0.38, -0.42 and +0.08 LSB at tt, ss_cold and ff_hot, 0.20, 0.24 and 0.04 LSB below
+the schematic. The dump gates explain about 0.13 LSB of that, and the rest is not traced.
 
 **Wiring per unit capacitor still about 37 fF (open).** Every unit node carries 36.6 to 41.5 fF
 of wiring per 32.6 fF capacitor, so the reference DAC's twins, C_R0, the share settling and the
