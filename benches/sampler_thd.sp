@@ -10,8 +10,8 @@ VSS VSS 0 0
 Vsource source 0 sin({vdd/2} {amp} {fin})
 Rsource source VIN 2k
 
-* track: sampling switch on
-Vtrack track_src 0 0
+* hold for 50 ns, which charges the boost capacitor, then track
+Vtrack track_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 Rtrack track_src track 1k
 XTI1 SAMPLE track VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XTI2 SAMPLE track VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

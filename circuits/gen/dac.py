@@ -61,7 +61,7 @@ PARTNER_JUNCTION = 180
 REPLICA_PLATE = 86.5
 PARTNER_PLATE = 0.0
 # the sampler's off copy on R, mirrored on the replica (circuits/sar_sampler.spice)
-SAMPLER = dict(wn=4.0, ln=0.13, wp=4.0, lp=0.35, dummy_n=2.0, dummy_p=2.0)
+SAMPLER = dict(wn=2.0, ln=0.13, wp=4.0, lp=0.35, dummy_n=0.0, dummy_p=2.0, plate=2.1)
 
 SIZES = [
     "* sizes per unit weight",
@@ -316,8 +316,12 @@ def refdac():
     o.append(mos("LD_SMPp", "load", "VDDA", "load_vin", "p", smp["wp"], smp["lp"], int(smp["wp"])))
     # R's dummies are on and give up channel charge from VDD to VDD/2; a device of the other type
     # and the same gate area takes up the same charge from 0 to VDD/2 at every corner
-    o.append(mos("LD_SMPDn", "load", "VDDA", "load", "n", smp["dummy_p"], smp["lp"], int(smp["dummy_p"])))
-    o.append(mos("LD_SMPDp", "load", "VSS", "load", "p", smp["dummy_n"], smp["ln"], int(smp["dummy_n"])))
+    if smp["dummy_p"] > 0:
+        o.append(mos("LD_SMPDn", "load", "VDDA", "load", "n", smp["dummy_p"], smp["lp"], int(smp["dummy_p"])))
+    if smp["dummy_n"] > 0:
+        o.append(mos("LD_SMPDp", "load", "VSS", "load", "p", smp["dummy_n"], smp["ln"], int(smp["dummy_n"])))
+    if smp["plate"] > 0:
+        o.append(f"XLD_SMPC load VSS cap_cmim w={fmt(smp['plate'])}u l={fmt(smp['plate'])}u")
     if REPLICA_PLATE > 0:
         o.append("* tie trim plate")
         side = cap_side(REPLICA_PLATE)

@@ -49,8 +49,8 @@ fs/2 where the sampler tracks worst, driven from 2 kOhm. The figure comes from t
 with kT/C and comparator noise and with the sampler's tracking harmonics from a transistor run
 (`sampler_thd` bench) at the same corner.
 
-The sampler is a 4 um TG (PMOS at L = 0.35 um) with half-size dummies. Its tracking distortion at
-497.8 kHz is -39.7 dBc at ss_cold (`sampler_thd` bench inside the `sndr` run of the sign-off run
-on commit fcd828e), which sets the SNDR there at 39.6 dB against the 55 dB row. A larger TG
-(8 um NMOS, 16 um PMOS) reached -50.1 dBc but its dummies bent the converter's transfer curve, so
-it was not kept (doc/design_notes.md, Sampler).
+The sampler is a TG whose 2 um NMOS has its gate bootstrapped to VIN plus about 0.9 VDDA while
+it tracks, beside a 4 um PMOS at L = 0.35 um. Its tracking distortion at 497.8 kHz is -79.5,
+-84.7 and -86.6 dBc at ss_cold, tt and ff_hot (`sampler_thd` bench, `signoff sim`), so it no
+longer sets the SNDR. The earlier plain TGs reached -39.7 dBc (4 um) and -50.1 dBc (8 um NMOS,
+16 um PMOS) at ss_cold (doc/design_notes.md, Sampler).

@@ -22,7 +22,7 @@ discharged half so the tie lands at VDD/2.
 
 | Block | File | Contents |
 |---|---|---|
-| sar_sampler | circuits/sar_sampler.spice | TG from VIN to S (NMOS 4 um / 0.13 um, PMOS 4 um / 0.35 um), half-size anti-phase dummies on S, an off copy of the TG and dummies held on, on R |
+| sar_sampler | circuits/sar_sampler.spice | TG from VIN to S (NMOS 2 um / 0.13 um with its gate bootstrapped from a 150 fF MIM, PMOS 4 um / 0.35 um), a half-size anti-phase PMOS dummy and a 7 fF plate on S, an off copy of the TG, the plate and the dummy held on, on R |
 | sar_sigdac | circuits/sar_sigdac.spice | Cs with the 4-bit slope array, u2 to u6, the c0 to c4 chain, precharge, clear, dump, share and halving switches |
 | sar_refdac | circuits/sar_refdac.spice | C_R0, the twins, the tie switches and the R-load replica |
 | sar_comparator | circuits/sar_comparator.spice | StrongARM latch, DEC latch cleared at each evaluation, DUMP_N, offset trim by a ratioed auxiliary pair |
@@ -48,8 +48,8 @@ overlap charge that is left. That PMOS is off at every voltage a floating unit t
 |---|---|---|
 | Share error per unit weight, kept plus dumped | -0.009 / -0.010 / +0.011 fC | `injection` |
 | Same, chain unit c0 with c1 | +0.067 / +0.045 / +0.28 fC | `injection` |
-| Sampler injection on S at VDD/16 and 15 VDD/16, tt | -1.64 and +0.57 fC | `sampler` |
-| Tie against VDD/2, drawn comparator | -0.11 / -0.68 / +0.08 LSB | `tie` |
+| Sampler injection on S at VDD/16 and 15 VDD/16 | +0.08 and +1.13 / +0.21 and +1.18 / +0.06 and +0.91 fC | `sampler` |
+| Tie against VDD/2, drawn comparator | -0.19 / -0.76 / +0.03 LSB | `tie` |
 
 The chain figure holds c0's own precharge injection (about 0.11 fC, because c0 carries the same
 precharge PMOS as u2 at a sixteenth of the capacitance) and, at ff_hot, leakage while c1 waits at
@@ -167,7 +167,7 @@ included, simulate the extracted comparator; sar10 is no listed cell, and the de
 ## Simulation time
 
 The kit's PSP model costs about 10 to 16 us per device per Newton iteration, and the whole
-converter has 622 MOS as schematics (sampler 8, signal DAC 218, reference DAC 127, comparator 67,
+converter has 629 MOS as schematics (sampler 16, signal DAC 218, reference DAC 126, comparator 67,
 drivers 202; `python3 circuits/mos_count.py`), and the extracted comparator has 88 because its
 fingers are separate devices. The benches start from a supply ramp rather than an
 operating point (which took 40 s of gmin stepping), with gear integration, reltol = 1e-4,

@@ -28,7 +28,7 @@ gave -1.4 and -3.8 fC at VDD/16).
 charge back), while R's copies had their gates at the off rails, so S carried about 140 fF more
 channel than R once the TG was 16 um at 0.35 um. Fix: R's dummy copies are held on.
 
-**Tracking distortion stays above -65 dBc (open).** The `sampler_thd` bench tracks a -0.5 dBFS,
+**A plain TG stays above -65 dBc of tracking distortion.** The `sampler_thd` bench tracks a -0.5 dBFS,
 497.8 kHz sine through 2 kOhm into S's track load (1062 fF of cap_cmim, the comparator, the route),
 with 512 points of one period after 100 ns. THD in dBc (the first rows with 1118 fF of cap_cmim on S):
 
@@ -62,6 +62,60 @@ gate), Cs is 30 whole units (S at 1106.5 fF against 1106.9 for 32 unit nodes, ca
 tt) and the tie plate is 86.5 fF (tie bench +0.18, +0.01 and -0.13 LSB at tt, ss_cold and
 ff_hot). The sampler's tracking distortion is back near the first cut's, so the sndr row stays
 open; a switch that is both linear and light on S is the next attempt.
+
+**A bootstrapped NMOS in the TG (third attempt on the sndr row).** The NMOS of the TG now has
+its gate bootstrapped: a 150 fF MIM (XCB) is charged to VDDA while the converter holds, and in
+track its bottom plate sits on VIN and its top plate on the gate, so the gate is at VIN plus about
+0.9 VDDA and the resistance hardly moves over the swing. The PMOS stays at 4 um / 0.35 um, so the
+switch is still a CMOS TG. XTC and XTG sit in an n-well tied to the top plate, and the gate
+discharges through a cascode whose middle node is held at VDDA in track. The sampler derives every
+phase from SAMPLE and SAMPLE_B and has 16 MOS with its R side. THD in the `sampler_thd` bench,
+which now holds for 50 ns before it tracks so that the capacitor is charged:
+
+| NMOS (bootstrapped) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| 4 um / 0.13 um | -79.8 | -83.5 | -84.8 |
+| 2 um / 0.13 um (chosen) | -79.5 (HD3 -81.4) | -84.7 | -86.6 |
+
+The first try failed on injection. With the 4 um NMOS and the former half-size dummies the
+`sampler` bench read +3.5 and -2.1 fC at VDD/16 and 15 VDD/16 at ss_cold, +2.9 and -3.8 at tt
+and +1.0 and -6.5 at ff_hot. The NMOS dummy on SAMPLE_B takes up less charge as VIN rises, while
+the bootstrapped NMOS gives up about the same at every VIN, so that dummy is gone from S and R.
+Without it a sweep of nine inputs at tt (one 1 pF hold, 344 ns of track) gave -1.7 fC at VDD/16
+and down to -7.0 fC at mid-scale, and three more causes turned up one after the other:
+
+- The 1 um bottom-plate discharge pulled B, and VIN through XBI, down before the NMOS gate had
+  fallen. A 0.3 um / 2 um device leaves B to fall over a few ns (+4.1 fC at VDD/16, -2.3 at
+  15 VDD/16).
+- The NMOS that held P at B from the boosted gate let P's pull-up reach VIN at the sampling edge.
+  A 0.3 um PMOS on SAMPLE_B took its place and the NMOS went to 2 um (+0.15 to +1.28 fC).
+- A 2 um XTG coupled the rise of P onto T and B and from there onto VIN. At 1 um the sweep
+  stayed between -0.60 and +1.49 fC. With P taken to VIN rather than to B, P no longer followed B
+  to -0.26 V when the gate took its charge at the start of track.
+
+The sweep now gives +0.07, -0.44, -0.83, -0.74, -0.37, -0.11, +0.66, +1.15 and +1.52 fC at 1, 3,
+5, 7, 8, 9, 11, 13 and 15 sixteenths of VDD at tt, against -1.65 to +0.57 fC for the former
+sampler. The `sampler` bench gives +0.08 and +1.13 fC at tt, +0.21 and +1.18 at ss_cold, +0.06
+and +0.91 at ff_hot, and a tracking error of 0.022 LSB at ff_hot.
+
+The smaller NMOS and the missing dummy took 6.6 fF from S and from R (capacitance run at tt,
+S in track 1099.9 fF against 1106.5). A 2.1 um MIM plate on each and one more on the replica
+bring S back to 1106.8 fF. The tie moves by -0.08 LSB to -0.19, -0.76 and +0.03 LSB at tt,
+ss_cold and ff_hot. The `leakage` bench at ff_hot gives 1.36 nA on S and 1.19 on R at mid-scale
+as before, and -1.30 and -1.47 nA at VIN = 0 (was -5.09 and -5.26).
+
+The boosted gate is at VIN + VDDA against the substrate, so the gate of XTN and XBI and the drain
+junction of XGC see up to 2.47 V to the bulk at ff_hot, as in any bootstrapped NMOS in a
+p-substrate. Their oxide sees the channel at VDDA below the gate. Every other terminal pair stays
+within VDDA apart from edge overshoots of up to 1.48 V at ff_hot for about 50 ps (XTG, gate to
+drain, at the start of track), where the drivers' own edges put 1.41 V across XDP.
+
+The `convert` bench reads 15, 259, 510, 763 and 1007 for codes 15, 260, 512, 765 and 1008 at tt
+(2 LSB), 19, 262, 511, 763 and 1006 at ss_cold (4 LSB) and 9, 256, 508, 763 and 1008 at ff_hot
+(6 LSB, as before). The first conversion after reset, whose boost capacitor was never charged,
+gives the same code as the next. The model's `sndr` bench gives 59.2 dB at tt and 58.2 dB at
+ff_hot. At ss_cold it ran past its 5 minutes before it reached the sampler, so the sndr row stays
+open there.
 
 ## Reference DAC
 
