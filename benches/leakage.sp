@@ -8,7 +8,7 @@ Leakage of waiting units, S and R during a conversion
 * for its share, a unit at 0 a dumped one; what it puts on S is the change of the S current
 * against the unit at VDD/2. u2 and u6 give the two ends of the weight range; their twins wait
 * at VDD/2.
-.options reltol=1e-4 gmin=1e-15
+.options reltol=1e-4 gmin=1e-15 rshunt=1e12
 
 VDDA vdda 0 {vdd}
 VSS vss 0 0

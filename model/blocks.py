@@ -62,6 +62,10 @@ def run_ngspice(deck, folder, name):
     (Path(folder) / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "simulation(s) aborted" in log:
         raise BenchError(f"ngspice failed on {path}, see {name}.log")
+    # After every DC method fails, ngspice takes a "transient op", which is no operating point:
+    # the floating nodes have not settled, and their currents are displacement currents.
+    if "Transient op started" in log:
+        raise BenchError(f"no operating point found in {path}, see {name}.log")
     return log
 
 
@@ -79,6 +83,9 @@ def block_figures(bench, header, netlist, folder, names):
     return figures
 
 
+TIE_NODES = ("partner", "partner_junction", "load")
+
+
 def node_capacitances(header, netlist, folder, vdd, route):
     """Total capacitance of S, R, every unit and twin in the hold state, by AC at VDD/2.
 
@@ -89,10 +96,14 @@ def node_capacitances(header, netlist, folder, vdd, route):
     nodes.update({name: f"xsig.{name}" for name in UNIT_NAMES})
     nodes.update({name: f"xref.{name}" for name in TWIN_NAMES})
     slope = " ".join("vdda" if NOMINAL_SLOPE >> bit & 1 else "0" for bit in range(4))
-    probes = "\n".join(f"RB{k} {node} mid 1G\nIA{k} 0 {node} dc 0 ac 0" for k, node in enumerate(nodes.values()))
+    # 10 MOhm holds each node at VDD/2 against the solver's shunts (below) and changes its
+    # admittance at 100 MHz by under 1e-5
+    probes = "\n".join(f"RB{k} {node} mid 10meg\nIA{k} 0 {node} dc 0 ac 0" for k, node in enumerate(nodes.values()))
     # the slope halves float once hold opens, so they get a DC path too
-    probes += "\n" + "\n".join(f"RH{bit}{half} xsig.{node} mid 1G"
+    probes += "\n" + "\n".join(f"RH{bit}{half} xsig.{node} mid 10meg"
                                  for bit, pair in SLOPE_NODES.items() for half, node in zip("ab", pair))
+    # the tie partner, its junction fingers and the replica float once the tie opens, at about VDD/2
+    probes += "\n" + "\n".join(f"RT{k} xref.{node} mid 10meg" for k, node in enumerate(TIE_NODES))
     # S and R in one run, R a quarter period behind, so that each node's coupling to the other
     # adds in quadrature and changes its magnitude by about (C_SR/C_S)^2 / 2. Then every unit
     # and twin at once: with every switch open the units couple to each other and to S and R
@@ -126,8 +137,11 @@ XWS s 0 cparasitic c={route["s"]:.4e}
 XWR r 0 cparasitic c={route["r"]:.4e}
 {probes}
 * Direct Newton and both gmin stepping methods fail on this circuit every time, and source
-* stepping finds the same point on its own in a tenth of the time.
-.options noopiter gminsteps=0
+* stepping finds the same point on its own in a tenth of the time. At ss_cold the off stacks'
+* inner nodes see only fA and source stepping fails too; 1 TOhm on every node holds them. The
+* nodes that hang on R through MIM terminals and on switches draw about 25 pA that way, which
+* pulled R 25 mV low through a 1 GOhm probe at ss_cold and moved its capacitance by 0.5%.
+.options noopiter gminsteps=0 rshunt=1e12
 .control
 {runs}
 .endc

@@ -224,6 +224,18 @@ ground after the dump at ss_cold (`injection` bench), so it was not kept. Share 
 at 0.13 um would cut the dumped branch sixfold at a higher share resistance at ss_cold. That is not
 tried yet.
 
+**Leakage at ss_cold read displacement currents (fixed).** At ss_cold every operating point of
+the `leakage` bench failed its gmin and source stepping, and ngspice went on with a "transient
+op", whose floating nodes had not settled: the bench printed 459 nA for a kept u2 and about
+430 nA on S and R, with the old sampler as with the new one, and the model benches at ss_cold
+took those figures. Its off currents are a few pA there, so the solver had nothing to hold the
+internal nodes of the off stacks. Fix: `rshunt = 1e12` in the bench, 0.5 pA at half supply on
+each node, and the model now refuses any block run that fell back to a transient op. The bench
+then gives -0.020 nA for a kept u2 and -0.026 and -0.025 nA on S and R at ss_cold in 6 s
+(was 82 s), and the same figures as before at ff_hot within 1% (`signoff sim signoff/sar.toml
+leakage --corner X`). The DNL, missing codes and INL of earlier runs at ss_cold rest on the
+wrong currents.
+
 **The tie's drift from 27 C sets most of the DNL at ff_hot (open, third attempt on the DNL row).**
 We replayed two mismatch samples of `signoff sim signoff/sar.toml linearity --corner ff_hot
 --samples 2` (schematic blocks, extracted comparator) in the model, taking their block figures
