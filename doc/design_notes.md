@@ -234,7 +234,13 @@ each node, and the model now refuses any block run that fell back to a transient
 then gives -0.020 nA for a kept u2 and -0.026 and -0.025 nA on S and R at ss_cold in 6 s
 (was 82 s), and the same figures as before at ff_hot within 1% (`signoff sim signoff/sar.toml
 leakage --corner X`). The DNL, missing codes and INL of earlier runs at ss_cold rest on the
-wrong currents.
+wrong currents. The capacitance run of the model failed the same way at ss_cold. It now has the same
+shunts, its probes hold each node at VDD/2 through 10 MOhm instead of 1 GOhm, and the tie
+partner, its junction fingers and the replica, which float after the tie, are held at VDD/2 as
+well. At tt and 85 C (noise bench folder) R reads 1140.6 fF against 1134.9 and S 1142.7 against
+1142.8, and the figures move by less than 0.01% between shunts of 1 and 10 TOhm. Two mismatch
+samples of `signoff sim signoff/sar.toml linearity --corner ss_cold --samples 2` then gave DNL
+0.58 and 0.73 LSB, no missing code and INL 0.51 and 0.68 LSB.
 
 **The tie's drift from 27 C sets most of the DNL at ff_hot (open, third attempt on the DNL row).**
 We replayed two mismatch samples of `signoff sim signoff/sar.toml linearity --corner ff_hot
