@@ -179,12 +179,12 @@ Review of the first cut
      - high
      - The sampler's TG resistance varied over the swing; THD -38.7 dBc at ss_cold for a
        -0.5 dBFS sine near fs/2.
-     - The SNDR sine is 497.8 kHz at 1 MS/s. A TG of 8 um NMOS and 16 um PMOS at L = 0.35 um
-       reached -59.5 / -50.1 / -64.0 dBc, but its large injection dummies, held on while S moves,
-       bent the converter's low end by 11 LSB at ss_cold. The sampler is back at 4 um switches
-       (PMOS at L = 0.35 um) with half-size dummies.
-     - ``sampler_thd`` bench at every corner; its harmonics go into the ``sndr`` bench. The
-       -65 dBc bound is not met, and the sndr row stays open (see the design notes).
+     - The SNDR sine is 497.8 kHz at 1 MS/s. The TG's NMOS (2 um) has its gate bootstrapped to
+       VIN + VDDA from a 150 fF capacitor charged while the converter holds, beside the 4 um PMOS
+       at L = 0.35 um. The ``sampler_thd`` bench gives -84.7 / -79.5 / -86.6 dBc at tt /
+       ss_cold / ff_hot (``signoff sim`` at each corner). A wider plain TG had bent the
+       converter's low end by 11 LSB through its held-on dummies.
+     - ``sampler_thd`` bench at every corner; its harmonics go into the ``sndr`` bench.
    * - DR16
      - medium
      - The tie bench loaded R with a grounded NMOS instead of the comparator in reset.
@@ -193,7 +193,8 @@ Review of the first cut
    * - DR17
      - medium
      - The sampler's off copy on R leaked about 15 nA toward VIN at ff_hot from the tie onward.
-     - PMOS at L = 0.35 um (0.43 nA/um), NMOS kept at 0.13 um (1.2 nA/um), both 4 um.
+     - PMOS at L = 0.35 um (0.43 nA/um), 4 um; the bootstrapped NMOS at 0.13 um (1.2 nA/um),
+       2 um, and its copy on R.
      - ``leakage`` bench: S and R against VIN, in the model.
    * - DR18
      - medium
