@@ -49,12 +49,14 @@ XMNC DUMP PULSEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 
 * share gate of one unit, driving its line directly
 .subckt sar_drv_share SEB DUMP SHARE VDDA VSS
-* two PMOS in series at 3 um, close to the 2 um output inverter they replace; DUMP sits at the
-* output so the share follows the dump gate's own fall
-XMPA N1 SEB VDDA VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPB SHARE DUMP N1 VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* two PMOS in series at 1.5 um; DUMP sits at the output so the share follows the dump gate's own
+* fall. With 3 um PMOS and a 0.8 um DUMP pull-down the NOR tripped as DUMP passed half supply,
+* and the gap was 0.090 ns at ss_hot. The weaker pull-up and the 1.6 um pull-down wait for DUMP
+* to fall further (0.125 ns at ss_hot).
+XMPA N1 SEB VDDA VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPB SHARE DUMP N1 VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNA SHARE SEB VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMNB SHARE DUMP VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNB SHARE DUMP VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 .ends sar_drv_share
 
 * one-shot delay: a weak long-channel pull-down ramps a 31 fF cap_cmim
