@@ -587,7 +587,7 @@ Schematic runs, except the comparator, which is extracted once its layout landed
 | injection (dump_injection, fC per unit) | -0.017 | -0.018 | -0.010 | +0.012 |
 | trim (step / range / residual, mV) | 0.19 / 24.8 / 0.13 | 0.20 / 25.3 / 0.06 | 0.20 / 25.3 / 0.09 | 0.23 / 30.3 / 0.08 |
 | decision (decision_time, ns, worse of 0 and 85 C) | 5.32 | 2.62 | 4.62 | 2.74 |
-| drivers (driver_gap, ns) | **0.090** | 0.233 | 0.397 | 0.178 |
+| drivers (driver_gap, ns) | 0.125 (was **0.090**) | 0.233 | 0.397 | 0.178 |
 | tie (tie_error at the corner / at 27 C, LSB) | -0.93 / -0.75 | **+1.56** / +1.39 | **+3.22** / +3.14 | **-3.37** / -2.79 |
 
 The sampler, injection and trim rows ran on the design before the last sampler change; the
@@ -600,9 +600,13 @@ only at the locked corners. The static trim set at 27 C takes a part's tie error
 so what reaches the DNL is the drift from 27 C, at most 0.58 LSB (ff_hot_wcs). Listed in
 signoff/pending; the mend is a replica whose MIM share matches the charged half's.
 
-**The drivers' track/hold gap is 0.090 ns at ss_hot** against 0.1 ns, the only driver miss.
-Slow devices at 85 C slow the feedback of the non-overlap pair less than its output edges.
-Listed with the tie; not mended yet.
+**The dump-to-share gap was 0.090 ns at ss_hot** against 0.1 ns, the only driver miss, on u2 and
+u6 (the track/hold pair gave 0.43 ns there). The share NOR of each unit tripped as its dump gate
+passed half supply. Fix: its two series PMOS went from 3 um to 1.5 um and its DUMP pull-down from
+0.8 um to 1.6 um, so the share waits for the gate to fall further and rises more slowly. The
+`drivers` bench then gives 0.125, 0.233, 0.397 and 0.178 ns at the four crossings and 0.247,
+0.408 and 0.164 ns at tt, ss_cold and ff_hot, where the smallest gap is still the track/hold pair
+(`signoff sim` on benches/crossed.toml and signoff/sar.toml, after the change).
 
 ## Layout
 
