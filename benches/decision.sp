@@ -1,7 +1,7 @@
 * sar_comparator decision time at 0.5 mV overdrive, both signs
 
 .param overdrive=0.5m
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * supplies and static trim at code 128
 VDDA vdda 0 {vdd}

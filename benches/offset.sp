@@ -1,6 +1,6 @@
 * sar_comparator input offset at trim code 128, by bisection
 
-.options method=gear reltol=1e-3 noopiter
+.options method=gear reltol=1e-3 noopiter klu
 .csparam supply={vdd}
 
 * supplies and static trim at code 128

@@ -2,7 +2,7 @@ tie of the reference DAC to half supply
 
 * tie as in cycle 3, half a clock period after the precharge opens
 .param ttie=6n thigh=31.25n tedge=100p
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 VDDA vdda 0 {vdd}
 VSS vss 0 0

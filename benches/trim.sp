@@ -1,7 +1,7 @@
 * sar_comparator offset trim: step, range and residual over temperature
 
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=1
-.options method=gear reltol=1e-3 noopiter
+.options method=gear reltol=1e-3 noopiter klu
 .csparam supply={vdd}
 
 * supplies and trim code

@@ -127,7 +127,7 @@ XWR r 0 cparasitic c={route["r"]:.4e}
 {probes}
 * Direct Newton and both gmin stepping methods fail on this circuit every time, and source
 * stepping finds the same point on its own in a tenth of the time.
-.options noopiter gminsteps=0
+.options noopiter gminsteps=0 klu
 .control
 {runs}
 .endc
