@@ -19,10 +19,9 @@ LAST_CODE = 993
 RESET_RELEASE_NS = 25.0
 CLOCK_DELAY_NS = 10.0
 
-# Each level is converted from reset in its own single-thread ngspice run, three at a time.
-# Signoff counts this bench as one core, so we keep the oversubscription small; three runs hold
-# the ramp at tt under 10 minutes of wall time on a loaded 8-core machine.
-PARALLEL_RUNS = 3
+# Each level is converted from reset in its own single-thread ngspice run, two at a time, so
+# that a 2-core CI machine is not oversubscribed. Signoff counts this bench as one core.
+PARALLEL_RUNS = 2
 
 
 def ramp_codes():

@@ -177,4 +177,4 @@ middle of a decision, so it is not used.
 
 `make benchmark` runs one conversion from reset at tt (the `one_conversion` deck) and prints its
 CPU time and the MOS count. The ramp converts each level from reset in its own single-thread
-run, three at a time, so its wall time is about a third of its CPU time.
+run, two at a time, so its wall time is about half its CPU time.
