@@ -3,6 +3,8 @@
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=1
 .options method=gear reltol=1e-3 noopiter klu
 .csparam supply={vdd}
+* the model benches set this to 0, because they read neither range
+.csparam ranges=1
 
 * supplies and trim code
 VDDA vdda 0 {vdd}
@@ -86,8 +88,8 @@ let steps = vector(8)
 let steps[0] = 12
 let steps[1] = 6
 let steps[2] = 6
-let steps[3] = 6
-let steps[4] = 6
+let steps[3] = 6 * ranges
+let steps[4] = 6 * ranges
 let steps[5] = 8
 let steps[6] = 9
 let steps[7] = 9
@@ -221,9 +223,11 @@ end
 let code = results[5]
 let slowest_ns = (slowest - 1n) * 1e9
 echo "trim_step_mv = $&step_mv"
-echo "trim_range_neg_mv = $&neg_mv"
-echo "trim_range_pos_mv = $&pos_mv"
-echo "trim_range_min_mv = $&min_mv"
+if ranges = 1
+  echo "trim_range_neg_mv = $&neg_mv"
+  echo "trim_range_pos_mv = $&pos_mv"
+  echo "trim_range_min_mv = $&min_mv"
+end
 echo "trim_residual_mv = $&residual_mv"
 echo "trim_residual_0c_mv = $&res0_mv"
 echo "trim_residual_85c_mv = $&res85_mv"

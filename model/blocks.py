@@ -65,9 +65,16 @@ def run_ngspice(deck, folder, name):
     return log
 
 
-def block_figures(bench, header, netlist, folder, names):
-    """Run one of the block benches at this corner and read the figures it prints."""
+def block_figures(bench, header, netlist, folder, names, replace=None):
+    """Run one of the block benches at this corner and read the figures it prints.
+
+    replace maps lines of the bench to the lines the model runs in their place.
+    """
     body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    for line, substitute in (replace or {}).items():
+        if body.count(line + "\n") != 1:
+            raise BenchError(f"{bench} bench has no single line '{line}' to replace")
+        body = body.replace(line + "\n", substitute + "\n")
     deck = f"* {bench} bench for the model\n.include {header}\n.include {netlist}\n{body}"
     log = run_ngspice(deck, folder, bench)
     figures = {}
@@ -148,7 +155,7 @@ def comparator_offsets(header, netlist, folder):
     so the model benches try it each way.
     """
     names = ["offset_nominal_mv", "trim_residual_0c_mv", "trim_residual_85c_mv"]
-    figures = block_figures("trim", header, netlist, folder, names)
+    figures = block_figures("trim", header, netlist, folder, names, {".csparam ranges=1": ".csparam ranges=0"})
     residual = max(abs(figures["trim_residual_0c_mv"]), abs(figures["trim_residual_85c_mv"]))
     # the trim bench bisects the residual within -2 to +2.01 mV and reads the edge beyond it
     if residual > RESIDUAL_WINDOW_MV:
