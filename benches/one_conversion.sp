@@ -39,7 +39,7 @@ XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
 * xtrtol=7 keeps the truncation tolerance that the XSPICE devices would otherwise lower to 1
-.options method=gear reltol=1e-4 xtrtol=7
+.options method=gear reltol=1e-4 xtrtol=7 klu
 .tran 4n 1044n uic
 .control
 save vdda xadc.s xadc.r xadc.cmpclk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid

@@ -67,7 +67,7 @@ XCIN vin 0 cap_cmim w=18u l=18u
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
-.options method=gear reltol=1e-4 xtrtol=7
+.options method=gear reltol=1e-4 xtrtol=7 klu
 .tran 4n {strobe + 1:.3f}n uic
 .control
 save vdda d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid
