@@ -35,7 +35,8 @@ XLH3 halve3 0 cparasitic c=10f
 XLH4 halve4 0 cparasitic c=10f
 XLK cmpclk 0 cparasitic c=15f
 
-.options method=gear reltol=1e-4
+* xtrtol=7 keeps the truncation tolerance that the XSPICE devices would otherwise lower to 1
+.options method=gear reltol=1e-4 xtrtol=7 klu
 .tran 1n 1150n
 .control
 save vdda clk sample_b sample pre_b clr rpre_b hold tie halve1 halve2 halve3 halve4 share2 share3 share4 share5 share6 share7 share8 share9 share10 dump2 dump3 dump4 dump5 dump6 dump7 dump8 dump9 dump10 cmpclk
