@@ -19,10 +19,9 @@ LAST_CODE = 993
 RESET_RELEASE_NS = 25.0
 CLOCK_DELAY_NS = 10.0
 
-# Each level is converted from reset in its own single-thread ngspice run, three at a time.
-# Signoff counts this bench as one core, so we keep the oversubscription small; three runs hold
-# the ramp at tt under 10 minutes of wall time on a loaded 8-core machine.
-PARALLEL_RUNS = 3
+# Each level is converted from reset in its own single-thread ngspice run, two at a time, so
+# that a 2-core CI machine is not oversubscribed. Signoff counts this bench as one core.
+PARALLEL_RUNS = 2
 
 
 def ramp_codes():
@@ -68,7 +67,7 @@ XCIN vin 0 cap_cmim w=18u l=18u
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
-.options method=gear reltol=1e-4 xtrtol=7
+.options method=gear reltol=1e-4 xtrtol=7 klu
 .tran 4n {strobe + 1:.3f}n uic
 .control
 save vdda d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid
