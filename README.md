@@ -89,22 +89,21 @@ from the model, which still takes every node's capacitance from one AC run at VD
 
 ## Simulation time
 
-`make benchmark` converts once from reset at tt: 143.8 s of CPU for 622 MOS, measured with the
-schematic comparator before the layout landed (the extracted comparator has 88 MOS, its fingers
-being separate devices). The budget is 60 s, so it is not met. The first cut took 256 s for 830
-MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s against 297 s on one
-conversion), fewer devices in the comparator (111 to 67), the DACs (451 to 345) and the drivers
-(260 to 202), and cheaper block runs (the tie run 48 s to 4 s, the capacitance run 38.6 s to
-7.2 s, offset and trim steps that stop at the decision).
+`make benchmark` converts once from reset at tt: 148.7 s of CPU with the extracted comparator
+(643 PSP instances, 622 in the schematics), against a budget of 60 s, so it is not met. The first
+cut took 256 s for 830 MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s
+against 297 s on one conversion), fewer devices in the comparator (111 to 67), the DACs (451 to
+345) and the drivers (260 to 202), cheaper block runs, and KLU (153.7 s to 148.7 s). PSP
+evaluation is now 88% of a conversion, and no integration setting we tried saves time without
+moving S - R at the decisions by more than 0.01 mV.
 
-The `.ci/run` started at 08:11 on this machine (8 cores) finished its spec check after 53
-minutes (3178 s) and was then running the planted faults, with the comparator's configuration
-still to come. Its CPU total is printed at its end. It
-will not fit the 150 CPU-minute budget or a 2-core machine: the previous estimate was about 270
-CPU-minutes, and the comparator's extraction and layout checks add to it. The longest parts are
-the ramps (eight conversions a corner, three runs at a time), the 60 linearity samples (each
-rebuilds the model from about 45 s of block runs) and the convert bench with its planted fault.
-`make ramp` took 9.3 minutes of wall time at tt before the layout landed.
+A CI run is estimated at about 251 CPU-minutes (401 before the latest cuts), against a budget of 150,
+so the `.ci/run` does not fit a 2-core machine yet. KLU, which the extracted comparator's wiring
+made worthwhile, cut the offset, trim and decision benches to about a third and each model build
+from 158 s to 66 s of CPU. The whole-converter runs (convert with its planted fault, the ramps,
+supply and power) take 141 of the 251 minutes and the 60 linearity samples 62. The audit,
+the cuts and the settings tried are in the design notes (Simulation cost). `make ramp` takes
+about 10 minutes of wall time at tt, two conversions at a time.
 
 ## Use
 

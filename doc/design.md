@@ -173,7 +173,10 @@ fingers are separate devices. The benches start from a supply ramp rather than a
 operating point (which took 40 s of gmin stepping), with gear integration, reltol = 1e-4,
 xtrtol = 7 and a 4 ns maximum step. ngspice would otherwise lower trtol to 1 because of the
 XSPICE devices. A looser reltol of 1e-3 stopped with "timestep too small" at ss_cold in the
-middle of a decision, so it is not used.
+middle of a decision, so it is not used. Every deck that holds the comparator uses KLU, because
+the extracted comparator's 1235 wiring capacitors made the default solver's factoring the larger
+part of each operating point; the comparator's noise run keeps the default solver, since KLU
+breaks .noise.
 
 `make benchmark` runs one conversion from reset at tt (the `one_conversion` deck) and prints its
 CPU time and the MOS count. The ramp converts each level from reset in its own single-thread

@@ -536,3 +536,149 @@ the 5 nm grid.
 32-bit integer, so bits at 31 and above alias. Fix: the co-simulated vector is 27 bits. The
 shares form a thermometer code whose edge is the arm pointer, decoded beside each dump gate,
 and one track output serves the sampling switch, precharges and clears.
+
+## Simulation cost
+
+Nearly all of the sign-off's CPU time is ngspice, and two kinds of run take most of it: whole
+converter transients (about 150 s of CPU a conversion at tt) and the model benches' block runs,
+which each mismatch sample repeats. Every figure below is user plus system CPU of
+`/usr/bin/time -f "%U %S" signoff sim signoff/sar.toml BENCH --corner tt -j 1` on this machine,
+whose 8 cores were shared with other runs, so a single figure scatters by about 5% (two runs with
+the same time points and iterations took 121 s and 135 s). "Before" is commit 7d7cc44 with the
+extracted comparator, "after" is the present design. A CI run costs the tt figure times the runs
+that the locked rows ask for (corners, samples, a planted fault's rerun), because the other corners
+cost about the same (one conversion: 153.7, 151.4 and 150.0 s at tt, ss_cold and ff_hot).
+
+| Bench | Runs in CI | Before (s) | After (s) | CI before (min) | CI after (min) |
+|---|---|---|---|---|---|
+| convert | 3 corners, and tt again for share_swap | 814.4 | 796.1 | 54.3 | 53.1 |
+| ramp | 3 | 1242.5 | 1130.5 | 62.1 | 56.5 |
+| ramp_fast | 1 | 991.4 | 1074.5 | 16.5 | 17.9 |
+| supply (ff_hot) | 1 | 479.7 | 481.9 | 8.0 | 8.0 |
+| power | 1 | 399.6 | 350.9 | 6.7 | 5.8 |
+| linearity, a sample | 3 x 20 | 161.3 | 61.9 | 161.3 | 61.9 |
+| offset, a sample | 3 x 30 | 22.2 | 7.8 | 33.3 | 11.6 |
+| sndr | 3 | 303.3 | 213.3 | 15.2 | 10.7 |
+| decision, 0 and 85 C | 3 | 172.4 | 58.5 | 8.6 | 2.9 |
+| drivers | 3 | 147.0 | 108.5 | 7.3 | 5.4 |
+| trim | 3 | 118.9 | 39.9 | 5.9 | 2.0 |
+| noise | 3 | 29.0 | 30.1 | 1.4 | 1.5 |
+| tie | 3 | 16.4 | 9.5 | 0.8 | 0.5 |
+| injection | 3 | 12.6 | 12.6 | 0.6 | 0.6 |
+| sampler | 3 | 5.8 | 5.8 | 0.3 | 0.3 |
+| logic_bench | 1, and 1 for logic_share_order | 8.4 | 8.4 | 0.3 | 0.3 |
+| logic_reset | 1 | 2.1 | 2.1 | 0.0 | 0.0 |
+| signoff/sar_comparator.toml | decision at 3 corners, DRC, LVS, extraction, its fault | 1040 | 699 | 17.3 | 11.6 |
+| build and pytest | 1 | 30 | 30 | 0.5 | 0.5 |
+| **Total** | | | | **401** | **251** |
+
+How the figures were made, where a row needs more than the command above:
+
+- linearity ran 4 of its 20 samples (645.3 s before, 247.5 s after) and offset 10 of its 30
+  (222.3 s before, 77.6 s after), with `--samples 4` and `--samples 10`; a sample is the mean.
+- sndr stops at tt in its comparator-noise run on the extracted comparator (listed in
+  signoff/pending), before its sampler_thd block run, so that run's 12.9 s is added.
+- ramp and ramp_fast ran at tt and supply at ff_hot, the corner of its row, two conversions at a
+  time. Every code came out the same before and after. ramp_fast took 8% more after, although its
+  model build is 92 s cheaper and its conversions differ only by KLU; that is the scatter of the
+  loaded machine, and the estimate keeps the figure as measured.
+- drivers after took 88.3 s at ss_cold and 108.4 s at ff_hot.
+- The comparator's configuration repeats the decision bench at three corners. Its DRC, LVS,
+  extraction and planted fault took about 523 s, the rest of the 16 min 40 s that its whole run
+  took with the drawn comparator (`-j 2`, in Design, Comparator layout).
+- Build and pytest: `make layout` 1.8 s, `python3 -m pytest -q tests` 6.5 s, and about 15 s for
+  vlnggen.
+
+Inside the command benches, each model build runs six block decks. Their figures are
+`ngspice -b` on the decks that linearity sample 2 wrote at tt; sampler_thd and the conversion are
+the benches' own figures.
+
+| Run | Before (s) | After (s) | Used by |
+|---|---|---|---|
+| capacitance (AC) | 8.4 | 7.0 | every model build, noise |
+| tie | 12.3 | 6.5 | every model build |
+| sampler | 4.4 | 4.4 | every model build |
+| trim (62 bisection steps, 50 in the model) | 115.7 | 30.5 | every model build |
+| injection | 10.6 | 10.6 | every model build |
+| leakage | 6.5 | 6.5 | every model build |
+| one model build | 158 | 66 | linearity (once a sample), sndr, ramp |
+| sampler_thd | 12.9 | 12.9 | sndr |
+| comparator noise (transient and .noise), the noise bench less its capacitance run | 21 | 23 | noise, sndr |
+| one conversion from reset | 153.7 | 148.7 | ramp (8 a corner), supply (4) |
+
+A conversion at tt takes 4049 time points (1002 of them rejected by the truncation test) and
+15238 Newton iterations. Device evaluation is 113 s of it, about 11.6 us per PSP instance and
+iteration over the 643 instances (the extracted comparator has 88), and matrix work is 9 s.
+
+### Cuts
+
+**KLU in the decks that hold the comparator or the whole converter.** With the extracted
+comparator, ngspice's default solver spent most of each operating point and each step factoring
+the matrix of its 1235 wiring capacitors. Each bisection step of the offset and trim benches
+starts from an operating point found by gmin stepping, so those benches gained most. KLU gives the same figures to the last
+printed digit in the offset, trim, tie, decision and convert benches and in three of four
+linearity samples; the fourth moved by 0.0002 LSB. On a conversion KLU only saves the
+factoring (15 s to 9 s), and the one_conversion deck gives the same codes and S - R within
+0.0001 mV at tt and ff_hot and 0.0007 mV at ss_cold. The noise run keeps the default solver,
+because KLU breaks .noise. The sampler, injection, leakage and sampler_thd decks gained nothing
+from it, and the leakage bench's sub-nA currents moved by up to 1% at tt, so they keep the
+default.
+
+**The model's trim runs skip the two range searches.** The model reads the nominal offset and
+the residuals at 0 C and 85 C, so 12 of the 62 steps were wasted in every sample. The trim bench
+itself still runs them for trim_range.
+
+**The drivers bench keeps trtol at 7.** It has the logic as d_cosim, so ngspice lowered trtol
+to 1 there as in the whole-converter decks. With xtrtol = 7 driver_gap is 0.249, 0.404 and
+0.165 ns and sampling_edge_skew 0.118, 0.191 and 0.085 ns at tt, ss_cold and ff_hot, within
+6 ps of the old setting.
+
+**The ramp converts two levels at a time** instead of three, for a 2-core CI machine. Its CPU
+time is unchanged.
+
+**Time-outs.** Every deck bench now has its own `minutes`, at least three times its slowest
+run after the cuts, in place of the 30-minute default. ramp_fast went from 15 to 10 minutes and
+power from 15 to 12.
+
+### Settings tried on one conversion
+
+The one_conversion deck (code 341.5 from reset), compared with the present setting, gear,
+reltol = 1e-4 and xtrtol = 7. A setting must give the same ten decisions with S - R within
+0.01 mV at tt, ss_cold and ff_hot. The CPU figures scatter as said above, so time points and
+iterations are the better measure of a setting.
+
+| Setting added | CPU at tt (s) | Time points | Iterations | Largest S - R change (mV) | Kept |
+|---|---|---|---|---|---|
+| none | 153.7 | | | | |
+| klu | 130.7 | 4049 | 15238 | 0.0001 (ss_cold 0.0007, ff_hot 0.0001) | yes |
+| klu, method=trap | 105.5 | 2980 | 12108 | 0.014 | no |
+| klu, chgtol=2e-14 | 131.3 | 3289 | 13119 | 0.016 | no |
+| klu, chgtol=1e-13 | 82.4 | 1966 | 8885 | 0.107 | no |
+| klu, abstol=1e-11 | 135.8 | 4051 | 15062 | 0.002 | no gain |
+| klu, itl4=20 | 135.3 | 4049 | 15238 | 0.0001 | no gain |
+| klu, maxord=3 | 121.6 | 4049 | 15238 | 0.0001 | no gain |
+| klu, 20 ns maximum step | 140.9 | 3976 | 15036 | 0.003 | no gain |
+
+Only trap and a looser chgtol cut the time points much, and each moves S - R by more than
+0.01 mV. Trap misses by a small margin (S - R 0.012 to 0.014 mV higher from decision 3 on, every
+code the same).
+
+### What remains
+
+One conversion still costs about 150 s against the 60 s aim, and the CI about 251
+CPU-minutes against 150. The whole-converter runs alone (convert, ramp, ramp_fast, supply, power)
+take 141 of them, so the budget cannot be met without a cheaper conversion. PSP
+evaluation is 88% of a conversion and grows with the instance count. The DACs hold 345 of the
+643 instances and the comparator 88, and neither may change here. The drivers hold 202, but
+nearly all are one gate per switch line or per unit. The stages that could be shared (the
+comparator clock's two inverters, the dump pulse's buffer) are about 8 instances, 1.4 s a
+conversion, and each would move an edge that the converter's timing leans on, so they were left. At about 0.18 s a conversion per
+instance, 100 instances fewer in the DACs would save about 18 s a conversion and 18 CPU-minutes
+a CI run.
+
+The model benches' capacitance run does not depend on the MOS mismatch draw (the capacitor draw
+is taken in the model), so it could run once a corner instead of once a sample, which would save
+about 7 CPU-minutes.
+That needs a result kept between sample runs, which no bench does so far. The tie, sampler,
+injection and leakage runs do depend on the draw (the tie and the S and R leakage spread with
+it), and the trim run is the sample's offset, so they stay in every sample.
