@@ -665,16 +665,16 @@ code the same).
 
 ### What remains
 
-One conversion still costs about 150 s against the 60 s aim, and the CI about 251
-CPU-minutes against 150. The whole-converter runs alone (convert, ramp, ramp_fast, supply, power)
-take 141 of them, so the budget cannot be met without a cheaper conversion. PSP
-evaluation is 88% of a conversion and grows with the instance count. The DACs hold 345 of the
-643 instances and the comparator 88, and neither may change here. The drivers hold 202, but
-nearly all are one gate per switch line or per unit. The stages that could be shared (the
-comparator clock's two inverters, the dump pulse's buffer) are about 8 instances, 1.4 s a
-conversion, and each would move an edge that the converter's timing leans on, so they were left. At about 0.18 s a conversion per
-instance, 100 instances fewer in the DACs would save about 18 s a conversion and 18 CPU-minutes
-a CI run.
+One conversion still costs about 150 s against the 60 s aim, and the CI about 251 CPU-minutes
+against 150. The whole-converter runs alone (convert, ramp, ramp_fast, supply, power) take 141 of
+them, so the budget cannot be met without a cheaper conversion. PSP evaluation is 88% of a
+conversion and grows with the instance count. The DACs hold 345 of the 643 instances and the
+comparator 88, and neither may change here. The drivers hold 202, but nearly all are one gate per
+switch line or per unit. The stages that could be shared (the comparator clock's two inverters,
+the dump pulse's buffer) are about 8 instances, 1.4 s a conversion, and each would move an edge
+that the converter's timing leans on, so they were left. At about 0.18 s a conversion per
+instance, 100 instances fewer in the DACs would save about 18 s a conversion, and with 63
+conversions in a CI run about 18 CPU-minutes.
 
 The model benches' capacitance run does not depend on the MOS mismatch draw (the capacitor draw
 is taken in the model), so it could run once a corner instead of once a sample, which would save
