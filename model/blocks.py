@@ -54,7 +54,8 @@ def run_bench(bench, main):
         sys.exit(1)
 
 
-def run_ngspice(deck, folder, name):
+def run_ngspice(deck, folder, name, operating_point=False):
+    """Run a deck in batch; operating_point marks a run whose figures are its operating point."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
@@ -63,13 +64,14 @@ def run_ngspice(deck, folder, name):
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "simulation(s) aborted" in log:
         raise BenchError(f"ngspice failed on {path}, see {name}.log")
     # After every DC method fails, ngspice takes a "transient op", which is no operating point:
-    # the floating nodes have not settled, and their currents are displacement currents.
-    if "Transient op started" in log:
+    # the floating nodes have not settled, and their currents are displacement currents. A
+    # transient bench only starts from it and settles from reset before it measures.
+    if operating_point and "Transient op started" in log:
         raise BenchError(f"no operating point found in {path}, see {name}.log")
     return log
 
 
-def block_figures(bench, header, netlist, folder, names, replace=None):
+def block_figures(bench, header, netlist, folder, names, replace=None, operating_point=False):
     """Run one of the block benches at this corner and read the figures it prints.
 
     replace maps lines of the bench to the lines the model runs in their place.
@@ -80,7 +82,7 @@ def block_figures(bench, header, netlist, folder, names, replace=None):
             raise BenchError(f"{bench} bench has no single line '{line}' to replace")
         body = body.replace(line + "\n", substitute + "\n")
     deck = f"* {bench} bench for the model\n.include {header}\n.include {netlist}\n{body}"
-    log = run_ngspice(deck, folder, bench)
+    log = run_ngspice(deck, folder, bench, operating_point)
     figures = {}
     for name in names:
         match = re.search(rf"^{name} = (\S+)", log, re.MULTILINE)
@@ -154,7 +156,7 @@ XWR r 0 cparasitic c={route["r"]:.4e}
 .endc
 .end
 """
-    log = run_ngspice(deck, folder, "capacitance")
+    log = run_ngspice(deck, folder, "capacitance", operating_point=True)
     found = dict(re.findall(r"^cap (\S+) (\S+)\s*$", log, re.MULTILINE))
     missing = [name for name in list(nodes) + ["s_track"] if name not in found]
     if missing:
@@ -261,7 +263,7 @@ def leakage_from(figures, vdd):
 def add_dac_effects(model, header, netlist, folder, vdd):
     """Share injection and leakage from their block benches at this corner, set on the model."""
     injection = block_figures("injection", header, netlist, folder, INJECTION_FIGURES)
-    leakage = block_figures("leakage", header, netlist, folder, LEAKAGE_FIGURES)
+    leakage = block_figures("leakage", header, netlist, folder, LEAKAGE_FIGURES, operating_point=True)
     charges = share_charges(injection)
     model.kept_injection = np.array(charges)
     model.dump_injection = np.array(charges)
