@@ -78,7 +78,8 @@ Rows of the project's own, guarding the design review:
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners that the specification's ranges allow (slow MOS when
 hot, fast MOS at 1.08 V, passives against transistors) were run outside CI with `make crossed`;
-their results and the two misses (tie and one driver gap) are in doc/design_notes.md.
+their results are in doc/design_notes.md. The dump-to-share gap that missed at ss_hot is mended;
+the tie still misses where MIM and MOS corners cross.
 
 ![8-point ramp, transistors (extracted comparator) against the model](doc/plots/ramp.png)
 
@@ -133,5 +134,5 @@ make benchmark    # one conversion from reset at tt: its CPU time and the MOS co
 | model/ | charge model, netlist reader, decoding, histogram linearity, FFT SNDR |
 | tables/ | gm/ID, on-resistance, off-current and gate-delay sweeps (make tables) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| layout/ | the comparator's layout: PCell devices (KLayout), assembly and wiring (gdstk), its picture |
+| layout/ | the comparator's and the signal DAC's layouts: PCell devices (KLayout), shared drawing helpers, assembly and wiring (gdstk), their pictures |
 | tests/ | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
