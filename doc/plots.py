@@ -34,7 +34,7 @@ def main(run_folder):
         bottom.plot(vin, [row[1] - row[2] for row in rows], "o-", label=corner)
     top.set_ylabel("code")
     top.legend(fontsize=7)
-    top.set_title("8-point DC ramp at 1 MS/s, schematic against the model")
+    top.set_title("8-point DC ramp at 1 MS/s, transistors (extracted comparator) against the model")
     bottom.axhspan(-1, 1, color="0.9")
     bottom.set_ylabel("transistors - model (LSB)")
     bottom.set_xlabel("VIN (V)")

@@ -28,32 +28,31 @@ The design is described in [doc/design.md](doc/design.md); the review of the pla
 
 ## Results
 
-Figures come from the `.ci/run` started on commit fcd828e in a clean clone with an empty HOME
-(`signoff run` on signoff/sar.toml, then signoff/sar_comparator.toml), read from its run
-folders while it ran. Its sign-off of signoff/sar.toml ended its spec check OPEN, 17 of 26 items
-passed and every failure on the pending list, after 3178 s; the planted faults and the
-comparator's own configuration were still running when this table was made, so they have no
-figure from it. Every row ran at tt, ss_cold and
-ff_hot unless the row names fewer. The comparator is drawn and extracted; the other blocks are
-schematics with estimated wire loads. "Model" means the Python charge model with parameters from
-block runs at the same corner; "extracted comparator" means a bench or sar10 with the
-comparator's extracted netlist and every other block as schematic.
+Figures come from the `.ci/run` on commit 2de81ad in a clean clone with an empty HOME on 8
+cores: `signoff run` on signoff/sar.toml, signoff/sar_comparator.toml and
+signoff/sar_sigdac.toml. It ended SIGNOFF OPEN for sar.toml (20 of 26 spec items passed, every
+failure on the pending list, both planted faults caught) and SIGNOFF PASS for the two drawn
+blocks. Every row ran at tt, ss_cold and ff_hot unless the row names fewer. The comparator is
+drawn and extracted in every bench. The signal DAC is drawn and signed off in its own
+configuration, but the converter's benches still simulate its schematic with estimated wire
+loads, as they do the other blocks. "Model" means the Python charge model with parameters from
+block runs at the same corner.
 
 | Row | Specification | Figure (worst corner first) | Source | Status |
 |---|---|---|---|---|
-| convert_typical | at most 4 LSB at tt | 1 LSB | extracted comparator, whole converter with logic | met |
-| convert_corners | at most 8 LSB | 6 LSB (ff_hot); 4 at ss_cold | extracted comparator, whole converter | met |
-| ramp_model_agreement | within 1 LSB of the model | 8 LSB (ss_cold); 5 at ff_hot, 2 at tt | extracted comparator against the model | open |
-| rate_2msps (stretch) | within 1 LSB at 2 MS/s, tt | not measured: the bench passed its 15-minute time-out | extracted comparator against the model | open |
-| power | at most 25 uW at tt | 16.3 uW | extracted comparator, whole converter | met |
+| convert_typical | at most 4 LSB at tt | 2 LSB | extracted comparator, whole converter with logic | met |
+| convert_corners | at most 8 LSB | 6 LSB (ff_hot); 4 at ss_cold, 2 at tt | extracted comparator, whole converter | met |
+| ramp_model_agreement | within 1 LSB of the model | 8 LSB (ss_cold); 6 at ff_hot, 3 at tt | extracted comparator against the model | open |
+| rate_2msps (stretch) | within 1 LSB at 2 MS/s, tt | not measured: the bench passed its time-out | extracted comparator against the model | open |
+| power | at most 25 uW at tt | 17.6 uW | extracted comparator, whole converter | met |
 | decision_time | at most 8 ns at 0.5 mV, 0 and 85 C | 6.72 ns (ss_cold, 85 C); 3.80 at tt, 2.44 at ff_hot | extracted comparator | met |
-| offset_sigma | at most 5 mV, 30 samples | 2.97 mV (ff_hot); 2.72 at tt, 2.60 at ss_cold | extracted comparator, mismatch | met |
-| noise | at most 0.4 LSB at 85 C, 1.08 V | 0.297 LSB at tt; the bench fails on the extracted comparator at ss_cold and ff_hot | model with the extracted comparator's .noise | open |
-| dnl | below 1 LSB, 20 draws | 2.26 LSB (ff_hot); 1.24 at ss_cold, 1.00 at tt | model | open |
-| missing_codes | none, 20 draws | 1 (ss_cold and ff_hot); 0 at tt | model | open |
-| inl | at most 1.5 LSB, 20 draws | 1.79 LSB (ff_hot); 1.00 at ss_cold, 0.89 at tt | model | open |
-| sndr | at least 55 dB | 39.6 dB at ss_cold (sampler THD -39.7 dBc); at tt and ff_hot the model's comparator noise run fails on the extracted comparator | model | open |
-| sndr_stretch (stretch) | at least 57 dB | as sndr | model | open |
+| offset_sigma | at most 5 mV, 30 samples | 3.02 mV (ff_hot); 2.76 at tt, 2.65 at ss_cold | extracted comparator, mismatch | met |
+| noise | at most 0.4 LSB at 85 C, 1.08 V | 0.322 LSB (ff_hot); 0.297 at tt, 0.271 at ss_cold | model with the extracted comparator's .noise | met |
+| dnl | below 1 LSB, 20 draws | 2.04 LSB (ff_hot, 16 of 20 draws over); 1.17 at ss_cold (3 over), 1.01 at tt (2 over) | model | open |
+| missing_codes | none, 20 draws | 1 (in 3 draws at ff_hot, 2 at ss_cold, 1 at tt) | model | open |
+| inl | at most 1.5 LSB, 20 draws | 1.48 LSB (ff_hot); 1.02 at ss_cold, 0.86 at tt | model | met |
+| sndr | at least 55 dB | 58.4 dB (ff_hot); 59.2 at tt, 59.3 at ss_cold | model with the sampler's tracking harmonics | met |
+| sndr_stretch (stretch) | at least 57 dB | 58.4 dB (ff_hot) | model | met |
 | logic_bench | no failure | 0 failures | Icarus | met |
 | logic_reset | no unknown output | 0 | Icarus | met |
 | flow rows | slack and routing | not run | | open, flow not built |
@@ -63,17 +62,17 @@ Rows of the project's own, guarding the design review:
 | Row | Bound | Figure | Source | Status |
 |---|---|---|---|---|
 | reset_dvalid | DVALID low for the first conversion only | 0 errors | extracted comparator, whole converter | met |
-| driver_gap | smallest non-overlap gap at least 0.1 ns | 0.164 ns (ff_hot); 0.247 at tt, 0.398 at ss_cold | schematic | met |
+| driver_gap | smallest non-overlap gap at least 0.1 ns | 0.165 ns (ff_hot); 0.249 at tt, 0.423 at ss_cold | schematic | met |
 | sampling_edge_skew | switch openings at the sampling edge within 0.5 ns | 0.191 ns (ss_cold) | schematic | met |
-| tie_error | tie within 1 LSB of VDD/2 | -0.68 LSB (ss_cold); -0.11 at tt, +0.08 at ff_hot | extracted comparator on the schematic reference DAC | met |
-| sampler_tracking | at most 0.25 LSB after a full-scale step | 0.015 LSB (ff_hot) | schematic | met |
+| tie_error | tie within 1 LSB of VDD/2 | -0.76 LSB (ss_cold); -0.19 at tt, +0.03 at ff_hot | extracted comparator on the schematic reference DAC | met |
+| sampler_tracking | at most 0.25 LSB after a full-scale step | 0.022 LSB (ff_hot) | schematic | met |
 | trim_step | at most 0.3 mV | 0.254 mV (ff_hot) | extracted comparator | met |
 | trim_range | at least 20 mV each way | 26.3 mV (ss_cold) | extracted comparator | met |
 | trim_residual | at most 0.21 mV at 0 and 85 C after a 27 C trim | 0.163 mV (ff_hot); 0.132 at tt, 0.095 at ss_cold | extracted comparator | met |
-| dump_injection | share error per unit weight within 0.02 fC | -0.0103 fC (ss_cold); +0.0106 at ff_hot | schematic | met |
-| supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 0 codes (S - R moves 0.029 LSB; 11.8 mV droop) | extracted comparator, whole converter | met |
-| decision_time in sar_comparator.toml | at most 8 ns on the drawn comparator, DRC and LVS clean | 6.72 ns (ss_cold, 85 C) from `signoff run signoff/sar_comparator.toml`; not yet rerun in CI when this table was made | extracted, own configuration | met outside CI, not yet in CI |
-| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | -0.38 LSB (tt); -0.42 at ss_cold, +0.08 at ff_hot, from `signoff run signoff/sar_sigdac.toml`, no trim | extracted, own configuration | met outside CI, not yet in CI |
+| dump_injection | share error per unit weight within 0.02 fC | +0.0106 fC (ff_hot); -0.0103 at ss_cold, -0.0089 at tt | schematic | met |
+| supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 0 codes | extracted comparator, whole converter | met |
+| decision_time in sar_comparator.toml | at most 8 ns on the drawn comparator, DRC and LVS clean | 6.72 ns (ss_cold, 85 C); DRC clean, LVS 110 devices and 15 ports match, planted fault latch_unmirrored caught by LVS | extracted, own configuration | met |
+| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | -0.42 LSB (ss_cold); +0.08 at ff_hot; DRC clean, LVS 300 devices and 32 ports match, 4386 fF of wiring | extracted, own configuration | met |
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners that the specification's ranges allow (slow MOS when
@@ -85,7 +84,10 @@ the tie still misses where MIM and MOS corners cross.
 
 The ramp plot is drawn from that run's ramp bench at all three corners by `doc/plots.py` (`make
 plots`, needs matplotlib); the grey band is the row's 1 LSB. The transistors sit up to 8 LSB
-from the model, which still takes every node's capacitance from one AC run at VDD/2.
+from the model, which still takes every node's capacitance from one AC run at VDD/2. At tt they
+sit a steady 3 LSB below it; at ss_cold the error runs from -8 LSB at the bottom to +6 at the top.
+
+![The drawn signal DAC](doc/plots/sar_sigdac_layout.png)
 
 ![The drawn comparator](doc/plots/sar_comparator_layout.png)
 
@@ -99,8 +101,9 @@ against 297 s on one conversion), fewer devices in the comparator (111 to 67), t
 evaluation is now 88% of a conversion, and no integration setting we tried saves time without
 moving S - R at the decisions by more than 0.01 mV.
 
-A CI run is estimated at about 251 CPU-minutes (401 before the latest cuts), against a budget of 150,
-so the `.ci/run` does not fit a 2-core machine yet. KLU, which the extracted comparator's wiring
+The `.ci/run` on 2de81ad took 248.0 CPU-minutes (user plus system, as it prints) and 46.0
+minutes of wall time on 8 cores, against a budget of 150 CPU-minutes (the estimate before the
+latest cuts was 401), so it does not fit a 2-core machine yet. KLU, which the extracted comparator's wiring
 made worthwhile, cut the offset, trim and decision benches to about a third and each model build
 from 158 s to 66 s of CPU. The whole-converter runs (convert with its planted fault, the ramps,
 supply and power) take 141 of the 251 minutes and the 60 linearity samples 62. The audit,

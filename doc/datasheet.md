@@ -2,8 +2,10 @@
 
 10-bit charge-sharing SAR ADC without a reference buffer, IHP SG13G2, sg13_lv devices and
 cap_cmim capacitors. Measured figures, each with the run that made it and whether it is from the
-model, the schematic or an extracted layout, are in the results table of the README. The only layout
-drawn so far is the comparator's, so only the comparator's figures are extracted.
+model, the schematic or an extracted layout, are in the results table of the README. The
+comparator and the signal DAC are drawn; the converter's benches simulate the extracted
+comparator and the schematics of every other block, so only the comparator's figures are
+extracted in the converter.
 
 ## Operating conditions
 
@@ -54,3 +56,11 @@ it tracks, beside a 4 um PMOS at L = 0.35 um. Its tracking distortion at 497.8 k
 -84.7 and -86.6 dBc at ss_cold, tt and ff_hot (`sampler_thd` bench, `signoff sim`), so it no
 longer sets the SNDR. The earlier plain TGs reached -39.7 dBc (4 um) and -50.1 dBc (8 um NMOS,
 16 um PMOS) at ss_cold (doc/design_notes.md, Sampler).
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| SNDR, -0.5 dBFS at 497.8 kHz | 59.2 dB | 59.3 dB | 58.4 dB | model, `.ci/run` on 2de81ad |
+| Input-referred noise at 85 C, 1.08 V | 0.297 LSB | 0.271 LSB | 0.322 LSB | model with the extracted comparator's .noise, same run |
+| Worst DNL of 20 mismatch draws | 1.01 LSB | 1.17 LSB | 2.04 LSB | model, same run; the specification's 1 LSB is not met |
+| Worst INL of 20 mismatch draws | 0.86 LSB | 1.02 LSB | 1.48 LSB | model, same run |
+| Analog supply power at 1 MS/s | 17.6 uW | | | transistors, extracted comparator, same run |

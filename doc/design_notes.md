@@ -117,6 +117,13 @@ gives the same code as the next. The model's `sndr` bench gives 59.2 dB at tt an
 ff_hot. At ss_cold it ran past its 5 minutes before it reached the sampler, so the sndr row stays
 open there.
 
+**The sampler bench starts from a transient op at one corner (open).** The `.ci/run` on
+2de81ad notes that an operating point of the `sampler` bench converged only by ngspice's
+transient fallback. Its injection figures are read 100 ns and more after the run starts from
+that point, and sampler_tracking is met at every corner, but the bench's AC run for the hold
+capacitance sits on that point. The bench should hold its floating nodes as the leakage bench
+now does.
+
 ## Reference DAC
 
 **Tie 14.7 LSB low at tt.** The twins' own switch parasitics (about 7% of each twin) had no
