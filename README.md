@@ -93,7 +93,7 @@ sit a steady 3 LSB below it; at ss_cold the error runs from -8 LSB at the bottom
 
 ## Simulation time
 
-`make benchmark` converts once from reset at tt: 148.7 s of CPU with the extracted comparator
+`make benchmark` converts once from reset at tt: 148.7 s of CPU with the extracted comparator, measured before the bootstrapped sampler
 (643 PSP instances, 622 in the schematics), against a budget of 60 s, so it is not met. The first
 cut took 256 s for 830 MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s
 against 297 s on one conversion), fewer devices in the comparator (111 to 67), the DACs (451 to
@@ -106,7 +106,7 @@ minutes of wall time on 8 cores, against a budget of 150 CPU-minutes (the estima
 latest cuts was 401), so it does not fit a 2-core machine yet. KLU, which the extracted comparator's wiring
 made worthwhile, cut the offset, trim and decision benches to about a third and each model build
 from 158 s to 66 s of CPU. The whole-converter runs (convert with its planted fault, the ramps,
-supply and power) take 141 of the 251 minutes and the 60 linearity samples 62. The audit,
+supply and power) take 141 of the estimated 251 minutes and the 60 linearity samples 62. The audit,
 the cuts and the settings tried are in the design notes (Simulation cost). `make ramp` takes
 about 10 minutes of wall time at tt, two conversions at a time.
 
