@@ -1,15 +1,19 @@
 # Wiring per unit capacitor of sar_sigdac from an extracted netlist, and the line extensions that equalise it
 import ast
 import collections
+import os
 import re
 import sys
 
-WEIGHT = dict(u2=16, u3=8, u4=4, u5=2, u6=1, c0=1, c1=1, c2=1, c3=1, c4=1)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "gen"))
+import dac  # noqa: E402
+
+WEIGHT = dict(dac.UNITS)
 # nodes that end up on S with a shared unit, so their couplings move no charge into S
 SHARED = {"S", "u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3"}
-# the schematic's pads (fF, circuits/gen/dac.py): off TG per absent terminal and unit weight, the
-# precharge drain that one device lacks against a scaled one, and c4's unswitched compensation PMOS
-TERMINAL, PRECHARGE, COMPENSATION = 1.85 * 0.15, 0.13, 0.30
+# the schematic's pads (fF): off TG per absent terminal and unit weight, the precharge drain that
+# one device lacks against a scaled one, and c4's unswitched compensation PMOS
+TERMINAL, PRECHARGE, COMPENSATION = dac.C_TERMINAL, dac.C_PRE, dac.C_COMP
 ABSENT = dict(u2=3, u3=3, u4=3, u5=3, u6=3, c0=2, c1=1, c2=1, c3=1, c4=3)
 SLOPE = 0.334  # fF per um of one extended line, from two extractions
 
