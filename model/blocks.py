@@ -64,8 +64,9 @@ def run_ngspice(deck, folder, name, operating_point=False):
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "simulation(s) aborted" in log:
         raise BenchError(f"ngspice failed on {path}, see {name}.log")
     # After every DC method fails, ngspice takes a "transient op", which is no operating point:
-    # the floating nodes have not settled, and their currents are displacement currents. A
-    # transient bench only starts from it and settles from reset before it measures.
+    # the floating nodes have not settled, and their currents are displacement currents. Runs
+    # whose figures are that point refuse it. A transient bench only starts from it, but the
+    # sampler bench also reads its hold capacitance by AC at that point (open, design notes).
     if operating_point and "Transient op started" in log:
         raise BenchError(f"no operating point found in {path}, see {name}.log")
     return log
