@@ -1,4 +1,4 @@
-* One sar10 conversion from reset: the simulator benchmark
+* One sar10 conversion from reset: the simulator benchmark, and the code against 341 at tt
 * the top level is not a listed cell, so the drawn blocks' layouts reach it
 .include $ROOT/circuits/sar10.spice
 .model sar_logic_cosim d_cosim simulation="$ROOT/build/logic/sar_logic.so" delay=100p
@@ -38,8 +38,10 @@ RS3 slp3 vdda 1k
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
-* xtrtol=7 keeps the truncation tolerance that the XSPICE devices would otherwise lower to 1
-.options method=gear reltol=1e-4 xtrtol=7 klu
+* ngspice lowers the truncation tolerance to 1 when XSPICE devices are present; xtrtol=50 takes
+* 40% fewer Newton iterations than 7 and moves S - R at the decisions by at most 0.12 mV
+* (doc/design_notes.md, Simulation cost)
+.options method=gear reltol=1e-4 xtrtol=50 klu
 .tran 4n 1044n uic
 .control
 save vdda xadc.s xadc.r xadc.cmpclk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid
@@ -70,6 +72,8 @@ meas tran bv find v(dvalid) at=1040n
 let code = (b0 gt h) + 2*(b1 gt h) + 4*(b2 gt h) + 8*(b3 gt h) + 16*(b4 gt h) + 32*(b5 gt h) + 64*(b6 gt h) + 128*(b7 gt h) + 256*(b8 gt h) + 512*(b9 gt h)
 let valid = bv gt h
 echo "code = $&code"
+let code_error = abs(code - 341)
+echo "code_error_lsb = $&code_error"
 echo "dvalid = $&valid"
 .endc
 .end

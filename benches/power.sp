@@ -37,8 +37,10 @@ RS3 slp3 vdda 1k
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
-* xtrtol=7 keeps the truncation tolerance that the XSPICE devices would otherwise lower to 1
-.options method=gear reltol=1e-4 xtrtol=7 klu
+* ngspice lowers the truncation tolerance to 1 when XSPICE devices are present; xtrtol=50 takes
+* 40% fewer Newton iterations than 7 and moves S - R at the decisions by at most 0.12 mV
+* (doc/design_notes.md, Simulation cost)
+.options method=gear reltol=1e-4 xtrtol=50 klu
 .tran 4n 3010n uic
 .control
 save vdda vdda#branch

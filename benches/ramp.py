@@ -23,6 +23,12 @@ CLOCK_DELAY_NS = 10.0
 # that a 2-core CI machine is not oversubscribed. Signoff counts this bench as one core.
 PARALLEL_RUNS = 2
 
+# ngspice lowers the truncation tolerance to 1 when XSPICE devices are present. xtrtol = 50, as in
+# the convert bench, moved S - R on one conversion at each corner by at most 0.044 mV at decisions
+# 5 to 10 and by up to 0.12 mV (0.06%) at decisions 1 to 4, where S - R is 11 to 215 mV
+# (doc/design_notes.md, Simulation cost)
+XTRTOL = 50
+
 
 def ramp_codes():
     """Ideal codes of the eight levels, evenly spread from near 0 to near full scale."""
@@ -67,7 +73,7 @@ XCIN vin 0 cap_cmim w=18u l=18u
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid vdda vddd 0 sar10
 
-.options method=gear reltol=1e-4 xtrtol=7 klu
+.options method=gear reltol=1e-4 xtrtol={XTRTOL} klu
 .tran 4n {strobe + 1:.3f}n uic
 .control
 save vdda d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid

@@ -30,6 +30,16 @@ XCR2 R VSS cap_cmim w=12.9u l=12.9u
 XCR3 R VSS cap_cmim w=12.9u l=12.9u
 XCR4 R VSS cap_cmim w=12.9u l=12.9u
 
+* S and R float while the switch is open, which is where the AC hold run takes its operating point;
+* at ss_cold with mismatch every DC method failed there and ngspice fell back to a transient op.
+* 10 MOhm to VDD/2 gives that point, and opens 1 ns into the transient, long before any measure.
+* At 1 MHz it changes |Z| of S by 0.01%
+Vmid mid 0 {vdd/2}
+Vprobe probe 0 pwl(0 1 1n 1 1.1n 0)
+SPS S mid probe 0 probe_switch
+SPR R mid probe 0 probe_switch
+.model probe_switch sw vt=0.5 vh=0.1 ron=10meg roff=1e16
+
 * AC probe for the hold capacitance of S, no current in the transient
 Iprobe 0 S dc 0 ac 1
 
@@ -40,7 +50,9 @@ ac lin 1 1meg 1meg
 let hold_ac = 1/(2*pi*1e6*abs(v(S)))
 set hold_value = "$&hold_ac"
 
-tran 0.1n 1280n
+* a 1 ns maximum step: the injection figures scatter by about 0.02 fC (0.02 LSB) whatever the step
+* from 0.02 to 1 ns (0.159 to 0.173 and 1.269 to 1.294 fC at tt), and 1 ns runs in 1.3 s against 6
+tran 1n 1280n
 meas tran supply find v(VDDA) at=10n
 meas tran rise_end find v(S) at=350n
 meas tran fall_end find v(S) at=650n

@@ -25,6 +25,7 @@ SHARED_RESISTOR = "rsil w=10u l=10.1u"
 
 def deck(corner, logic, code, shared):
     """sar10 from reset through one conversion, on the shared resistor or the stiff supply."""
+    # xtrtol=50 as in the convert bench: both decks compared run at the same setting
     vdd = corner.vdd
     supply = "vdda_shared" if shared else "vdda"
     trims = "\n".join([f"RT{b} ofs{b} {'vdda' if b == 7 else '0'} 1k" for b in range(8)]
@@ -65,7 +66,7 @@ XCIN vin 0 cap_cmim w=18u l=18u
 XADC vin clk rst_n ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 ofs6 ofs7 slp0 slp1 slp2 slp3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid {supply} vddd 0 sar10
 
-.options method=gear reltol=1e-4 xtrtol=7 klu
+.options method=gear reltol=1e-4 xtrtol=50 klu
 .tran 4n {STROBE_NS + 4}n uic
 .control
 save vdda vdda_shared xadc.s xadc.r xadc.cmpclk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid

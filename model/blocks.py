@@ -65,8 +65,8 @@ def run_ngspice(deck, folder, name, operating_point=False):
         raise BenchError(f"ngspice failed on {path}, see {name}.log")
     # After every DC method fails, ngspice takes a "transient op", which is no operating point:
     # the floating nodes have not settled, and their currents are displacement currents. Runs
-    # whose figures are that point refuse it. A transient bench only starts from it, but the
-    # sampler bench also reads its hold capacitance by AC at that point (open, design notes).
+    # whose figures are that point refuse it, and so does the sampler run, which reads its hold
+    # capacitance by AC at its operating point. A transient bench only starts from it.
     if operating_point and "Transient op started" in log:
         raise BenchError(f"no operating point found in {path}, see {name}.log")
     return log
@@ -201,7 +201,8 @@ def build_model(header, netlist, folder, vdd, cap_corner):
     """
     model, caps = capacitance_model(header, netlist, folder, vdd, cap_corner)
     ties = block_figures("tie", header, netlist, folder, ["tie_error_lsb", "tie_error_27c_lsb"])
-    injection = block_figures("sampler", header, netlist, folder, ["injection_low_fc", "injection_high_fc"])
+    injection = block_figures("sampler", header, netlist, folder, ["injection_low_fc", "injection_high_fc"],
+                               operating_point=True)
     offset_mv, residual_mv = comparator_offsets(header, netlist, folder)
 
     model.offset = -offset_mv * 1e-3

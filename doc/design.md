@@ -234,9 +234,11 @@ converter has 629 MOS as schematics (sampler 16, signal DAC 218, reference DAC 1
 drivers 202; `python3 circuits/mos_count.py`), and the extracted comparator has 88 because its
 fingers are separate devices. The benches start from a supply ramp rather than an
 operating point (which took 40 s of gmin stepping), with gear integration, reltol = 1e-4,
-xtrtol = 7 and a 4 ns maximum step. ngspice would otherwise lower trtol to 1 because of the
-XSPICE devices. A looser reltol of 1e-3 stopped with "timestep too small" at ss_cold in the
-middle of a decision, so it is not used. Every deck that holds the comparator uses KLU, because
+xtrtol = 50 and a 4 ns maximum step. ngspice would otherwise lower trtol to 1 because of the
+XSPICE devices; 50 takes 40% fewer Newton iterations than 7 and moved S - R by at most 0.044 mV
+at the last six decisions of one conversion at each corner (design notes, Simulation cost). The
+drivers bench keeps 7, because its gaps are read on slow edges. A looser reltol of 1e-3 stopped
+with "timestep too small" at ss_cold in the middle of a decision, so it is not used. Every deck that holds the comparator uses KLU, because
 the extracted comparator's 1235 wiring capacitors made the default solver's factoring the larger
 part of each operating point; the comparator's noise run keeps the default solver, since KLU
 breaks .noise.

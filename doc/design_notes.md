@@ -918,6 +918,73 @@ Only trap and a looser chgtol cut the time points much, and each moves S - R by 
 0.01 mV. Trap misses by a small margin (S - R 0.012 to 0.014 mV higher from decision 3 on, every
 code the same).
 
+### A larger truncation tolerance
+
+The same one_conversion deck (code 341.5 from reset), against gear, reltol = 1e-4, xtrtol = 7 and
+KLU at each corner, on a machine shared with other runs. Only the setting named changes. Decisions
+1 to 4 sit at 11 to 215 mV of S - R and decisions 5 to 10 within 8 mV of the threshold.
+
+| Corner | Setting | CPU (s) | Iterations | Time points | Code | Largest S - R change, decisions 1-4 / 5-10 (mV) |
+|---|---|---|---|---|---|---|
+| tt | xtrtol 7 | 137.7 | 15340 | 4065 | 339 | |
+| tt | xtrtol 14 | 112.8 | 12811 | 3199 | 339 | 0.002 / 0.014 |
+| tt | xtrtol 25 | 100.7 | 10911 | 2591 | 339 | 0.047 / 0.010 |
+| tt | xtrtol 50 | 78.0 | 8876 | 1986 | 339 | 0.116 / 0.025 |
+| tt | xtrtol 100 | 65.8 | 7659 | 1547 | 339 | 0.191 / 0.133 |
+| tt | reltol 2e-4 | 120.7 | 12631 | 3195 | 339 | 0.020 / 0.020 |
+| tt | trap | | 12001 | 2961 | 339 | 0.027 / 0.027 |
+| ss_cold | xtrtol 7 | | | | 342 | |
+| ss_cold | xtrtol 14 | 113.0 | 13385 | 3284 | 342 | 0.011 / 0.004 |
+| ss_cold | xtrtol 25 | 93.6 | 10981 | 2554 | 341 | decision 9 flips at S - R = 0.19 mV |
+| ss_cold | xtrtol 50 | 78.2 | 9756 | 2030 | 342 | 0.070 / 0.044 |
+| ss_cold | trap | | | | | stops at 641 ns, "timestep too small" |
+| ff_hot | xtrtol 7 | | | | 336 | |
+| ff_hot | xtrtol 25 | 94.6 | 10369 | 2451 | 336 | 0.037 / 0.030 |
+| ff_hot | xtrtol 50 | 78.8 | 8489 | 1881 | 336 | 0.124 / 0.043 |
+| ff_hot | trap | | 11055 | 2817 | 336 | 0.025 / 0.025 |
+
+CPU follows the Newton iterations. With xtrtol = 50 they fall by 37 to 45%, and S - R moves by at
+most 0.044 mV (0.04 LSB) at decisions 5 to 10, where a code's last bits are decided. At decisions
+1 to 4 it moves by up to 0.12 mV, about 0.06% of S - R there; that matters to a code only when
+S - R at that decision is near zero, where the change is near zero as well, and what S carries on
+is what the last decisions show. xtrtol = 25 keeps every change within 0.05 mV. Its flip at
+ss_cold is a decision whose S - R was 0.19 mV: S - R itself moved by 0.003 mV, so the
+comparator's threshold in the converter moved by that much or more. A decision that close
+follows any setting, as xtrtol 7 against trtol 1 showed above. Trap stops at ss_cold as in the
+first cut, now at the comparator, so it stays out.
+
+Kept: xtrtol = 50 in every whole-converter deck (convert, ramp at both rates, power, supply,
+one_conversion). The drivers bench keeps 7: with 50 its gaps moved by 2 ps, but the
+dump-to-share gap, read on the dump gate's slow fall, moved by 0.15 ns. The trim bench gained
+nothing from trtol = 25 (32.9 s against 34.1 s at tt) and moved its figures by 10 to 15 uV, nor
+from trap (38.6 s) or a 250 ps maximum step (38.0 s, the planted code one lower), so it stays.
+
+The convert bench with xtrtol = 50 (`signoff sim signoff/sar.toml convert`, 7.5, 7.3 and 7.3 CPU
+minutes at tt, ss_cold and ff_hot, three at a time) gives 2, 5 and 7 LSB against 2, 4 and 6 in the
+.ci/run on b483c98. The codes that moved sit on transitions: at ff_hot the converter's offset of
+about -6.5 LSB puts code 260.5 on the 255/256 carry and 15.5 on the 8/9 step, and they read 254
+and 8 against 256 and 9; at ss_cold 15.5 reads 20 against 19. convert_corners at ff_hot has 1 LSB
+of room left.
+
+**The sampler bench's step and operating point.** It ran 1280 ns at a 0.1 ns maximum step, 6.1 s
+of the 58 s that each linearity sample spends in block runs. Its injection figures scatter by
+about 0.02 fC whatever the step (low and high at tt in one mismatch sample: 0.159 and 1.293 fC at
+1 ns, 0.159 and 1.287 at 0.3 ns, 0.173 and 1.269 at 0.1 ns, 0.171 and 1.294 at 0.02 ns), so it now
+runs at 1 ns, in 1.3 s. Its operating point, where the AC run reads the hold capacitance, has S
+and R floating behind the open switch; at ss_cold every DC method failed there and the point came
+from ngspice's transient fallback, which signoff noted. rshunt = 1e12 mended the corner without
+mismatch but not a mismatch sample at ss_cold. S and R now see 10 MOhm to VDD/2 through a switch
+that opens 1 ns into the transient, and the model refuses a sampler run whose point fell back. The
+figures at tt, ss_cold and ff_hot (hold capacitance, injection low and high) moved from 1.021 pF,
+0.078 and 1.129 fC to 1.028 pF, 0.103 and 1.180 fC; from 1.122, 0.213 and 1.184 to 1.127, 0.229 and
+1.129; and from 0.921, 0.057 and 0.914 to 0.928, 0.058 and 0.896. The hold capacitance is now taken
+with S at VDD/2 instead of wherever its leakage left it.
+
+**A short bench for the top-level fault.** The share_swap fault reran the convert bench at tt, six
+conversions. It is now aimed at a row of its own, single_conversion: the one_conversion deck's code
+against 341 at tt, with convert_typical's 4 LSB. It reads 2 LSB, and 86 LSB with the fault planted
+(`signoff sim` on a patched copy). That is two conversions in a CI run instead of six.
+
 ### What remains
 
 One conversion still costs about 150 s against the 60 s aim, and the CI about 251 CPU-minutes
