@@ -607,6 +607,28 @@ only at the locked corners. The static trim set at 27 C takes a part's tie error
 so what reaches the DNL is the drift from 27 C, at most 0.58 LSB (ff_hot_wcs). Listed in
 signoff/pending; the mend is a replica whose MIM share matches the charged half's.
 
+**A MOS replica in place of the tie plate (attempt, not taken).** The replica's 86.5 fF MIM plate
+moves the tie by -18.4 LSB at every one of the seven corners (within 0.15 LSB), because it scales
+with the MIM that makes up most of both halves. What moves with the cap corner is the MOS charge
+that the plate stands in for: without the plate the tie reads +18.2 LSB at tt, and the same 20%
+of MIM moves it by 3.7 LSB at ss (3.9 with the plate). A PMOS gate on the replica node in its
+place (16 um / 0.4 um, source, drain and well at VDDA, `signoff sim` of the tie bench at the three
+locked corners and on benches/crossed.toml at the four crossings) cut that to 0.65 LSB, but the
+MOS corner then moved it more (ss against ff at 0 C and 1.08 V with bcs: 3.0 LSB against 1.7),
+and ff_hot read -1.12 LSB:
+
+| Replica | tt | ss_cold | ff_hot | ss_hot | ff_cold_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| MIM plate 86.5 fF (kept) | -0.19 | -0.76 | +0.03 | -1.00 | +1.47 | +3.13 | -3.41 |
+| no plate | +18.22 | +17.80 | +18.26 | +17.51 | +19.77 | +21.48 | +15.04 |
+| PMOS 16 um / 0.4 um, no plate | +0.93 | +2.51 | -1.12 | +2.48 | +0.19 | +3.16 | -1.16 |
+
+Mixing the two linearly from these runs, the best that keeps the locked corners within 0.8 LSB
+(62% of the plate with 40% of the PMOS) leaves 2.9 LSB at the crossings against 3.4, and the
+drift from 27 C at ff_hot at 0.55 LSB against 0.64. The gain is too small to take. Neither kind of
+capacitor follows both corners the way the charge it balances does; a replica of R's own devices
+in their tie states is the next thing to try, and it is not built.
+
 **The dump-to-share gap was 0.090 ns at ss_hot** against 0.1 ns, the only driver miss, on u2 and
 u6 (the track/hold pair gave 0.43 ns there). The share NOR of each unit tripped as its dump gate
 passed half supply. Fix: its two series PMOS went from 3 um to 1.5 um and its DUMP pull-down from
@@ -776,6 +798,12 @@ full-height line is 52.6 um long between VSS lines (about 17 fF), its riser 29 u
 switch tracks 48 um of Metal3, and 6.2 fF of it couples to S and the other shared units. Going to
 about 12 fF needs a different floorplan, in which no capacitor has a line over the whole array
 and the one-unit groups' switches sit right under their own capacitors, without a bus or riser.
+With the drawn block put into a copy of signoff/sar.toml (its layout key added, nothing else
+changed; `signoff sim ... one_conversion --corner tt`), one conversion of code 341.5 reads 352.
+S - R at the ten decisions is -189.7, +92.3, -18.8, +24.9, -0.2, -11.3, -6.4, -4.1, -3.3 and
+-3.1 mV, against -194.7, +63.2, -29.1, +11.6, -7.6, +1.8, -2.7, -0.3, +1.0 and +0.6 mV on the
+schematic: the drawn units outweigh their twins on R by their wiring. The tie bench does not
+hold the signal DAC and reads the same.
 
 **Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
 narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
