@@ -209,12 +209,13 @@ Review of the first cut
      - high
      - One conversion of sar10 from reset cost 256 s of CPU and the whole ``.ci/run`` about 450
        CPU-minutes.
-     - xtrtol = 7 in every whole-converter deck, fewer devices (comparator 111 to 67 MOS, DACs
+     - xtrtol = 50 in every whole-converter deck, fewer devices (comparator 111 to 67 MOS, DACs
        451 to 345, drivers 260 to 202), the ramp's conversions as parallel runs from reset, a
-       cheaper capacitance and tie run, offset and trim steps that stop at the decision.
+       cheaper capacitance, tie and sampler run, offset and trim steps that stop at the decision,
+       KLU, and the top-level fault on a one-conversion row.
      - ``make benchmark`` (one conversion at tt, CPU and MOS count) and the CPU total that
-       ``.ci/run`` prints, both in the README. The 60 s and 150 CPU-minute budgets are not met
-       yet.
+       ``.ci/run`` prints, both in the README: 64.8 s against 60 s, and 150.2 CPU-minutes on
+       503427a against 150. Neither budget is met yet.
    * - DR20
      - medium
      - Capacitor mismatch alone leaves little room under the DNL row; the first cut's model was

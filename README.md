@@ -28,9 +28,9 @@ The design is described in [doc/design.md](doc/design.md); the review of the pla
 
 ## Results
 
-Figures come from the `.ci/run` on commit 2de81ad in a clean clone with an empty HOME on 8
+Figures come from the `.ci/run` on commit 503427a in a clean clone with an empty HOME on 8
 cores: `signoff run` on signoff/sar.toml, signoff/sar_comparator.toml and
-signoff/sar_sigdac.toml. It ended SIGNOFF OPEN for sar.toml (20 of 26 spec items passed, every
+signoff/sar_sigdac.toml. It ended SIGNOFF OPEN for sar.toml (21 of 27 spec items passed, every
 failure on the pending list, both planted faults caught) and SIGNOFF PASS for the two drawn
 blocks. Every row ran at tt, ss_cold and ff_hot unless the row names fewer. The comparator is
 drawn and extracted in every bench. The signal DAC is drawn and signed off in its own
@@ -41,18 +41,18 @@ block runs at the same corner.
 | Row | Specification | Figure (worst corner first) | Source | Status |
 |---|---|---|---|---|
 | convert_typical | at most 4 LSB at tt | 2 LSB | extracted comparator, whole converter with logic | met |
-| convert_corners | at most 8 LSB | 6 LSB (ff_hot); 4 at ss_cold, 2 at tt | extracted comparator, whole converter | met |
-| ramp_model_agreement | within 1 LSB of the model | 8 LSB (ss_cold); 6 at ff_hot, 3 at tt | extracted comparator against the model | open |
-| rate_2msps (stretch) | within 1 LSB at 2 MS/s, tt | not measured: the bench passed its time-out | extracted comparator against the model | open |
-| power | at most 25 uW at tt | 17.6 uW | extracted comparator, whole converter | met |
+| convert_corners | at most 8 LSB | 7 LSB (ff_hot); 5 at ss_cold, 2 at tt | extracted comparator, whole converter | met |
+| ramp_model_agreement | within 1 LSB of the model | 8 LSB (ss_cold); 5 at ff_hot, 3 at tt | extracted comparator against the model | open |
+| rate_2msps (stretch) | within 1 LSB at 2 MS/s, tt | 3 LSB | extracted comparator against the model | open |
+| power | at most 25 uW at tt | 17.3 uW | extracted comparator, whole converter | met |
 | decision_time | at most 8 ns at 0.5 mV, 0 and 85 C | 6.72 ns (ss_cold, 85 C); 3.80 at tt, 2.44 at ff_hot | extracted comparator | met |
 | offset_sigma | at most 5 mV, 30 samples | 3.02 mV (ff_hot); 2.76 at tt, 2.65 at ss_cold | extracted comparator, mismatch | met |
 | noise | at most 0.4 LSB at 85 C, 1.08 V | 0.322 LSB (ff_hot); 0.297 at tt, 0.271 at ss_cold | model with the extracted comparator's .noise | met |
 | dnl | below 1 LSB, 20 draws | 2.04 LSB (ff_hot, 16 of 20 draws over); 1.17 at ss_cold (3 over), 1.01 at tt (2 over) | model | open |
 | missing_codes | none, 20 draws | 1 (in 3 draws at ff_hot, 2 at ss_cold, 1 at tt) | model | open |
 | inl | at most 1.5 LSB, 20 draws | 1.48 LSB (ff_hot); 1.02 at ss_cold, 0.86 at tt | model | met |
-| sndr | at least 55 dB | 58.4 dB (ff_hot); 59.2 at tt, 59.3 at ss_cold | model with the sampler's tracking harmonics | met |
-| sndr_stretch (stretch) | at least 57 dB | 58.4 dB (ff_hot) | model | met |
+| sndr | at least 55 dB | 58.3 dB (ff_hot); 59.2 at tt, 59.3 at ss_cold | model with the sampler's tracking harmonics | met |
+| sndr_stretch (stretch) | at least 57 dB | 58.3 dB (ff_hot) | model | met |
 | logic_bench | no failure | 0 failures | Icarus | met |
 | logic_reset | no unknown output | 0 | Icarus | met |
 | flow rows | slack and routing | not run | | open, flow not built |
@@ -62,10 +62,11 @@ Rows of the project's own, guarding the design review:
 | Row | Bound | Figure | Source | Status |
 |---|---|---|---|---|
 | reset_dvalid | DVALID low for the first conversion only | 0 errors | extracted comparator, whole converter | met |
+| single_conversion | one conversion from reset at the centre of code 341, within 4 LSB at tt | 2 LSB; the planted fault share_swap reads 86 | extracted comparator, whole converter | met |
 | driver_gap | smallest non-overlap gap at least 0.1 ns | 0.165 ns (ff_hot); 0.249 at tt, 0.423 at ss_cold | schematic | met |
 | sampling_edge_skew | switch openings at the sampling edge within 0.5 ns | 0.191 ns (ss_cold) | schematic | met |
 | tie_error | tie within 1 LSB of VDD/2 | -0.76 LSB (ss_cold); -0.19 at tt, +0.03 at ff_hot | extracted comparator on the schematic reference DAC | met |
-| sampler_tracking | at most 0.25 LSB after a full-scale step | 0.022 LSB (ff_hot) | schematic | met |
+| sampler_tracking | at most 0.25 LSB after a full-scale step | 0.018 LSB (ff_hot) | schematic | met |
 | trim_step | at most 0.3 mV | 0.254 mV (ff_hot) | extracted comparator | met |
 | trim_range | at least 20 mV each way | 26.3 mV (ss_cold) | extracted comparator | met |
 | trim_residual | at most 0.21 mV at 0 and 85 C after a 27 C trim | 0.163 mV (ff_hot); 0.132 at tt, 0.095 at ss_cold | extracted comparator | met |
@@ -85,7 +86,8 @@ the tie still misses where MIM and MOS corners cross.
 The ramp plot is drawn from that run's ramp bench at all three corners by `doc/plots.py` (`make
 plots`, needs matplotlib); the grey band is the row's 1 LSB. The transistors sit up to 8 LSB
 from the model, which still takes every node's capacitance from one AC run at VDD/2. At tt they
-sit a steady 3 LSB below it; at ss_cold the error runs from -8 LSB at the bottom to +6 at the top.
+sit a steady 3 LSB below it and at ff_hot 2 to 5 LSB below; at ss_cold the error runs from -8 LSB
+at the bottom to +8 at the top, where the model's gain is about 2% low.
 
 ![The drawn signal DAC](doc/plots/sar_sigdac_layout.png)
 
@@ -93,22 +95,25 @@ sit a steady 3 LSB below it; at ss_cold the error runs from -8 LSB at the bottom
 
 ## Simulation time
 
-`make benchmark` converts once from reset at tt: 148.7 s of CPU with the extracted comparator, measured before the bootstrapped sampler
-(643 PSP instances, 622 in the schematics), against a budget of 60 s, so it is not met. The first
-cut took 256 s for 830 MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s
-against 297 s on one conversion), fewer devices in the comparator (111 to 67), the DACs (451 to
-345) and the drivers (260 to 202), cheaper block runs, and KLU (153.7 s to 148.7 s). PSP
-evaluation is now 88% of a conversion, and no integration setting we tried saves time without
-moving S - R at the decisions by more than 0.01 mV.
+`make benchmark` converts once from reset at tt: 64.8 s of CPU with the extracted comparator
+(643 PSP instances, 629 in the schematics), against a budget of 60 s, so it is not met. The
+machine's speed moves such figures: the same conversion deck took 97 s of analysis beside two
+other runs and 127 s alone, an hour apart. The first cut took 256 s for
+830 MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s against 297 s on
+one conversion), fewer devices in the comparator (111 to 67), the DACs (451 to 345) and the
+drivers (260 to 202), cheaper block runs, KLU, and now xtrtol = 50 (8876 Newton iterations
+against 15340 at tt, S - R at the last six decisions within 0.044 mV of xtrtol = 7 at every
+corner). The drivers bench keeps xtrtol = 7, because its gaps are read on slow edges.
 
-The `.ci/run` on 2de81ad took 248.0 CPU-minutes (user plus system, as it prints) and 46.0
-minutes of wall time on 8 cores, against a budget of 150 CPU-minutes (the estimate before the
-latest cuts was 401), so it does not fit a 2-core machine yet. KLU, which the extracted comparator's wiring
-made worthwhile, cut the offset, trim and decision benches to about a third and each model build
-from 158 s to 66 s of CPU. The whole-converter runs (convert with its planted fault, the ramps,
-supply and power) take 141 of the estimated 251 minutes and the 60 linearity samples 62. The audit,
-the cuts and the settings tried are in the design notes (Simulation cost). `make ramp` takes
-about 10 minutes of wall time at tt, two conversions at a time.
+The `.ci/run` on 503427a took 150.2 CPU-minutes (user plus system, as it prints) and 22.6
+minutes of wall time on 8 cores, against a budget of at most 150 CPU-minutes: 0.2 minutes over.
+Its largest parts: the 60 linearity samples 54.7 minutes, the ramp at three corners 28.9, the
+convert bench 24.9, the ramp at 2 MS/s 9.3, the 90 offset samples 8.8 and power 5.4 (the sum of
+each single-thread run's wall time, and the CPU that the ramp benches print, since they run two
+ngspice processes at a time). The `.ci/run` on b483c98 had taken 237.1 CPU-minutes and 44.0
+minutes of wall time. The audit, the cuts and the settings tried are in the design notes
+(Simulation cost). `make ramp` takes about 6 minutes of wall time at tt, two conversions at a
+time.
 
 ## Use
 

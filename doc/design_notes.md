@@ -117,12 +117,13 @@ gives the same code as the next. The model's `sndr` bench gives 59.2 dB at tt an
 ff_hot. At ss_cold it ran past its 5 minutes before it reached the sampler, so the sndr row stays
 open there.
 
-**The sampler bench starts from a transient op at one corner (open).** The `.ci/run` on
-2de81ad notes that an operating point of the `sampler` bench converged only by ngspice's
-transient fallback. Its injection figures are read 100 ns and more after the run starts from
-that point, and sampler_tracking is met at every corner, but the bench's AC run for the hold
-capacitance sits on that point. The bench should hold its floating nodes as the leakage bench
-now does.
+**The sampler bench started from a transient op at one corner (fixed).** The `.ci/run` on
+2de81ad noted that an operating point of the `sampler` bench converged only by ngspice's
+transient fallback, at ss_cold. Its injection figures are read 100 ns and more after the run
+starts from that point, but the bench's AC run for the hold capacitance sat on it. Fix: S and R
+see 10 MOhm to VDD/2 through a switch that opens 1 ns into the transient, and the model refuses
+a sampler run whose point fell back (Simulation cost, The sampler bench's step and operating
+point). The `.ci/run` on 503427a has no such note.
 
 ## Reference DAC
 
@@ -1015,20 +1016,46 @@ against 341 at tt, with convert_typical's 4 LSB. It reads 2 LSB, and 86 LSB with
 
 ### What remains
 
-One conversion still costs about 150 s against the 60 s aim, and the CI about 251 CPU-minutes
-against 150. The whole-converter runs alone (convert, ramp, ramp_fast, supply, power) take 141 of
-them, so the budget cannot be met without a cheaper conversion. PSP evaluation is 88% of a
-conversion and grows with the instance count. The DACs hold 345 of the 643 instances and the
-comparator 88, and neither may change here. The drivers hold 202, but nearly all are one gate per
-switch line or per unit. The stages that could be shared (the comparator clock's two inverters,
-the dump pulse's buffer) are about 8 instances, 1.4 s a conversion, and each would move an edge
-that the converter's timing leans on, so they were left. At about 0.18 s a conversion per
-instance, 100 instances fewer in the DACs would save about 18 s a conversion, and with 63
-conversions in a CI run about 18 CPU-minutes.
+The `.ci/run` on 503427a, with xtrtol = 50 in the whole-converter decks, the sampler bench at a
+1 ns step and the fault on single_conversion, took 150.2 CPU-minutes and 22.6 minutes of wall
+time on 8 cores (237.1 and 44.0 on b483c98), 0.2 minutes over the budget of 150. Its parts,
+as the sum of each single-thread run's wall time, or the CPU that the ramp benches print since
+they run two conversions at a time:
 
-The model benches' capacitance run does not depend on the MOS mismatch draw (the capacitor draw
-is taken in the model), so it could run once a corner instead of once a sample, which would save
-about 7 CPU-minutes.
-That needs a result kept between sample runs, which no bench does so far. The tie, sampler,
-injection and leakage runs do depend on the draw (the tie and the S and R leakage spread with
-it), and the trim run is the sample's offset, so they stay in every sample.
+| Bench | Runs | Minutes |
+|---|---|---|
+| linearity | 60 samples | 54.7 |
+| ramp | 3 corners | 28.9 |
+| convert | 3 corners | 24.9 |
+| ramp_fast | tt | 9.3 |
+| offset | 90 samples | 8.8 |
+| power | tt | 5.4 |
+| supply | ff_hot | 4.4 |
+| drivers | 3 corners | 4.1 |
+| sndr | 3 corners | 3.4 |
+| decision | 3 corners, 0 and 85 C | 2.4 |
+| trim | 3 corners | 1.5 |
+| one_conversion | tt | 1.2 |
+| noise, injection, tie, sampler, logic | | 1.5 |
+
+The two faults, the comparator's and the signal DAC's configurations, the build and pytest make
+up the rest. `make benchmark` gives 64.8 s for one conversion against the 60 s aim.
+
+A linearity sample spends about 52 s in its block runs: trim 25 s (50 bisection steps of about
+0.5 s, one comparator evaluation each), injection 7 to 10, capacitance 7.4, tie 6.6, leakage 2.7
+and sampler 1.3. Fewer trim steps in the model were tried (42 instead of 50: the offset at code
+128 to 62 uV, the step to 41 uV, the residuals to 16 uV), 4 s a sample. They moved a sample's
+residual by 4 uV and its DNL by 0.004 LSB, but the step feeds the rounding of the trim code, and
+a part whose planted offset sits within about 10 uV of a half step would take the other code and
+move its residual by a whole step; with inl at ff_hot 0.023 LSB inside its bar, that was not
+taken. The capacitance run does not depend on the MOS mismatch draw (the capacitor draw is taken
+in the model), so it could run once a corner instead of once a sample, about 7 CPU-minutes, but
+that needs a result kept between sample runs, which no bench does. The tie, sampler, injection
+and leakage runs do depend on the draw, and the trim run is the sample's offset.
+
+A conversion at tt now takes about 1600 accepted time points: about 45 in an idle cycle and 100
+to 145 in a decision cycle, at the clock edges, the decision, the end of the dump pulse and the
+share. Most of its CPU is PSP evaluation, which grows with the instance count: the DACs
+hold 345 of the 643 instances, about 80 of them in the slope trim and its twin on R, and the
+drivers 202. Fewer devices in the signal DAC means drawing it again, which its wiring (about 38 fF
+a unit capacitor, Layout) calls for as well.
