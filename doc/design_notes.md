@@ -995,6 +995,11 @@ about -6.5 LSB puts code 260.5 on the 255/256 carry and 15.5 on the 8/9 step, an
 and 8 against 256 and 9; at ss_cold 15.5 reads 20 against 19. convert_corners at ff_hot has 1 LSB
 of room left.
 
+**The ramp at 2 MS/s gets its time-out back.** In the `.ci/run` on b483c98 the ramp_fast bench
+ran past its 10 minutes and gave no figure for rate_2msps. Its time-out is 20 minutes again, as
+the 1 MS/s ramp's. With xtrtol = 50 it took 7.1 minutes of wall time on 503427a and gave 3 LSB
+against the model at tt (the stretch row asks for 1).
+
 **The sampler bench's step and operating point.** It ran 1280 ns at a 0.1 ns maximum step, 6.1 s
 of the 58 s that each linearity sample spends in block runs. Its injection figures scatter by
 about 0.02 fC whatever the step (low and high at tt in one mismatch sample: 0.159 and 1.293 fC at
