@@ -626,9 +626,21 @@ and ff_hot read -1.12 LSB:
 
 Mixing the two linearly from these runs, the best that keeps the locked corners within 0.8 LSB
 (62% of the plate with 40% of the PMOS) leaves 2.9 LSB at the crossings against 3.4, and the
-drift from 27 C at ff_hot at 0.55 LSB against 0.64. The gain is too small to take. Neither kind of
-capacitor follows both corners the way the charge it balances does; a replica of R's own devices
-in their tie states is the next thing to try, and it is not built.
+drift from 27 C at ff_hot at 0.55 LSB against 0.64. The gain is too small to take.
+
+**A copy of the comparator's INN device on the replica (second attempt, not taken).** In the tie
+the comparator is in reset: its tail is off, and INN's device goes from the edge of conduction,
+with R at VDD and the tail near VDD less a threshold, to off. A copy of that device (16 um /
+0.4 um, eight fingers, gate on the replica node, drain at VDDA, source on a node of its own) goes
+the other way as the replica rises, so its charge should follow the MOS corner as INN's does. In
+place of the plate it takes up only 4.1 LSB of the 18.2 (3.7 to 4.6 over the seven corners, tie
+bench with no plate: +14.11, +14.01, +13.78, +13.71, +15.19, +16.93 and +11.30 LSB at the corners
+in the order of the table above). Fitted linearly with the plate and the PMOS, no mix holds the
+crossings within 2.5 LSB while the locked corners stay within 0.6. Most of the spread comes from
+the halves themselves: with or without the plate, the cap corner moves the tie by about 3.8 LSB at
+ss, which calls for about 44 fF more MIM or estimated wire load on the charged half or less on the
+discharged half, with MOS charge to make up for it. Neither the plate nor a copy of one device
+does that; a charge audit of each element of both halves across the corners is the next step.
 
 **The dump-to-share gap was 0.090 ns at ss_hot** against 0.1 ns, the only driver miss, on u2 and
 u6 (the track/hold pair gave 0.43 ns there). The share NOR of each unit tripped as its dump gate
