@@ -640,7 +640,31 @@ crossings within 2.5 LSB while the locked corners stay within 0.6. Most of the s
 the halves themselves: with or without the plate, the cap corner moves the tie by about 3.8 LSB at
 ss, which calls for about 44 fF more MIM or estimated wire load on the charged half or less on the
 discharged half, with MOS charge to make up for it. Neither the plate nor a copy of one device
-does that; a charge audit of each element of both halves across the corners is the next step.
+does that.
+
+**Charge audit of the tie.** Each element was taken out of the tie bench in turn (`signoff sim`,
+tie bench, the seven corners); the change of the tie in LSB says how much of it the element holds
+and whether that part follows the cap corner. Negative entries are on the charged half (R, C_R0
+and the partner), positive ones on the discharged half (the replica):
+
+| Element taken out | tt | ss_cold | ff_hot | ss_hot | ff_cold_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| comparator on R | -11.06 | -10.36 | -11.87 | -10.35 | -11.98 | -11.78 | -10.44 |
+| partner's junction fingers | -10.66 | -10.01 | -11.58 | -10.15 | -11.51 | -11.95 | -9.66 |
+| partner's estimated wire (49.9 fF) | -10.56 | -10.55 | -10.61 | -10.59 | -10.41 | -10.26 | -10.89 |
+| sampler (bench, both sides) | -4.74 | -4.41 | -5.08 | -4.43 | -5.07 | -4.96 | -4.52 |
+| replica's sampler copy | +4.76 | +4.43 | +5.16 | +4.43 | +5.14 | +5.04 | +4.52 |
+| replica's kick capacitor copy | +2.71 | +2.72 | +2.69 | +2.71 | +2.70 | +2.70 | +2.71 |
+| replica's plate (86.5 fF) | +18.41 | +18.56 | +18.23 | +18.51 | +18.30 | +18.35 | +18.45 |
+
+The MIM and estimated wire loads hold the same share at every corner. The comparator and the
+junctions hold a share that grows as the MIM shrinks (about 12 LSB at bcs, 10.4 at wcs) and
+hardly follows the MOS corner. The sampler and its copy balance at every corner. So the plate
+stands in for about 11 LSB of the comparator's charge, which follows the cap corner the other way.
+A junction in its place (a twin's junction fingers on the replica, 180 of them, and the plate cut
+to 34.8 fF) halved the cap corner's move at ss (0.15 against 1.89 LSB), but its leakage at 85 C
+put ff_hot at -1.95 LSB (-0.23 at 27 C), outside the row. What holds the comparator's share at
+every corner without leaking at 85 C is not found.
 
 **The dump-to-share gap was 0.090 ns at ss_hot** against 0.1 ns, the only driver miss, on u2 and
 u6 (the track/hold pair gave 0.43 ns there). The share NOR of each unit tripped as its dump gate
