@@ -659,8 +659,9 @@ and the partner), positive ones on the discharged half (the replica):
 
 The MIM and estimated wire loads hold the same share at every corner. The comparator and the
 junctions hold a share that grows as the MIM shrinks (about 12 LSB at bcs, 10.4 at wcs) and
-hardly follows the MOS corner. The sampler and its copy balance at every corner. So the plate
-stands in for about 11 LSB of the comparator's charge, which follows the cap corner the other way.
+hardly follows the MOS corner. The sampler and its copy balance at every corner. So the plate,
+whose share stays at 18.4 LSB, stands in for the comparator's 11 LSB among others, and the
+comparator's share grows as the MIM shrinks while the plate's does not.
 A junction in its place (a twin's junction fingers on the replica, 180 of them, and the plate cut
 to 34.8 fF) halved the cap corner's move at ss (0.15 against 1.89 LSB), but its leakage at 85 C
 put ff_hot at -1.95 LSB (-0.23 at 27 C), outside the row. What holds the comparator's share at
