@@ -1,5 +1,7 @@
-# Layout of sar_sigdac: unit capacitors in a common-centroid array inside a ring of dummies, the unit
-# switches right under it, then the slope trim, the switch gates and the odd plates at the bottom
+# Layout of sar_sigdac: unit capacitors in a common-centroid array inside a ring of dummies, the
+# multi-unit groups' switches under it and the one-unit groups' switches over it
+import re
+
 import gdstk
 
 from drawing import (METAL3, METAL4, METAL5, MIM, NWELL, TOPMETAL1, TOPVIA1, VIA3, VIA4, Sheet, extent,
@@ -15,22 +17,20 @@ TRACK_GAP = 0.6
 ROW_WIDTH = 100.0
 TAP_SPACING = 12.0
 GAP_X, GAP_Y = 2.0, 4.0
-ARRAY_ROWS = 4
-# each row's landing and Metal4 line sit at their own offset from the middle of the column, with
-# VSS lines between and beside them
-LINE_OFFSETS = [-1.5, -0.5, 0.5, 1.5]
-SHIELD_OFFSETS = [-2.0, -1.0, 0.0, 1.0, 2.0]
+ARRAY_ROWS = 5
+LINE_SPREAD = 1.2
 UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
-SWITCH_ROWS = [["u2", "u3"], ["u4", "c4", "c3", "c2", "c1", "c0", "u6", "u5"]]
+SINGLES = ["c4", "c3", "c2", "c1", "c0", "u6"]
+SWITCH_ROWS = {"bottom": [["u2", "u3"], ["u4", "u5"]], "top": [SINGLES]}
+# buses under the array, from the lowest up; a line only crosses the buses above its own
+BUSES = ["u2", "u3", "u4", "u5", "S"]
+CROSSING = ["VDDA", "CLR", "PRE_B"]
 
-# Each unit's lines run on over the top of the array by this much (um), about 0.33 fF a um, set from
-# the extracted nodes with layout/sigdac_balance.py. What is made equal per unit capacitor is the
-# wiring to nodes that hold still while the unit shares, less the schematic's pads of absent switch
-# terminals and of the unscaled precharge device (34.6 fF). Couplings to S and to the other shared
-# units carry no charge into S, so they are left out. c0 needs no extension, its riser being the
-# longest. c4 is never shared and matches c3's whole node instead, for the last halving.
-EXTEND = {"u2": 34.06, "u3": 32.6, "u4": 26.46, "u5": 13.09, "u6": 6.16, "c1": 15.88, "c2": 20.07, "c3": 22.51, "c4": 27.69}
-EXTEND_ROOM = 40.0
+# Length (um) of each group's lines that runs between VSS lines, which evens out the wiring per unit
+# capacitor, set from the extracted nodes with layout/sigdac_balance.py. u2 and u3 need more than
+# the array's height, so each of their columns has a second line.
+DOUBLE = {"u2", "u3"}
+PAD = {'u2': 26.84, 'u3': 24.66, 'u4': 21.69, 'u5': 9.85, 'u6': 10.61, 'c0': 6.14, 'c1': 1.15, 'c2': 1.63, 'c3': 0.83, 'c4': 20.58}
 
 sheet = Sheet("sar_sigdac", DEVICES)
 top, cells, stubs = sheet.top, sheet.cells, sheet.stubs
@@ -45,11 +45,16 @@ units = [device for device in caps if device[3] == unit_side]
 plates = [device for device in caps if device[3] != unit_side]
 
 
-# unit array: groups in whole columns mirrored about the middle one, so each is centred in x and
-# spans the full height, with columns of Cs between the groups, whose top plates would couple across;
-# the one-unit groups and u5 share the three middle columns
-MIDDLE = {-1: ["c4", "c3", "c2", "u5"], 0: ["c1", "c0", "S", None], 1: ["u6", None, None, "u5"]}
-OUTWARDS = [("u4", "S"), "S", "u3", "S", "u2", "u2", "S"]
+# Unit array, rows from the bottom. The groups of two or more units fill mirrored columns of the
+# lower four rows, or mirrored places in them, with Cs or dummies between them. The one-unit groups
+# take every other place of the top row, next to their switches over the array, with dummies or Cs
+# beside and under them, and every other unit's line runs down to its bus.
+MIDDLE = {-3: ["S", "S", "S", "S"], -2: ["S", "u4", "u4", "S"], -1: [None] * 4, 0: ["u5", None, None, "u5"],
+          1: [None] * 4, 2: ["S", "u4", "u4", "S"], 3: ["S", "S", "S", "S"]}
+OUTWARDS = ["u3", "S", "u2", "u2", "S"]
+TOP_ROW = {-8: "S", -5: "c4", -3: "c3", -1: "c2", 1: "c1", 3: "c0", 5: "u6"}
+# S reaches the switches over the array on this column's line
+S_UP = -8
 
 net_of = {}
 for column, nets in MIDDLE.items():
@@ -57,11 +62,10 @@ for column, nets in MIDDLE.items():
         net_of[(row, column)] = net
 for k, fill in enumerate(OUTWARDS):
     for side in (-1, 1):
-        for row in range(ARRAY_ROWS):
-            if isinstance(fill, tuple):
-                net_of[(row, side * (k + 2))] = fill[0] if 0 < row < ARRAY_ROWS - 1 else fill[1]
-            else:
-                net_of[(row, side * (k + 2))] = fill
+        for row in range(ARRAY_ROWS - 1):
+            net_of[(row, side * (k + 4))] = fill
+for column in range(-8, 9):
+    net_of[(ARRAY_ROWS - 1, column)] = TOP_ROW.get(column)
 counts = {}
 for device in units:
     counts[device[1][0]] = counts.get(device[1][0], 0) + 1
@@ -70,11 +74,35 @@ for net in net_of.values():
     if net:
         placed[net] = placed.get(net, 0) + 1
 assert placed == counts, (placed, counts)
-HALF = len(OUTWARDS) + 1
+HALF = len(OUTWARDS) + 3
 RING = HALF + 1
 
+PX, PY = unit_side + GAP_X, unit_side + GAP_Y
+X0 = snap(-(2 * RING + 1) * PX / 2 + GAP_X / 2)
 
-# device rows: unit switches nearest the array, the one-unit groups in the middle under their caps
+
+def column_middle(column):
+    return X0 + (column + RING) * PX + unit_side / 2
+
+
+# one line for each net in a column, the units going up on the middle of it
+line_x = {}
+for column in range(-HALF, HALF + 1):
+    nets = [net_of[(row, column)] for row in range(ARRAY_ROWS)]
+    down = list(dict.fromkeys(net for net in nets if net and net not in SINGLES))
+    offsets = [0.0] if len(down) == 1 else [-LINE_SPREAD, LINE_SPREAD]
+    if column > 0:
+        offsets = offsets[::-1]
+    for net, offset in zip(down, offsets):
+        line_x[(column, net)] = snap(column_middle(column) + offset)
+    for net in nets:
+        if net in SINGLES:
+            line_x[(column, net)] = snap(column_middle(column))
+single_x = {net: x for (column, net), x in line_x.items() if net in SINGLES}
+s_up_x = line_x[(S_UP, "S")]
+
+
+# device rows: the one-unit groups and their gate drivers over the array, everything else under it
 
 def unit_of(name):
     prefix, _, rest = name.partition("_")
@@ -91,6 +119,16 @@ def group_of(name):
     if "slope" in name or name.startswith(("SELB", "JNOR", "JOIN", "TIE_S", "PRE_S")):
         return "trim"
     return "gate"
+
+
+def region_of(name):
+    unit = unit_of(name)
+    if unit:
+        return "top" if unit in SINGLES else "bottom"
+    driver = re.match(r"(SHB|DMN|DMG|DMC|CG)(\d+)", name)
+    if driver:
+        return "top" if int(driver.group(2)) >= 6 else "bottom"
+    return "top" if name.startswith("HVB") else "bottom"
 
 
 def items_of(device):
@@ -125,14 +163,17 @@ def width_of(items):
     return sum(sheet.item_width(entry) + 1.0 for entry in items)
 
 
-def rows_of(group, kind):
-    chosen = [device for device in mos if group_of(device[0]) == group and device[2].endswith(kind)]
+def rows_of(region, group, kind):
+    chosen = [device for device in mos if group_of(device[0]) == group and device[2].endswith(kind)
+              and region_of(device[0]) == region]
     tap = ("ptap", "VSS") if kind == "nmos" else ("ntap", "VDDA")
+    if not chosen:
+        return []
     if group != "unit":
         return tapped([entry for device in chosen for entry in items_of(device)], tap)
     # each unit's NMOS and PMOS take the same stretch of their two rows, so its track stays short
     rows = []
-    for members in SWITCH_ROWS:
+    for members in SWITCH_ROWS[region]:
         row = []
         for unit in members:
             own, other = [[entry for device in mos if unit_of(device[0]) == unit and device[2].endswith(side)
@@ -140,96 +181,139 @@ def rows_of(group, kind):
                           for side in (kind, "pmos" if kind == "nmos" else "nmos")]
             own = tapped(own, tap, 1e9)[0][:-1]
             other = tapped(other, ("ntap", "VDDA") if kind == "nmos" else ("ptap", "VSS"), 1e9)[0][:-1]
-            row += own + [("space", max(0.0, width_of(other) - width_of(own)) - 1.0)]
-        rows.append(row + [tap])
-    return rows
+            row.append((own, max(width_of(own), width_of(other))))
+        rows.append(row)
+    if region == "top":
+        return [over_lines(row, tap) for row in rows]
+    return [[entry for own, stretch in row for entry in own + [("space", stretch - width_of(own) - 1.0)]] + [tap]
+            for row in rows]
+
+
+def over_lines(row, tap):
+    """One-unit groups' stretches, each as near the middle of its line as its neighbours allow, in a
+    row padded to stay centred on the axis"""
+    starts = []
+    for (own, stretch), unit in zip(row, SINGLES):
+        wanted = single_x[unit] - stretch / 2
+        starts.append(max(wanted, starts[-1] + row[len(starts) - 1][1]) if starts else wanted)
+    shift = sum(single_x[unit] - start - stretch / 2 for (own, stretch), unit, start in zip(row, SINGLES, starts))
+    starts = [snap(start + max(0.0, shift / len(starts))) for start in starts]
+    end = starts[-1] + row[-1][1] + sheet.item_width(tap)
+    edge = snap(max(-starts[0], end) + 2.0)
+    items = [("space", starts[0] + edge - 1.0)]
+    for k, (own, stretch) in enumerate(row):
+        following = starts[k + 1] if k + 1 < len(row) else starts[k] + stretch
+        items += own + [("space", following - starts[k] - width_of(own) - 1.0)]
+    return items + [tap, ("space", edge - end - 1.0)]
+
+
+def marks():
+    return len(top.polygons), len(top.references), len(stubs)
 
 
 # Rows are drawn at height 0 and lifted once their channels are packed. Each entry holds the
-# row's first polygon, reference and stub, its channels and its extent.
-rows = []
-order = [(f"{group}_{kind[0]}{k}", kind, items) for group in ("gate", "trim") for kind in ("nmos", "pmos")
-         for k, items in enumerate(rows_of(group, kind))]
-# a unit's NMOS row and PMOS row are neighbours
-unit_rows = {kind: rows_of("unit", kind) for kind in ("nmos", "pmos")}
-order += [(f"unit_{kind[0]}{k}", kind, unit_rows[kind][k]) for k in range(len(SWITCH_ROWS))
-          for kind in ("nmos", "pmos")]
-for name, kind, items in order:
-    marks = len(top.polygons), len(top.references), len(stubs)
-    below, above, top_y, width = sheet.device_row(name, items, 0.0, kind == "pmos")
-    if kind == "pmos":
-        # one well over the devices' and the taps' own, to avoid notches between them
-        wells = [extent(cells[entry[0]], NWELL) for entry in items if entry[0] != "space"]
-        rect(NWELL, snap(-width / 2) - 0.5, min(w[1] for w in wells), snap(-width / 2) + width + 0.5,
-             max(w[3] for w in wells))
-    rows.append((marks, below, above, top_y, kind == "pmos"))
-
-# risers: one Metal4 drop for each floating net from its bus under the array to its switches, over
-# their middle, clear of the array's lines and of each other
-PX, PY = unit_side + GAP_X, unit_side + GAP_Y
-X0 = snap(-(2 * RING + 1) * PX / 2 + GAP_X / 2)
+# row's first and last polygon, reference and stub, its channels and its extent.
+def draw_rows(region, order):
+    drawn = []
+    for name, kind, items in order:
+        start = marks()
+        below, above, top_y, width = sheet.device_row(name, items, 0.0, kind == "pmos")
+        below.region = above.region = region
+        if kind == "pmos":
+            # one well over the devices' and the taps' own, to avoid notches between them
+            wells = [extent(cells[entry[0]], NWELL) for entry in items if entry[0] != "space"]
+            rect(NWELL, snap(-width / 2) - 0.5, min(w[1] for w in wells), snap(-width / 2) + width + 0.5,
+                 max(w[3] for w in wells))
+        drawn.append((start, marks(), below, above, top_y, kind == "pmos"))
+    return drawn
 
 
-def column_middle(column):
-    return X0 + (column + RING) * PX + unit_side / 2
+def unit_order(region):
+    found = {kind: rows_of(region, "unit", kind) for kind in ("nmos", "pmos")}
+    # a unit's NMOS row and PMOS row are neighbours
+    return [(f"{region}_unit_{kind[0]}{k}", kind, found[kind][k]) for k in range(len(SWITCH_ROWS[region]))
+            for kind in ("nmos", "pmos")]
 
 
-line_x = {(row, column): snap(column_middle(column) + LINE_OFFSETS[row])
-          for row in range(ARRAY_ROWS) for column in range(-HALF, HALF + 1)}
-shield_x = [snap(column_middle(column) + offset)
-            for column in range(-HALF, HALF + 1) for offset in SHIELD_OFFSETS]
+def gate_order(region, groups):
+    return [(f"{region}_{group}_{kind[0]}{k}", kind, items) for group in groups for kind in ("nmos", "pmos")
+            for k, items in enumerate(rows_of(region, group, kind))]
+
+
+bottom_rows = draw_rows("bottom", gate_order("bottom", ("gate", "trim")) + unit_order("bottom"))
+top_rows = draw_rows("top", unit_order("top") + gate_order("top", ("gate",)))
+
+
+# the odd plates: Cs trim, slope trim and dump-gate loads under everything, the one-unit groups'
+# dump-gate loads over everything, tabs and stubs below them
+def draw_plates(region, chosen, avoid):
+    channel = sheet.new_channel(f"{region}_plates")
+    channel.region = region
+    start, vias = marks(), len(sheet.cap_vias)
+    widths = [extent(cells[cell_name(*device[2:])], MIM)[2] for device in chosen]
+
+    def plate_vias(x):
+        found = []
+        for w in widths:
+            found += [x - 1.3, x + w / 2]
+            x += w + 4.0
+        return found
+
+    begin = snap(-sum(w + 4.0 for w in widths) / 2 + 2.0)
+    x = next(begin + 0.25 * k for k in range(40)
+             if all(abs(via - other) > 0.7 for via in plate_vias(begin + 0.25 * k) for other in avoid))
+    for device in chosen:
+        plate, bottom = device[1]
+        x += sheet.capacitor(x, 0.0, cell_name(*device[2:]), plate, bottom, False, channel) + 4.0
+    height = max(extent(cells[cell_name(*device[2:])], MIM)[3] for device in chosen)
+    return start, marks(), channel, height, sheet.cap_vias[vias:]
+
+
+# risers: one Metal4 drop for each bus from under the array to its switches, over their middle,
+# clear of the array's lines and of each other
 riser_x = {}
-for net in ["S"] + [unit for members in SWITCH_ROWS for unit in members]:
-    xs = [x for n, x, yv, channel in stubs if n == net and channel.name.startswith("unit")]
+for net in BUSES:
+    xs = [x for n, x, yv, channel in stubs if n == net and channel.name.startswith("bottom_unit")]
     middle = sum(xs) / len(xs)
     free = [snap(middle + k * 0.1) for k in range(-200, 201)]
-    riser_x[net] = min((x for x in free if all(abs(x - line) > 0.6 for line in [*line_x.values(), *shield_x])
+    riser_x[net] = min((x for x in free if all(abs(x - line) > 0.6 for line in line_x.values())
                         and all(abs(x - other) > 2.5 for other in riser_x.values())),
                        key=lambda x: abs(x - middle))
 
-# the odd plates at the bottom: Cs trim, slope trim and dump-gate loads, tabs and stubs below them
-plate_channel = sheet.new_channel("plates")
-plate_marks = len(top.polygons), len(top.references), len(stubs)
-widths = [extent(cells[cell_name(*device[2:])], MIM)[2] for device in plates]
-
-
-def plate_vias(x):
-    found = []
-    for w in widths:
-        found += [x - 1.3, x + w / 2]
-        x += w + 4.0
-    return found
-
-
 # S's riser passes the plates on its way to the Cs trim, so their vias keep clear of it
-start = snap(-sum(w + 4.0 for w in widths) / 2 + 2.0)
-x = next(start + 0.25 * k for k in range(40)
-         if all(abs(via - riser_x["S"]) > 0.7 for via in plate_vias(start + 0.25 * k)))
-for device in plates:
-    plate, bottom = device[1]
-    x += sheet.capacitor(x, 0.0, cell_name(*device[2:]), plate, bottom, False, plate_channel) + 4.0
-plates_height = max(extent(cells[cell_name(*device[2:])], MIM)[3] for device in plates)
+bottom_plates = draw_plates("bottom", [device for device in plates if region_of(device[0]) == "bottom"],
+                            [riser_x["S"]])
+top_plates = draw_plates("top", [device for device in plates if region_of(device[0]) == "top"], [])
 
-# columns: VSS left of everything, the floating nets on their risers, the others near their stubs
-nets_channels = {}
+# columns: VSS and the nets on both sides of the array left of everything, the unit nets on their
+# risers or lines, the others near their stubs
+region_nets = {"bottom": {}, "top": {}}
 for channel in sheet.channels:
     for net in channel.nets:
-        nets_channels.setdefault(net, set()).add(channel.name)
-joined = [net for net, used in nets_channels.items() if len(used) > 1]
+        region_nets[channel.region].setdefault(net, set()).add(channel.name)
+both = set(region_nets["bottom"]) & set(region_nets["top"])
+assert both <= {"S", "VSS", *CROSSING}, both
 left = min([X0 - 0.6] + [x for _, x, _, _ in stubs]) - 2.0
-column_x = dict(riser_x, VSS=snap(left))
+shared_x = {"VSS": snap(left)}
+for k, net in enumerate(CROSSING):
+    shared_x[net] = snap(left - 1.0 - k * COLUMN_PITCH * 2)
+column_x = {"bottom": dict(riser_x, **shared_x), "top": dict(single_x, S=s_up_x, **shared_x)}
 stub_x = {}
 for net, x, yv, channel in stubs:
-    stub_x.setdefault(net, []).append(x)
+    stub_x.setdefault((channel.region, net), []).append(x)
 # A gate column beside a riser kicked its unit whenever that gate switched (2.2 fF between
-# dump_comp4 and c4), so the columns keep 2 um from the risers.
-slots = [snap(left + 1.0 + k * COLUMN_PITCH) for k in range(int(-2 * left / COLUMN_PITCH))]
-slots = [slot for slot in slots if all(abs(slot - x) > 0.6 for x in sheet.cap_vias)
-         and all(abs(slot - x) > 2.0 for x in riser_x.values())]
-for net in sorted((net for net in joined if net not in column_x), key=lambda net: (-len(stub_x[net]), net)):
-    mean = sum(stub_x[net]) / len(stub_x[net])
-    column_x[net] = min(slots, key=lambda slot: abs(slot - mean))
-    slots.remove(column_x[net])
+# dump_comp4 and c4), so the columns keep 2 um from the unit nets' own columns.
+for region, plate_set in (("bottom", bottom_plates), ("top", top_plates)):
+    own = column_x[region]
+    slots = [snap(left + 1.0 + k * COLUMN_PITCH) for k in range(int(-2 * left / COLUMN_PITCH))]
+    slots = [slot for slot in slots if all(abs(slot - x) > 0.6 for x in plate_set[4])
+             and all(abs(slot - x) > 2.0 for net, x in own.items() if net in UNITS or net == "S")]
+    joined = [net for net, used in region_nets[region].items()
+              if net not in own and (len(used) > 1 or net in CROSSING)]
+    for net in sorted(joined, key=lambda net: (-len(stub_x[(region, net)]), net)):
+        mean = sum(stub_x[(region, net)]) / len(stub_x[(region, net)])
+        own[net] = min(slots, key=lambda slot: abs(slot - mean))
+        slots.remove(own[net])
 
 
 # tracks: each net's span from its stubs to its column, packed left to right onto lines
@@ -250,8 +334,8 @@ def spans_of(channel):
     spans = {}
     for net in channel.nets:
         xs = [x for n, x, yv, c in stubs if n == net and c is channel]
-        if net in column_x:
-            xs.append(column_x[net])
+        if net in column_x[channel.region]:
+            xs.append(column_x[channel.region][net])
         x0, x1 = min(xs) - 0.25, max(xs) + 0.25
         if x1 - x0 < 0.8:
             x0 = snap((x0 + x1) / 2 - 0.4)
@@ -261,34 +345,57 @@ def spans_of(channel):
 
 
 line_of = {channel.name: pack(spans_of(channel)) for channel in sheet.channels}
+# S and the supplies run along every one-unit group over the array, so they take the far lines,
+# a free line away from the units' own tracks
+for channel in sheet.channels:
+    if channel.name.startswith("top_unit"):
+        spans = spans_of(channel)
+        far = [net for net in ("S", "VSS", "VDDA") if net in spans]
+        line_of[channel.name] = pack({net: span for net, span in spans.items() if net not in far})
+        last = max(line_of[channel.name].values()) + 1
+        for k, net in enumerate(far):
+            line_of[channel.name][net] = last + 1 + k
 
 
 def height(channel):
     return (max(line_of[channel.name].values(), default=0) + 1) * TRACK_PITCH
 
 
-def lift(marks, ends, dy):
-    for polygon in top.polygons[marks[0]:ends[0]]:
+def lift(start, end, dy):
+    for polygon in top.polygons[start[0]:end[0]]:
         polygon.translate(0, dy)
-    for reference in top.references[marks[1]:ends[1]]:
+    for reference in top.references[start[1]:end[1]]:
         reference.origin = (reference.origin[0], reference.origin[1] + dy)
-    stubs[marks[2]:ends[2]] = [(net, x, y + dy, channel) for net, x, y, channel in stubs[marks[2]:ends[2]]]
+    stubs[start[2]:end[2]] = [(net, x, y + dy, channel) for net, x, y, channel in stubs[start[2]:end[2]]]
 
 
-# heights, bottom up: plates with their channel, then the rows
-everything = len(top.polygons), len(top.references), len(stubs)
-plate_y = snap(4.2 + height(plate_channel))
-lift(plate_marks, everything, plate_y)
-plate_channel.base, plate_channel.step = plate_y - 4.2, -TRACK_PITCH
-y = plate_y + plates_height + 2.0
-for k, (marks, below, above, top_y, well) in enumerate(rows):
-    ends = rows[k + 1][0] if k + 1 < len(rows) else plate_marks
-    # two wells one above the other keep the buried layer's spacing
-    y_row = snap(y + 1.2 + height(below) + 1.0 + (1.5 if well and rows[k - 1][4] else 0.0))
-    lift(marks, ends, y_row)
-    below.base, below.step = y_row - 1.2, -TRACK_PITCH
-    above.base, above.step = y_row + top_y + 1.0, TRACK_PITCH
-    y = y_row + top_y + 1.0 + height(above) + 0.5
+def stack(rows, y):
+    for k, (start, end, below, above, top_y, well) in enumerate(rows):
+        # two wells one above the other keep the buried layer's spacing
+        y_row = snap(y + 1.2 + height(below) + 1.0 + (1.5 if well and k and rows[k - 1][5] else 0.0))
+        lift(start, end, y_row)
+        below.base, below.step = y_row - 1.2, -TRACK_PITCH
+        above.base, above.step = y_row + top_y + 1.0, TRACK_PITCH
+        y = y_row + top_y + 1.0 + height(above) + 0.5
+    return y
+
+
+def stack_plates(plate_set, y):
+    start, end, channel, plate_height, _ = plate_set
+    plate_y = snap(y + 4.2 + height(channel))
+    lift(start, end, plate_y)
+    channel.base, channel.step = plate_y - 4.2, -TRACK_PITCH
+    return plate_y + plate_height
+
+
+# heights, bottom up: plates with their channel, the rows, the buses, the array, then the rows and
+# plates over it
+y = stack(bottom_rows, stack_plates(bottom_plates, 0.0) + 2.0)
+bus_y = {net: snap(y + 2.0 + (2 * k + 1) * TRACK_PITCH) for k, net in enumerate(BUSES)}
+shields = [snap(y + 2.0 + 2 * k * TRACK_PITCH) for k in range(len(BUSES) + 1)]
+Y0 = snap(max(shields) + 8.0)
+array_top = Y0 + (ARRAY_ROWS + 2) * PY - GAP_Y
+stack_plates(top_plates, stack(top_rows, array_top + 2.0))
 
 tracks = []
 track_y = {}
@@ -296,22 +403,22 @@ for channel in sheet.channels:
     for net, (x0, x1) in spans_of(channel).items():
         ty = channel.base + line_of[channel.name][net] * channel.step
         rect(METAL3, x0, ty - 0.1, x1, ty + 0.1)
-        tracks.append((net, ty, x0, x1))
+        tracks.append((net, ty, x0, x1, channel.region))
         track_y[(channel.name, net)] = ty
 
 for net, x, yv, channel in stubs:
     sheet.stub(x, yv, track_y[(channel.name, net)])
 
-# The array over the rows. Every capacitor has its own Metal4 line over the full height of the array
-# down to the lowest bus under it, so each carries the same wire; the buses join each group's lines
-# and lie between VSS shields.
-bus_nets = ["VSS", "S"] + UNITS
-bus_y = {net: snap(y + 2.0 + (2 * k + 1) * TRACK_PITCH) for k, net in enumerate(bus_nets[::-1])}
-shields = [snap(y + 2.0 + 2 * k * TRACK_PITCH) for k in range(len(bus_nets) + 1)]
-Y0 = snap(max(shields) + 8.0)
-lines_top = Y0 + ARRAY_ROWS * PY - 1.8
+
+def first_track(net, region):
+    return min(ty for n, ty, x0, x1, r in tracks if n == net and r == region)
+
+
+# The array between them. A line for each net in a column joins its capacitors' landings, down to its
+# bus under the array or, for a one-unit group, up to its switches. Dummies join their landing to
+# their own bottom plate.
 unit_cell = cells[cell_name("cap_cmim", unit_side, unit_side, 1)]
-spans = {}
+landings = {}
 for i in range(ARRAY_ROWS + 2):
     yb = Y0 + i * PY
     for j in range(2 * RING + 1):
@@ -319,10 +426,10 @@ for i in range(ARRAY_ROWS + 2):
         row, column = i - 1, j - RING
         net = net_of.get((row, column), "ring")
         xm = xl + unit_side / 2
-        xc = line_x[(row, column)] if net != "ring" else xm
+        xc = line_x.get((column, net), xm)
         top.add(gdstk.Reference(unit_cell, (xl, yb)))
         # Every plate has the same tab, as wide as its own TopMetal1, and a landing that reaches from
-        # its TopVia1 to its line; the dummies' landings are joined to their own bottom plate.
+        # its TopVia1 to its line.
         xv = min(max(xc, xm - 1.2), xm + 1.2)
         rect(TOPMETAL1, xl + 0.41, yb - 2.7, xl + unit_side - 0.41, yb + 0.5)
         rect(METAL5, min(xv, xc) - 0.4, yb - 2.4, max(xv, xc) + 0.4, yb - 1.6)
@@ -333,44 +440,87 @@ for i in range(ARRAY_ROWS + 2):
             rect(METAL5, xl + unit_side + 0.2, yb - 3.4, xl + PX - 0.2, yb - 0.6)
         if net in ("ring", None):
             rect(METAL5, xv - 0.4, yb - 2.4, xv + 0.4, yb - 0.6)
-        if net == "ring":
             continue
-        net = net or "VSS"
         square(VIA4, xc, yb - 2.0, 0.095)
-        rect(METAL4, xc - 0.1, min(shields) - 0.15, xc + 0.1, lines_top + EXTEND.get(net, 0.0))
-        square(VIA3, xc, bus_y[net], 0.095)
-        x0, x1 = spans.get(net, (xc, xc))
-        spans[net] = (min(x0, xc), max(x1, xc))
-for x in shield_x:
-    rect(METAL4, x - 0.1, min(shields) - 0.15, x + 0.1, lines_top + EXTEND_ROOM + 0.5)
-    square(VIA3, x, min(shields), 0.095)
+        landings.setdefault((column, net), []).append(yb - 2.0)
+
+
+
+def plate_under(x, y0, y1):
+    """a point under a capacitor's bottom plate in the column at x, between y0 and y1"""
+    j = int((x - X0) // PX)
+    for i in range(ARRAY_ROWS + 2):
+        y = Y0 + i * PY + unit_side / 2
+        if y0 + 0.3 < y < y1 - 0.3 and X0 + j * PX + 0.5 < x < X0 + j * PX + unit_side - 0.5:
+            return y
+    raise ValueError(f"no bottom plate over the shield at {x}, {y0} to {y1}")
+
+
+# A group is made up to the common wiring per unit capacitor by VSS lines beside its own lines, over
+# a set length from the array's lower edge up or from a one-unit group's landing up. Each VSS line
+# drops onto a bottom plate above it.
+for (column, net), ys in landings.items():
+    x = line_x[(column, net)]
+    pad = PAD.get(net, 0.0)
+    if net in SINGLES:
+        y0, y1 = min(ys), first_track(net, "top")
+        # a short length is centred on the unit's own bottom plate, where its VSS lines drop
+        pad_from = snap(y0 + 2.0 + unit_side / 2 - min(pad / 2, 1.8 + unit_side / 2))
+    else:
+        pad_from = snap(Y0 + unit_side / 2 - min(pad / 2, 0.8))
+        y0, y1 = bus_y[net], max(ys + [pad_from + pad])
+        assert y1 < array_top - 0.5, (net, column, y1)
+        if net == "S" and column == S_UP:
+            y1 = first_track("S", "top")
+        square(VIA3, x, bus_y[net], 0.095)
+    rect(METAL4, x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
+    if pad > 0:
+        pad_to = snap(pad_from + pad)
+        assert pad_to <= y1 + 0.15, (net, column, pad)
+        sides = [-0.5, 0.5]
+        if net in DOUBLE:
+            # a second line on the inner side, from the bus up, between the same VSS lines
+            inner = -1.0 if column > 0 else 1.0
+            rect(METAL4, x + inner - 0.1, bus_y[net] - 0.15, x + inner + 0.1, pad_to)
+            square(VIA3, x + inner, bus_y[net], 0.095)
+            sides.append(1.5 * inner)
+        for side in sides:
+            rect(METAL4, x + side - 0.1, pad_from, x + side + 0.1, pad_to)
+            square(VIA4, x + side, plate_under(x + side, pad_from, min(pad_to, array_top)), 0.095)
+
 right = X0 + (2 * RING + 1) * PX - GAP_X + 0.6
 for ty in shields:
     rect(METAL3, snap(left) - 0.25, ty - 0.1, right, ty + 0.1)
-    tracks.append(("VSS", ty, snap(left) - 0.25, right))
-for net in bus_nets:
-    ends = [*spans[net], riser_x.get(net, spans[net][0])]
+    tracks.append(("VSS", ty, snap(left) - 0.25, right, "bottom"))
+for net in BUSES:
+    ends = [x for (column, n), x in line_x.items() if n == net] + [riser_x[net]]
     x0, x1 = min(ends) - 0.25, max(ends) + 0.25
     rect(METAL3, x0, bus_y[net] - 0.1, x1, bus_y[net] + 0.1)
-    tracks.append((net, bus_y[net], x0, x1))
-array_top = Y0 + (ARRAY_ROWS + 2) * PY - GAP_Y
+    tracks.append((net, bus_y[net], x0, x1, "bottom"))
 
-for net, x in column_x.items():
-    ys = [ty for n, ty, x0, x1 in tracks if n == net and x0 < x - 0.2 and x1 > x + 0.2]
-    sheet.column(x, ys)
+drawn_columns = set()
+for region in ("bottom", "top"):
+    for net, x in column_x[region].items():
+        shared = net in shared_x
+        if shared and net in drawn_columns:
+            continue
+        ys = [ty for n, ty, x0, x1, r in tracks if n == net and (shared or r == region)
+              and x0 < x - 0.2 and x1 > x + 0.2]
+        if ys:
+            sheet.column(x, ys)
+            drawn_columns.add(net)
 
 # VSS reaches the array's bottom plates through a Metal5 spine over its column
-spine = column_x["VSS"]
+spine = shared_x["VSS"]
 rect(METAL5, spine - 0.4, Y0 - 3.4, X0, array_top + 0.6)
-rect(METAL4, spine - 0.1, max(shields), spine + 0.1, array_top)
 for i in range(ARRAY_ROWS + 2):
     square(VIA4, spine, Y0 + i * PY + unit_side / 2, 0.095)
     square(METAL4, spine, Y0 + i * PY + unit_side / 2, 0.2)
 
 # ports on their first track
 for port in ports:
-    net, ty, x0, x1 = next(track for track in tracks if track[0] == port)
+    net, ty, x0, x1, region = next(track for track in tracks if track[0] == port)
     sheet.pin(port, METAL3, x0 + 0.15, ty)
 
 sheet.write(OUTPUT)
-print(f"{OUTPUT}: {len(stubs)} stubs, {len(tracks)} tracks, {len(column_x)} columns, {top.bounding_box()}")
+print(f"{OUTPUT}: {len(stubs)} stubs, {len(tracks)} tracks, {top.bounding_box()}")

@@ -1,4 +1,4 @@
-# Wiring per unit capacitor of sar_sigdac from an extracted netlist, and the line extensions that equalise it
+# Wiring per unit capacitor of sar_sigdac from an extracted netlist, and the padded lengths that equalise it
 import ast
 import collections
 import os
@@ -15,7 +15,9 @@ SHARED = {"S", "u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3"}
 # one device lacks against a scaled one, and c4's unswitched compensation PMOS
 TERMINAL, PRECHARGE, COMPENSATION = dac.C_TERMINAL, dac.C_PRE, dac.C_COMP
 ABSENT = dict(u2=3, u3=3, u4=3, u5=3, u6=3, c0=2, c1=1, c2=1, c3=1, c4=3)
-SLOPE = 0.334  # fF per um of one extended line, from two extractions
+SLOPE = 0.24  # fF per um of one line between VSS lines, from two extractions
+MARGIN = 0.2  # fF per unit capacitor
+LINES = dict(u2=8, u3=4, u4=2, u5=1, u6=1, c0=1, c1=1, c2=1, c3=1, c4=1)
 
 
 def pads(unit):
@@ -39,22 +41,27 @@ def wiring(path):
 
 
 def main(path, layout="layout/sar_sigdac.py"):
-    extend = ast.literal_eval(re.search(r"^EXTEND = (\{.*\})", open(layout).read(), re.M).group(1))
+    padded = ast.literal_eval(re.search(r"^PAD = (\{.*\})", open(layout).read(), re.M).group(1))
     total, shared = wiring(path)
     held = {unit: (total[unit] - shared[unit]) / WEIGHT[unit] - pads(unit) for unit in WEIGHT}
-    target = held["c0"]
-    print("unit  total/unit  shared/unit  held less pads  extension")
+    # The level is set by the heaviest unit without its padding, and a little over it, because every
+    # padded line needs room for the via of its VSS lines.
+    target = MARGIN + max(held[unit] - padded.get(unit, 0.0) * LINES[unit] * SLOPE / WEIGHT[unit]
+                          for unit in WEIGHT if unit != "c4")
+    print("unit  total/unit  shared/unit  held less pads  padded")
     for unit in WEIGHT:
         print(f"{unit:4s} {total[unit] / WEIGHT[unit]:10.3f} {shared[unit] / WEIGHT[unit]:11.3f} "
-              f"{held[unit]:14.3f} {extend.get(unit, 0.0):10.2f}")
+              f"{held[unit]:14.3f} {padded.get(unit, 0.0):10.2f}")
 
-    suggested = {unit: round(extend.get(unit, 0.0) + (target - held[unit]) / SLOPE, 2)
-                 for unit in WEIGHT if unit not in ("c0", "c4")}
-    c3_node = total["c3"] + (suggested["c3"] - extend["c3"]) * SLOPE
+    def length(unit, more):
+        return padded.get(unit, 0.0) + more / (LINES[unit] * SLOPE)
+
+    suggested = {unit: length(unit, (target - held[unit]) * WEIGHT[unit]) for unit in WEIGHT if unit != "c4"}
+    c3_node = total["c3"] + (suggested["c3"] - padded.get("c3", 0.0)) * SLOPE
     c4_wanted = c3_node + pads("c4") - pads("c3")
-    suggested["c4"] = round(extend["c4"] + (c4_wanted - total["c4"]) / SLOPE, 2)
-    print(f"target {target:.3f} fF per unit (c0); c4 node {total['c4']:.2f} fF, wanted {c4_wanted:.2f} fF")
-    print("EXTEND =", suggested)
+    suggested["c4"] = length("c4", c4_wanted - total["c4"])
+    print(f"target {target:.3f} fF per unit; c4 node {total['c4']:.2f} fF, wanted {c4_wanted:.2f} fF")
+    print("PAD =", {unit: round(value, 2) for unit, value in suggested.items() if value > 0.005})
 
 
 if __name__ == "__main__":
