@@ -6,7 +6,7 @@ import gdstk
 
 from drawing import (METAL3, METAL4, METAL5, MIM, NWELL, TOPMETAL1, TOPVIA1, VIA3, VIA4, Sheet, extent,
                      snap)
-from sigdac_netlist import cell_name, pieces, read_devices, read_ports
+from sigdac_netlist import cell_name, most_fingers, pieces, read_devices, read_ports, unit_of
 
 DEVICES = "build/layout/sigdac_devices.gds"
 OUTPUT = "build/layout/sar_sigdac.gds"
@@ -21,16 +21,16 @@ ARRAY_ROWS = 5
 LINE_SPREAD = 1.2
 UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
 SINGLES = ["c4", "c3", "c2", "c1", "c0", "u6"]
-SWITCH_ROWS = {"bottom": [["u2", "u3"], ["u4", "u5"]], "top": [SINGLES]}
+SWITCH_ROWS = {"bottom": [["u2"], ["u3", "u5", "u4"]], "top": [SINGLES]}
 # buses under the array, from the lowest up; a line only crosses the buses above its own
 BUSES = ["u2", "u3", "u4", "u5", "S"]
 CROSSING = ["VDDA", "CLR", "PRE_B"]
 
 # Length (um) of each group's lines that runs between VSS lines, which evens out the wiring per unit
-# capacitor, set from the extracted nodes with layout/sigdac_balance.py. u2 and u3 need more than
-# the array's height, so each of their columns has a second line.
-DOUBLE = {"u2", "u3"}
-PAD = {'u2': 26.84, 'u3': 24.66, 'u4': 21.69, 'u5': 9.85, 'u6': 10.61, 'c0': 6.14, 'c1': 1.15, 'c2': 1.63, 'c3': 0.83, 'c4': 20.58}
+# capacitor, set from the extracted nodes with layout/sigdac_balance.py. u2, u3 and c4 need more than
+# their lines' length, so each of their columns has a second line.
+DOUBLE = {"u2", "u3", "c4"}
+PAD = {'u2': 37.17, 'u3': 35.75, 'u4': 26.4, 'u5': 22.75, 'u6': 18.74, 'c0': 10.75, 'c1': 1.98, 'c2': 5.34, 'c3': 0.83, 'c4': 9.6}
 
 sheet = Sheet("sar_sigdac", DEVICES)
 top, cells, stubs = sheet.top, sheet.cells, sheet.stubs
@@ -104,15 +104,6 @@ s_up_x = line_x[(S_UP, "S")]
 
 # device rows: the one-unit groups and their gate drivers over the array, everything else under it
 
-def unit_of(name):
-    prefix, _, rest = name.partition("_")
-    if prefix in ("PRE", "DIS", "CMP", "SH", "HV"):
-        for unit in UNITS:
-            if rest in (unit, unit + "a", unit + "b", unit + "n", unit + "p"):
-                return unit
-    return None
-
-
 def group_of(name):
     if unit_of(name):
         return "unit"
@@ -134,7 +125,7 @@ def region_of(name):
 def items_of(device):
     name, (drain, gate, source, _), model, w, l, fingers = device
     found = []
-    for piece_w, piece_fingers in pieces(w, fingers):
+    for piece_w, piece_fingers in pieces(w, fingers, most_fingers(name)):
         diffusion = [drain if k % 2 == 0 else source for k in range(piece_fingers + 1)]
         found.append((cell_name(model, piece_w, l, piece_fingers), diffusion, [gate] * piece_fingers))
     return found
@@ -345,16 +336,16 @@ def spans_of(channel):
 
 
 line_of = {channel.name: pack(spans_of(channel)) for channel in sheet.channels}
-# S and the supplies run along every one-unit group over the array, so they take the far lines,
-# a free line away from the units' own tracks
+# The units' own tracks take the lines nearest their rows. S, the supplies and the discharge stacks'
+# middle nodes keep a free line away from them: the middle node floats while its unit shares, so
+# only part of a coupling to it counts in the unit's weight.
 for channel in sheet.channels:
-    if channel.name.startswith("top_unit"):
+    if channel.name.startswith(("top_unit", "bottom_unit")):
         spans = spans_of(channel)
-        far = [net for net in ("S", "VSS", "VDDA") if net in spans]
+        far = {net: span for net, span in spans.items() if net in ("S", "VSS", "VDDA") or net.endswith("_dis")}
         line_of[channel.name] = pack({net: span for net, span in spans.items() if net not in far})
-        last = max(line_of[channel.name].values()) + 1
-        for k, net in enumerate(far):
-            line_of[channel.name][net] = last + 1 + k
+        last = max(line_of[channel.name].values(), default=-1) + 1
+        line_of[channel.name].update({net: last + 1 + line for net, line in pack(far).items()})
 
 
 def height(channel):
@@ -479,10 +470,12 @@ for (column, net), ys in landings.items():
         assert pad_to <= y1 + 0.15, (net, column, pad)
         sides = [-0.5, 0.5]
         if net in DOUBLE:
-            # a second line on the inner side, from the bus up, between the same VSS lines
+            # a second line on the inner side, from the bus up or from the switches' first track
+            # down, between the same VSS lines
             inner = -1.0 if column > 0 else 1.0
-            rect(METAL4, x + inner - 0.1, bus_y[net] - 0.15, x + inner + 0.1, pad_to)
-            square(VIA3, x + inner, bus_y[net], 0.095)
+            joint = y1 if net in SINGLES else bus_y[net]
+            rect(METAL4, x + inner - 0.1, min(joint, pad_from) - 0.15, x + inner + 0.1, max(joint, pad_to) + 0.15)
+            square(VIA3, x + inner, joint, 0.095)
             sides.append(1.5 * inner)
         for side in sides:
             rect(METAL4, x + side - 0.1, pad_from, x + side + 0.1, pad_to)

@@ -32,6 +32,25 @@ def read_devices(path=NETLIST):
     return devices
 
 
+UNIT_NODES = ("u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4")
+
+
+def unit_of(name):
+    """the unit whose switch the device is, or None"""
+    prefix, _, rest = name.partition("_")
+    if prefix in ("PRE", "DIS", "CMP", "SH", "HV"):
+        for unit in UNIT_NODES:
+            if rest in (unit, unit + "a", unit + "b", unit + "n", unit + "p"):
+                return unit
+    return None
+
+
+def most_fingers(name):
+    # The schematic gives every finger of a unit switch its own diffusions, which a multi-finger
+    # device would share, so a unit's junctions would not scale with its weight.
+    return 1 if unit_of(name) else 16
+
+
 def pieces(w, fingers, most=16):
     """A device drawn as parallel pieces of at most `most` fingers, so taps can sit between them, with
     finger widths on the 10 nm grid that add up to w. Returns [(w, fingers)] of the pieces."""
