@@ -6,7 +6,7 @@ import gdstk
 
 from drawing import (METAL3, METAL4, METAL5, MIM, NWELL, TOPMETAL1, TOPVIA1, VIA3, VIA4, Sheet, extent,
                      snap)
-from sigdac_netlist import cell_name, most_fingers, pieces, read_devices, read_ports, unit_of
+from sigdac_netlist import UNIT_NODES, cell_name, most_fingers, pieces, read_devices, read_ports, unit_of
 
 DEVICES = "build/layout/sigdac_devices.gds"
 OUTPUT = "build/layout/sar_sigdac.gds"
@@ -19,7 +19,6 @@ TAP_SPACING = 12.0
 GAP_X, GAP_Y = 2.0, 4.0
 ARRAY_ROWS = 5
 LINE_SPREAD = 1.2
-UNITS = ["u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3", "c4"]
 SINGLES = ["c4", "c3", "c2", "c1", "c0", "u6"]
 SWITCH_ROWS = {"bottom": [["u2"], ["u3", "u5", "u4"]], "top": [SINGLES]}
 # buses under the array, from the lowest up; a line only crosses the buses above its own
@@ -30,7 +29,8 @@ CROSSING = ["VDDA", "CLR", "PRE_B"]
 # capacitor, set from the extracted nodes with layout/sigdac_balance.py. u2, u3 and c4 need more than
 # their lines' length, so each of their columns has a second line.
 DOUBLE = {"u2", "u3", "c4"}
-PAD = {'u2': 37.17, 'u3': 35.75, 'u4': 26.4, 'u5': 22.75, 'u6': 18.74, 'c0': 10.75, 'c1': 1.98, 'c2': 5.34, 'c3': 0.83, 'c4': 9.6}
+PAD = {"u2": 37.17, "u3": 35.75, "u4": 26.4, "u5": 22.75, "u6": 18.74,
+       "c0": 10.75, "c1": 1.98, "c2": 5.34, "c3": 0.83, "c4": 9.6}
 
 sheet = Sheet("sar_sigdac", DEVICES)
 top, cells, stubs = sheet.top, sheet.cells, sheet.stubs
@@ -298,7 +298,7 @@ for region, plate_set in (("bottom", bottom_plates), ("top", top_plates)):
     own = column_x[region]
     slots = [snap(left + 1.0 + k * COLUMN_PITCH) for k in range(int(-2 * left / COLUMN_PITCH))]
     slots = [slot for slot in slots if all(abs(slot - x) > 0.6 for x in plate_set[4])
-             and all(abs(slot - x) > 2.0 for net, x in own.items() if net in UNITS or net == "S")]
+             and all(abs(slot - x) > 2.0 for net, x in own.items() if net in UNIT_NODES or net == "S")]
     joined = [net for net, used in region_nets[region].items()
               if net not in own and (len(used) > 1 or net in CROSSING)]
     for net in sorted(joined, key=lambda net: (-len(stub_x[(region, net)]), net)):

@@ -23,6 +23,7 @@ MARGIN = 0.2  # fF per unit capacitor
 # the mid-scale step up by about 0.8 LSB against 27 C. u2 is set this much lighter (fF per unit
 # capacitor, 5.6 LSB per fF) to put the step in the middle of that spread.
 CENTRE = dict(u2=-0.045)
+# padded lines of each group
 LINES = dict(u2=8, u3=4, u4=2, u5=1, u6=1, c0=1, c1=1, c2=1, c3=1, c4=2)
 
 
@@ -83,7 +84,7 @@ def wiring(path):
 
 
 def main(path, layout="layout/sar_sigdac.py"):
-    padded = ast.literal_eval(re.search(r"^PAD = (\{.*\})", open(layout).read(), re.M).group(1))
+    padded = ast.literal_eval(re.search(r"^PAD = (\{.*?\})", open(layout).read(), re.M | re.S).group(1))
     total, shared = wiring(path)
     # The drawn diffusions are larger than the schematic's, which the pads of absent terminals
     # follow, so what a unit's drawn junctions carry beyond the schematic's counts with its wiring.
@@ -94,10 +95,10 @@ def main(path, layout="layout/sar_sigdac.py"):
     # padded line needs room for the via of its VSS lines.
     target = MARGIN + max(held[unit] - padded.get(unit, 0.0) * LINES[unit] * SLOPE[unit] / WEIGHT[unit]
                           for unit in WEIGHT if unit != "c4")
-    print("unit  total/unit  shared/unit  junction excess  held less pads  padded")
+    print("unit  total/unit  shared/unit  junction excess  balanced  padded")
     for unit in WEIGHT:
         print(f"{unit:4s} {total[unit] / WEIGHT[unit]:10.3f} {shared[unit] / WEIGHT[unit]:11.3f} "
-              f"{excess[unit]:15.3f} {held[unit]:14.3f} {padded.get(unit, 0.0):10.2f}")
+              f"{excess[unit]:15.3f} {held[unit]:9.3f} {padded.get(unit, 0.0):7.2f}")
 
     def length(unit, more):
         return padded.get(unit, 0.0) + more / (LINES[unit] * SLOPE[unit])

@@ -171,61 +171,81 @@ included, simulate the extracted comparator; sar10 is no listed cell, and the de
 circuits/sar_sigdac_drawn.spice, the device netlist that circuits/gen/dac.py writes beside the
 simulated one without its estimated wire loads and pads, and the LVS reference of
 signoff/sar_sigdac.toml. A resize in circuits/gen/dac.py reaches the layout through `make
-dac` and `make layout`. The block is about 127 um x 250 um.
+dac` and `make layout`. The block is about 130 um x 250 um.
 
 ![Signal DAC layout](plots/sar_sigdac_layout.png)
 
-From top to bottom it holds the unit array, the buses under it, the unit switches, the slope
-trim, the switch gates, and a row of the odd plates (the Cs trim plate, the eight slope plates
-and the dump-gate loads). The 65 unit capacitors sit in 4 rows of 17 columns inside a ring of
-dummies, with three more dummies in the middle columns; every dummy has both plates on VSS, so
-LVS drops it and the schematic needs none. Each group fills whole columns placed in mirrored
-pairs, so each is centred in x and spans the full height:
+The unit array sits in the middle of the block. Under it are the buses of the groups of two or
+more units, their switches, the slope trim, their switch gates and a row of odd plates (the Cs
+trim plate, the eight slope plates and the dump-gate loads of u2 to u5). Over it are the switches
+of the one-unit groups (u6 and c0 to c4), their gates and their dump-gate loads. VSS, VDDA, CLR
+and PRE_B, the only nets used on both sides, run in columns left of the array.
 
-| Columns from the middle | Units |
-|---|---|
-| 0 and +-1 | c0 to c4, u6, u5 (one on each side), one Cs unit, three dummies |
-| +-2 | u4 in the two middle rows, Cs at top and bottom |
-| +-3, +-5, +-8 | Cs |
-| +-4 | u3 |
-| +-6, +-7 | u2 |
+The 65 unit capacitors and 20 dummies sit in 5 rows of 17 columns inside a ring of dummies.
+Every dummy has both plates on VSS, so LVS drops it and the schematic needs none. The groups of
+two or more units fill the lower four rows in mirrored columns or mirrored places, with Cs or a
+dummy between any two groups, so each is centred on the middle of those rows:
+
+| Columns from the middle | Lower four rows, bottom up | Top row |
+|---|---|---|
+| 0 | u5, dummy, dummy, u5 | dummy |
+| +-1 | dummies | c2 (left), c1 (right) |
+| +-2 | Cs, u4, u4, Cs | dummy |
+| +-3 | Cs | c3 (left), c0 (right) |
+| +-4 | u3 | dummy |
+| +-5 | Cs | c4 (left), u6 (right) |
+| +-6, +-7 | u2 | dummy |
+| +-8 | Cs | Cs (left), dummy (right) |
+
+A one-unit group has nothing to be centred with, so it takes every other place of the top row,
+between dummies or Cs, and its switches sit right over it. Its Metal4 line rises from its landing
+across the ring to its own tracks over the array, about 18 um, with no bus or riser. The
+switches of each one-unit group take one stretch of an NMOS row and a PMOS row, centred on its
+line, and the halving switch between two chain units sits at the edge facing the next one.
+Every other unit has one Metal4 line for each column, which joins the landings of all the
+group's capacitors in that column and runs down to the group's bus. The buses lie between VSS
+shields, from the array down S, u5, u4, u3 and u2, so a unit's line crosses few buses of other
+units. S joins the switches over the array on the line of its column at the
+far left. The bottom plates are one VSS sheet.
 
 The units are floating nodes, so their wiring counts in their weight and has to scale with it.
-Every capacitor therefore has its own TopMetal1 tab and Metal4 line, the same for all, from the
-top of the array down to the buses, between VSS lines. A bus for each group, between VSS
-shields, joins its lines and drops on a riser to the group's switches, which sit beside each
-other in two pairs of rows with each group's NMOS and PMOS over the same stretch. A group's own
-bus, riser and switch tracks do not scale, so each group's lines run on over the top of the
-array by a length set from the extracted nodes (`python3 layout/sigdac_balance.py` on the
-extracted netlist suggests the lengths). The bottom plates are one VSS sheet.
-
 Only the capacitance to nodes that hold still while a unit shares is weight. A coupling to S, or
-to another unit that ends up on S with it, moves no charge into S, so it is left out of the
-balance. The drawn block also lacks the schematic's pads for absent switch terminals (0.28 fF per
-terminal and unit weight) and for the one unscaled precharge device, so the wire makes up for
-them. For example, u2 has three absent terminals and c1 only one, so u2 carries 0.56 fF more
-wire per unit capacitor than c1. c4 is never shared and is matched to c3's whole node for the
-last halving. After the balance, every unit carries 34.6 fF per unit capacitor of wiring to held
-nodes, less its pads, within 0.02 fF. The whole wiring of a unit node is 36.6 fF per unit
-capacitor on u2 and up to 41.5 fF on the single units, on a 32.6 fF capacitor.
+to another unit that ends up on S with it, moves no charge into S, so it is left out. The drawn
+block also lacks the schematic's pads for absent switch terminals and for the one unscaled
+precharge device, so the wire makes up for them. Each switch finger of a unit is drawn as a
+device of its own, with its own diffusions, as the schematic's junctions assume. The kit's
+diffusions are still larger than the schematic's, by 0.60 fF per unit capacitor on u2 and
+1.36 fF on c1 to c3 with their halving switches, so this excess counts with the wiring.
+`python3 layout/sigdac_balance.py` on an extracted netlist prints each unit's figures and the
+padding that evens them out: a stretch of each line between two VSS lines, which drop onto the
+bottom plates over them. u2 and u3 need more than their columns' height and get a second line
+beside the first. c4 is never shared, and its whole node matches c3's for the last halving.
+u2 is set 0.045 fF per unit capacitor below the others to centre the step over temperature: at
+85 C the units that share after u2 lose charge to junction leakage while they wait.
 
-Results of `signoff run signoff/sar_sigdac.toml -j 2`, on the extracted netlist:
+The middle node of each discharge stack floats while its unit shares, so only part of a coupling
+to it counts in the weight (about 60% on u4). Its tracks keep a free line from the unit's own
+tracks, which brings that coupling to 0.36 to 0.43 fF per unit capacitor on every unit.
+
+Results of `signoff run signoff/sar_sigdac.toml -j 2` on commit 5d2f85f, on the extracted
+netlist:
 
 | Check or row | Result |
 |---|---|
 | DRC (KLayout deck, one thread) | no error |
-| LVS (Magic and netgen) | match: 218 MOS and 82 MIM; the 46 ring and 3 inner dummies are dropped |
-| Extraction | capacitance only, 4386 fF of wiring in all |
-| Area | 31736 um2 |
-| Wiring per unit capacitor, held nodes less pads | 34.6 fF for every unit (c4: matched to c3's node) |
-| Largest coupling between two groups | 0.93 fF (c2 to c3, chain units stacked in one column) |
-| Coupling of a unit to S | 0.99 fF per unit capacitor on u2, up to 4.4 fF on c0 |
-| midscale_weight at tt / ss_cold / ff_hot | -0.38 / -0.42 / +0.08 LSB (limit +-0.5 LSB) |
-| c3 against u2 / 256 at tt / ss_cold / ff_hot | 1.02 / 1.01 / 1.48 LSB |
+| LVS (Magic and netgen) | match: 300 devices (218 MOS, 82 MIM) and 32 ports; the 48 ring and 20 inner dummies are dropped |
+| Extraction | capacitance only, 1980 fF of wiring in all |
+| Area | 32456 um2 |
+| Wiring per unit capacitor, whole node | 11.8 fF (c2) to 13.3 fF (u3, u4); c4 14.0 fF |
+| Wiring per unit capacitor, held nodes less pads plus the junction excess | 11.69 fF on u3 to c3 within 0.01 fF, u2 11.65 fF |
+| Coupling of a unit to S | 0.66 fF per unit capacitor on u6, up to 1.33 fF on u4 |
+| Largest coupling between two groups | 0.31 fF between neighbouring chain units (c3 and c4), through their halving switch's own drain and source; 0.12 fF among the others (u4 and u5) |
+| midscale_weight at tt / ss_cold / ff_hot | -0.33 / -0.38 / +0.42 LSB (limit +-0.5 LSB) |
+| c3 against u2 / 256 at tt / ss_cold / ff_hot | 1.06 / 1.04 / 1.77 LSB |
 
 The bench runs two copies of the block side by side, one charged and one dumped, and takes the
 difference of what each unit gives to S, so the switches' own charge drops out. It takes about
-20 s of CPU a corner.
+20 s of CPU a corner, and the whole run about 100 s of CPU.
 
 ## Simulation time
 

@@ -716,7 +716,7 @@ charge of u2 against that of u3 to c3 and one LSB more, counted by benches/sigda
 are ideal elements, as on the comparator, and they also held the pads of absent switch terminals
 and of the unscaled precharge device. circuits/gen/dac.py now leaves them out of sar_sigdac only.
 The twins in sar_refdac keep their estimates (0.3 fF of route per unit weight plus the pads),
-while each signal unit now carries 37 to 42 fF of drawn wiring per unit capacitor (below), so the
+while each signal unit now carries 12 to 14 fF of drawn wiring per unit capacitor (below), so the
 balance of S against R, the tie and the share settling must be looked at again before sar.toml
 takes this layout.
 
@@ -792,19 +792,76 @@ allows, which took the worst gate from 70 to 65 fF. `signoff run signoff/sar_sig
 then gave -0.38, -0.42 and +0.08 LSB at tt, ss_cold and ff_hot, 0.20, 0.24 and 0.04 LSB below
 the schematic. The dump gates explain about 0.13 LSB of that, and the rest is not traced.
 
-**Wiring per unit capacitor still about 37 fF (open).** Every unit node carries 36.6 to 41.5 fF
-of wiring per 32.6 fF capacitor, so the reference DAC's twins, C_R0, the share settling and the
-precharge power would all have to follow it. c0 sets the level, having no extension: its
-full-height line is 52.6 um long between VSS lines (about 17 fF), its riser 29 um, its bus and
-switch tracks 48 um of Metal3, and 6.2 fF of it couples to S and the other shared units. Going to
-about 12 fF needs a different floorplan, in which no capacitor has a line over the whole array
-and the one-unit groups' switches sit right under their own capacitors, without a bus or riser.
-With the drawn block put into a copy of signoff/sar.toml (its layout key added, nothing else
-changed; `signoff sim ... one_conversion --corner tt`), one conversion of code 341.5 reads 352.
-S - R at the ten decisions is -189.7, +92.3, -18.8, +24.9, -0.2, -11.3, -6.4, -4.1, -3.3 and
--3.1 mV, against -194.7, +63.2, -29.1, +11.6, -7.6, +1.8, -2.7, -0.3, +1.0 and +0.6 mV on the
-schematic: the drawn units outweigh their twins on R by their wiring. The tie bench does not
-hold the signal DAC and reads the same.
+**Wiring per unit capacitor about 37 fF (fixed).** The first balanced drawing gave every unit node
+36.6 to 41.5 fF of wiring per 32.6 fF capacitor, so the reference DAC's twins, C_R0, the share
+settling and the precharge power would all have had to follow it. c0 set the level: its
+full-height line was 52.6 um long between VSS lines (about 17 fF), its riser 29 um, its bus and
+switch tracks 48 um of Metal3, and 6.2 fF of it coupled to S and the other shared units. With that
+block put into a copy of signoff/sar.toml (its layout key added, nothing else changed; `signoff
+sim ... one_conversion --corner tt`), one conversion of code 341.5 read 352. S - R at the ten
+decisions was -189.7, +92.3, -18.8, +24.9, -0.2, -11.3, -6.4, -4.1, -3.3 and -3.1 mV, against
+-194.7, +63.2, -29.1, +11.6, -7.6, +1.8, -2.7, -0.3, +1.0 and +0.6 mV on the schematic, so the
+drawn units outweighed their twins on R by their wiring. Fix: a new floorplan. The one-unit
+groups sit in a fifth row on top of the array with their switches and gates right over them,
+every other group has one line a column down to its bus, and the padding is a stretch of line
+between VSS lines rather than a longer line. The first extraction of it gave 6.7 to 18 fF per unit
+capacitor before any padding. The converter has not been rerun with the new block.
+
+**One-unit groups beside u3 and u2 (fixed).** In the first new floorplan the one-unit groups took
+the top row of the four, next to u3's and u2's capacitors, and the TopMetal1 plates coupled c4, c0
+and u6 to u3 and u2 by 0.36 fF each. Fix: a fifth row, in which the one-unit groups take every
+other place with dummies or Cs beside them, and dummies or Cs under them.
+
+**Switch stretches wider than the line pitch (fixed).** A one-unit group's switches need about
+10 um of row and the columns are 6.6 um apart, so with the groups in neighbouring columns the
+stretches drifted up to 14 um from their lines, and each chain unit's tracks ran beside its
+neighbour's: 3.6 fF between c3 and c4. Fix: the groups sit in every other column and each
+stretch is centred on its own line as far as its neighbours allow. c3 to c4 fell to 0.38 fF.
+
+**S and the supplies beside the units' tracks (fixed).** S, VSS and VDDA run the whole length of
+the switch rows over the array, and the packing put them on the lines next to the units' own
+tracks: c3 had 4.8 fF to S and c2 2.6 fF to VDDA. Fix: they take the far lines of the channel,
+a free line away from the units' tracks. The one-unit groups then carried 7.9 to 11.8 fF per
+unit capacitor.
+
+**Mid-scale step at -1.2 LSB after the balance (fixed).** The first balanced drawing of the new
+floorplan passed DRC and LVS but gave -1.17, -1.14 and -0.62 LSB at tt, ss_cold and ff_hot. A
+hand copy of the weight bench that shares each unit on its own showed the small groups heavy:
+u6 1.2% and c0 1.6% over u2 per unit capacitor, against 0.4% and 0.5% on the schematic. Two causes
+were found, both outside what the balance counted.
+
+- The drawn junctions. The schematic gives every finger of a unit switch its own diffusions,
+  but u2 to u5 were drawn as multi-finger devices, whose fingers share them, so u2 carried
+  0.19 fF per unit capacitor of junction beyond the schematic's and u6 0.75 fF. The kit's
+  diffusions are also larger than the schematic's (a 0.15 um PMOS finger has about four times
+  its area), and the chain units, with two more halving terminals each, carry the most.
+  Fix: every unit switch finger is drawn as a device of its own, which brought the devices
+  alone, with the schematic's pads, to within 0.06% of the schematic's pattern for u2 to u6
+  (-1.07 LSB at tt). The balance now counts each unit's drawn junctions beyond the schematic's,
+  from the extracted diffusions and the kit's junction parameters over a swing from 0 to VDD
+  (-0.73 LSB at tt).
+- The middle node of the discharge stack. It floats while its unit shares, so only about 60% of
+  a coupling to it counts in the weight: tying u4's coupling to VSS made u4 0.20 fF heavier for
+  0.48 fF of coupling. u2's and u3's middle-node tracks ran beside their own tracks along the
+  whole row, 1.07 fF per unit capacitor against 0.46 fF on u4 and u5. Fix: the middle nodes take
+  the far lines with S and the supplies, which brought every unit to 0.36 to 0.43 fF. The step
+  was then -0.09, -0.15 and +0.68 LSB at tt, ss_cold and ff_hot.
+
+Other suspects were tried on the extracted netlist at tt and moved the step by less than
+0.07 LSB each: the units' couplings to every gate tied to VSS, their couplings to PRE_B tied to
+VSS, and the dump gates' own wiring removed.
+
+**Step up at 85 C (centred).** Between tt and ff_hot the step moves up by 0.77 LSB on the new
+drawing, against 0.30 on the schematic and 0.46 on the first drawing, whose nodes were larger. At
+85 C the units that share after u2 lose charge to the leakage of their drawn diffusions while
+they wait. Fix: u2 is made 0.045 fF per unit capacitor lighter than the rest in the balance,
+which moves the step by -0.25 LSB at every corner. `signoff run signoff/sar_sigdac.toml -j 2` on
+commit 5d2f85f gives -0.33, -0.38 and +0.42 LSB at tt, ss_cold and ff_hot.
+
+**Chain units coupled through their halving switch (open).** Neighbouring chain units couple by
+0.30 fF (c3 to c4 0.31 fF). This sits in the halving switch's own drain and source, whose stubs
+run side by side down to the tracks at 0.5 um, in both rows. Every other pair of groups couples
+by at most 0.12 fF (u4 and u5, u2 and u3).
 
 **Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
 narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
