@@ -4,7 +4,7 @@ import re
 
 import gdstk
 
-from drawing import (METAL3, METAL4, METAL5, MIM, NWELL, TOPMETAL1, TOPVIA1, VIA3, VIA4, Sheet, extent,
+from drawing import (METAL2, METAL3, METAL4, METAL5, MIM, NWELL, TOPMETAL1, TOPVIA1, VIA3, VIA4, Sheet, extent,
                      snap)
 from sigdac_netlist import UNIT_NODES, cell_name, most_fingers, pieces, read_devices, read_ports, unit_of
 
@@ -29,8 +29,8 @@ CROSSING = ["VDDA", "CLR", "PRE_B"]
 # capacitor, set from the extracted nodes with layout/sigdac_balance.py. u2, u3 and c4 need more than
 # their lines' length, so each of their columns has a second line.
 DOUBLE = {"u2", "u3", "c4"}
-PAD = {"u2": 37.17, "u3": 35.75, "u4": 26.4, "u5": 22.75, "u6": 18.74,
-       "c0": 10.75, "c1": 1.98, "c2": 5.34, "c3": 0.83, "c4": 9.6}
+PAD = {"u2": 34.35, "u3": 33.0, "u4": 23.66, "u5": 18.4, "u6": 16.6,
+       "c0": 7.24, "c1": 1.37, "c2": 1.24, "c3": 0.83, "c4": 9.1}
 
 sheet = Sheet("sar_sigdac", DEVICES)
 top, cells, stubs = sheet.top, sheet.cells, sheet.stubs
@@ -234,6 +234,18 @@ def gate_order(region, groups):
 bottom_rows = draw_rows("bottom", gate_order("bottom", ("gate", "trim")) + unit_order("bottom"))
 top_rows = draw_rows("top", unit_order("top") + gate_order("top", ("gate",)))
 
+# A halving switch's drain and source stubs ran side by side down to their tracks and coupled the
+# two chain units by 0.3 fF, so the stub of the neighbour's terminal first steps towards its own line.
+JOG = 0.8
+jog_from = {}
+for index, (net, x, yv, channel) in enumerate(stubs):
+    if channel.name.startswith("top_unit") and channel.name.endswith("_sd") and net in SINGLES:
+        beside = [n for n, x2, y2, c in stubs if c is channel and n in SINGLES and n != net and abs(x2 - x) < 1.0]
+        side = 1 if single_x[net] > x else -1
+        if beside and abs(single_x[net] - x) > 2.0:
+            jog_from[index] = x
+            stubs[index] = (net, snap(x + side * JOG), yv, channel)
+
 
 # the odd plates: Cs trim, slope trim and dump-gate loads under everything, the one-unit groups'
 # dump-gate loads over everything, tabs and stubs below them
@@ -397,7 +409,10 @@ for channel in sheet.channels:
         tracks.append((net, ty, x0, x1, channel.region))
         track_y[(channel.name, net)] = ty
 
-for net, x, yv, channel in stubs:
+for index, (net, x, yv, channel) in enumerate(stubs):
+    if index in jog_from:
+        # the step ends 0.15 beyond the via, as a stub does
+        rect(METAL2, min(x - 0.1, jog_from[index] - 0.15), yv - 0.1, max(x + 0.1, jog_from[index] + 0.15), yv + 0.1)
     sheet.stub(x, yv, track_y[(channel.name, net)])
 
 

@@ -22,7 +22,7 @@ MARGIN = 0.2  # fF per unit capacitor
 # At 85 C the units that share after u2 lose charge to junction leakage while they wait, which moves
 # the mid-scale step up by about 0.8 LSB against 27 C. u2 is set this much lighter (fF per unit
 # capacitor, 5.6 LSB per fF) to put the step in the middle of that spread.
-CENTRE = dict(u2=-0.045)
+CENTRE = dict(u2=-0.056)
 # padded lines of each group
 LINES = dict(u2=8, u3=4, u4=2, u5=1, u6=1, c0=1, c1=1, c2=1, c3=1, c4=2)
 
