@@ -73,7 +73,7 @@ Rows of the project's own, guarding the design review:
 | dump_injection | share error per unit weight within 0.02 fC | +0.0106 fC (ff_hot); -0.0103 at ss_cold, -0.0089 at tt | schematic | met |
 | supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 0 codes | extracted comparator, whole converter | met |
 | decision_time in sar_comparator.toml | at most 8 ns on the drawn comparator, DRC and LVS clean | 6.72 ns (ss_cold, 85 C); DRC clean, LVS 110 devices and 15 ports match, planted fault latch_unmirrored caught by LVS | extracted, own configuration | met |
-| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | +0.42 LSB (ff_hot); -0.33 at tt, -0.38 at ss_cold; DRC clean, LVS 300 devices and 32 ports match, 1980 fF of wiring, 11.8 to 13.3 fF per unit capacitor (c4 14.0), at most 0.31 fF between two groups, 32456 um2 (`signoff run` on 5d2f85f) | extracted, own configuration | met |
+| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | +0.40 LSB (ff_hot); -0.35 at tt, -0.40 at ss_cold; DRC clean, LVS 300 devices and 32 ports match, 1961 fF of wiring, 11.4 to 12.8 fF per unit capacitor (c4 13.6), at most 0.20 fF between two groups, 32325 um2 (`signoff run` on d8e2d93) | extracted, own configuration | met |
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners that the specification's ranges allow (slow MOS when

@@ -177,7 +177,7 @@ dac` and `make layout`. The block is about 130 um x 250 um.
 
 The unit array sits in the middle of the block. Under it are the buses of the groups of two or
 more units, their switches, the slope trim, their switch gates and a row of odd plates (the Cs
-trim plate, the eight slope plates and the dump-gate loads of u2 to u5). Over it are the switches
+trim plate, the eight slope plates and the dump-gate loads of u3 to u5). Over it are the switches
 of the one-unit groups (u6 and c0 to c4), their gates and their dump-gate loads. VSS, VDDA, CLR
 and PRE_B, the only nets used on both sides, run in columns left of the array.
 
@@ -199,14 +199,15 @@ dummy between any two groups, so each is centred on the middle of those rows:
 
 A one-unit group has nothing to be centred with, so it takes every other place of the top row,
 between dummies or Cs, and its switches sit right over it. Its Metal4 line rises from its landing
-across the ring to its own tracks over the array, about 18 um, with no bus or riser. The
-switches of each one-unit group take one stretch of an NMOS row and a PMOS row, centred on its
-line, and the halving switch between two chain units sits at the edge facing the next one.
-Every other unit has one Metal4 line for each column, which joins the landings of all the
-group's capacitors in that column and runs down to the group's bus. The buses lie between VSS
-shields, from the array down S, u5, u4, u3 and u2, so a unit's line crosses few buses of other
-units. S joins the switches over the array on the line of its column at the
-far left. The bottom plates are one VSS sheet.
+across the ring to its own tracks over the array, about 18 um, with no bus or riser. The switches
+of each one-unit group take one stretch of an NMOS row and a PMOS row, centred on its line, and
+the halving switch between two chain units sits at the edge facing the next one. The stub of the
+neighbour's terminal on that switch steps 0.8 um towards its own line before it drops to its
+track, so the two stubs do not run side by side. Every other unit has one Metal4 line for each
+column, which joins the landings of all the group's capacitors in that column and runs down to
+the group's bus. The buses lie between VSS shields, from the array down S, u5, u4, u3 and u2, so
+a unit's line crosses few buses of other units. S joins the switches over the array on the line
+of its column at the far left. The bottom plates are one VSS sheet.
 
 The units are floating nodes, so their wiring counts in their weight and has to scale with it.
 Only the capacitance to nodes that hold still while a unit shares is weight. A coupling to S, or
@@ -220,32 +221,32 @@ diffusions are still larger than the schematic's, by 0.60 fF per unit capacitor 
 padding that evens them out: a stretch of each line between two VSS lines, which drop onto the
 bottom plates over them. u2 and u3 need more than their columns' height and get a second line
 beside the first. c4 is never shared, and its whole node matches c3's for the last halving.
-u2 is set 0.045 fF per unit capacitor below the others to centre the step over temperature: at
+u2 is set 0.056 fF per unit capacitor below the others to centre the step over temperature: at
 85 C the units that share after u2 lose charge to junction leakage while they wait.
 
 The middle node of each discharge stack floats while its unit shares, so only part of a coupling
 to it counts in the weight (about 60% on u4). Its tracks keep a free line from the unit's own
-tracks, which brings that coupling to 0.36 to 0.43 fF per unit capacitor on every unit.
+tracks, which brings that coupling to 0.35 to 0.40 fF per unit capacitor on every unit.
 
-Results of `signoff run signoff/sar_sigdac.toml -j 2` on commit 5d2f85f, on the extracted
+Results of `signoff run signoff/sar_sigdac.toml -j 2` on commit d8e2d93, on the extracted
 netlist:
 
 | Check or row | Result |
 |---|---|
 | DRC (KLayout deck, one thread) | no error |
 | LVS (Magic and netgen) | match: 300 devices (218 MOS, 82 MIM) and 32 ports; the 48 ring and 20 inner dummies are dropped |
-| Extraction | capacitance only, 1980 fF of wiring in all |
-| Area | 32456 um2 |
-| Wiring per unit capacitor, whole node | 11.8 fF (c2) to 13.3 fF (u3, u4); c4 14.0 fF |
-| Wiring per unit capacitor, held nodes less pads plus the junction excess | 11.69 fF on u3 to c3 within 0.01 fF, u2 11.65 fF |
-| Coupling of a unit to S | 0.66 fF per unit capacitor on u6, up to 1.33 fF on u4 |
-| Largest coupling between two groups | 0.31 fF between neighbouring chain units (c3 and c4), through their halving switch's own drain and source; 0.12 fF among the others (u4 and u5) |
-| midscale_weight at tt / ss_cold / ff_hot | -0.33 / -0.38 / +0.42 LSB (limit +-0.5 LSB) |
-| c3 against u2 / 256 at tt / ss_cold / ff_hot | 1.06 / 1.04 / 1.77 LSB |
+| Extraction | capacitance only, 1961 fF of wiring in all |
+| Area | 32325 um2 |
+| Wiring per unit capacitor, whole node | 11.4 fF (c1, c2) to 12.8 fF (u4); c4 13.6 fF |
+| Wiring per unit capacitor, held nodes less pads plus the junction excess | 11.19 fF on u3 to c3 within 0.01 fF, u2 11.13 fF |
+| Coupling of a unit to S | 0.66 fF per unit capacitor on u5, u6 and c0, up to 1.28 fF on u4 |
+| Largest coupling between two groups | 0.20 fF between neighbouring chain units (c3 and c4), through their halving switch; 0.12 fF among the others (u4 and u5) |
+| midscale_weight at tt / ss_cold / ff_hot | -0.35 / -0.40 / +0.40 LSB (limit +-0.5 LSB) |
+| c3 against u2 / 256 at tt / ss_cold / ff_hot | 1.05 / 1.03 / 1.77 LSB |
 
 The bench runs two copies of the block side by side, one charged and one dumped, and takes the
 difference of what each unit gives to S, so the switches' own charge drops out. It takes about
-20 s of CPU a corner, and the whole run about 100 s of CPU.
+20 s of CPU a corner, and the whole run 60 to 100 s of CPU.
 
 ## Simulation time
 

@@ -716,7 +716,7 @@ charge of u2 against that of u3 to c3 and one LSB more, counted by benches/sigda
 are ideal elements, as on the comparator, and they also held the pads of absent switch terminals
 and of the unscaled precharge device. circuits/gen/dac.py now leaves them out of sar_sigdac only.
 The twins in sar_refdac keep their estimates (0.3 fF of route per unit weight plus the pads),
-while each signal unit now carries 12 to 14 fF of drawn wiring per unit capacitor (below), so the
+while each signal unit now carries 11 to 14 fF of drawn wiring per unit capacitor (below), so the
 balance of S against R, the tie and the share settling must be looked at again before sar.toml
 takes this layout.
 
@@ -805,7 +805,11 @@ drawn units outweighed their twins on R by their wiring. Fix: a new floorplan. T
 groups sit in a fifth row on top of the array with their switches and gates right over them,
 every other group has one line a column down to its bus, and the padding is a stretch of line
 between VSS lines rather than a longer line. The first extraction of it gave 6.7 to 18 fF per unit
-capacitor before any padding. The converter has not been rerun with the new block.
+capacitor before any padding. In the same copy of signoff/sar.toml the new block (commit d8e2d93)
+reads 335, with S - R at the ten decisions -187.9, +64.8, -31.1, +9.9, -9.9, -0.2, +4.4, +2.1,
++1.2 and +0.8 mV (94 s of CPU). The first four are within 3.4 mV of the schematic's, but the sixth,
++1.8 mV on the schematic, now falls the other way: the twins on R still carry the schematic's
+estimates while the drawn units carry about 12 fF of wiring per unit capacitor.
 
 **One-unit groups beside u3 and u2 (fixed).** In the first new floorplan the one-unit groups took
 the top row of the four, next to u3's and u2's capacitors, and the TopMetal1 plates coupled c4, c0
@@ -851,17 +855,19 @@ Other suspects were tried on the extracted netlist at tt and moved the step by l
 0.07 LSB each: the units' couplings to every gate tied to VSS, their couplings to PRE_B tied to
 VSS, and the dump gates' own wiring removed.
 
-**Step up at 85 C (centred).** Between tt and ff_hot the step moves up by 0.77 LSB on the new
+**Step up at 85 C (centred).** Between tt and ff_hot the step moves up by 0.75 LSB on the new
 drawing, against 0.30 on the schematic and 0.46 on the first drawing, whose nodes were larger. At
 85 C the units that share after u2 lose charge to the leakage of their drawn diffusions while
-they wait. Fix: u2 is made 0.045 fF per unit capacitor lighter than the rest in the balance,
-which moves the step by -0.25 LSB at every corner. `signoff run signoff/sar_sigdac.toml -j 2` on
-commit 5d2f85f gives -0.33, -0.38 and +0.42 LSB at tt, ss_cold and ff_hot.
+they wait. Fix: u2 is made 0.056 fF per unit capacitor lighter than the rest in the balance,
+which moves the step by about -0.3 LSB at every corner. `signoff run signoff/sar_sigdac.toml -j 2`
+on commit d8e2d93 gives -0.35, -0.40 and +0.40 LSB at tt, ss_cold and ff_hot.
 
-**Chain units coupled through their halving switch (open).** Neighbouring chain units couple by
-0.30 fF (c3 to c4 0.31 fF). This sits in the halving switch's own drain and source, whose stubs
-run side by side down to the tracks at 0.5 um, in both rows. Every other pair of groups couples
-by at most 0.12 fF (u4 and u5, u2 and u3).
+**Chain units coupled through their halving switch (open).** Neighbouring chain units coupled by
+0.30 fF, in the halving switch's drain and source, whose stubs ran side by side 0.8 um apart down
+to the tracks in both rows. The stub of the neighbour's terminal now steps 0.8 um towards its own
+line first, which took the couplings to 0.19 to 0.20 fF and let the two tracks share a line. What
+is left was not traced further. Every other pair of groups couples by at most
+0.12 fF (u4 and u5, u2 and u3).
 
 **Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
 narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
