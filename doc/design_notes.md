@@ -807,8 +807,8 @@ every other group has one line a column down to its bus, and the padding is a st
 between VSS lines rather than a longer line. The first extraction of it gave 6.7 to 18 fF per unit
 capacitor before any padding. In the same copy of signoff/sar.toml the new block (commit d8e2d93)
 reads 335, with S - R at the ten decisions -187.9, +64.8, -31.1, +9.9, -9.9, -0.2, +4.4, +2.1,
-+1.2 and +0.8 mV (94 s of CPU). The first four are within 3.4 mV of the schematic's, but the sixth,
-+1.8 mV on the schematic, now falls the other way: the twins on R still carry the schematic's
++1.2 and +0.8 mV (94 s of CPU). Decisions 2 to 5 are within 2.3 mV of the schematic's, but the
+sixth, +1.8 mV on the schematic, now falls the other way: the twins on R still carry the schematic's
 estimates while the drawn units carry about 12 fF of wiring per unit capacitor.
 
 **One-unit groups beside u3 and u2 (fixed).** In the first new floorplan the one-unit groups took
