@@ -311,8 +311,7 @@ for region, plate_set in (("bottom", bottom_plates), ("top", top_plates)):
     slots = [snap(left + 1.0 + k * COLUMN_PITCH) for k in range(int(-2 * left / COLUMN_PITCH))]
     slots = [slot for slot in slots if all(abs(slot - x) > 0.6 for x in plate_set[4])
              and all(abs(slot - x) > 2.0 for net, x in own.items() if net in UNIT_NODES or net == "S")]
-    joined = [net for net, used in region_nets[region].items()
-              if net not in own and (len(used) > 1 or net in CROSSING)]
+    joined = [net for net, used in region_nets[region].items() if net not in own and len(used) > 1]
     for net in sorted(joined, key=lambda net: (-len(stub_x[(region, net)]), net)):
         mean = sum(stub_x[(region, net)]) / len(stub_x[(region, net)])
         own[net] = min(slots, key=lambda slot: abs(slot - mean))
