@@ -28,7 +28,7 @@ The design is described in [doc/design.md](doc/design.md); the review of the pla
 
 ## Results
 
-Figures come from the `.ci/run` on commit 503427a in a clean clone with an empty HOME on 8
+Figures come from the `.ci/run` on commit 874597f in a clean clone with an empty HOME on 8
 cores: `signoff run` on signoff/sar.toml, signoff/sar_comparator.toml and
 signoff/sar_sigdac.toml. It ended SIGNOFF OPEN for sar.toml (21 of 27 spec items passed, every
 failure on the pending list, both planted faults caught) and SIGNOFF PASS for the two drawn
@@ -73,7 +73,7 @@ Rows of the project's own, guarding the design review:
 | dump_injection | share error per unit weight within 0.02 fC | +0.0106 fC (ff_hot); -0.0103 at ss_cold, -0.0089 at tt | schematic | met |
 | supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 0 codes | extracted comparator, whole converter | met |
 | decision_time in sar_comparator.toml | at most 8 ns on the drawn comparator, DRC and LVS clean | 6.72 ns (ss_cold, 85 C); DRC clean, LVS 110 devices and 15 ports match, planted fault latch_unmirrored caught by LVS | extracted, own configuration | met |
-| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | +0.40 LSB (ff_hot); -0.35 at tt, -0.40 at ss_cold; DRC clean, LVS 300 devices and 32 ports match, 1961 fF of wiring, 11.4 to 12.8 fF per unit capacitor (c4 13.6), at most 0.20 fF between two groups, 32325 um2 (`signoff run` on d8e2d93) | extracted, own configuration | met |
+| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | +0.40 LSB (ff_hot); -0.35 at tt, -0.40 at ss_cold; DRC clean, LVS 300 devices and 32 ports match, 1961 fF of wiring, 11.4 to 12.8 fF per unit capacitor (c4 13.6), at most 0.20 fF between two groups, 32325 um2 | extracted, own configuration | met |
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners that the specification's ranges allow (slow MOS when
@@ -98,20 +98,21 @@ at the bottom to +8 at the top, where the model's gain is about 2% low.
 `make benchmark` converts once from reset at tt: 64.8 s of CPU with the extracted comparator
 (643 PSP instances, 629 in the schematics), against a budget of 60 s, so it is not met. The
 machine's speed moves such figures: the same conversion deck took 97 s of analysis beside two
-other runs and 127 s alone, an hour apart. The first cut took 256 s for
-830 MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s against 297 s on
+other runs and 127 s alone, an hour apart. The first cut took 256 s for 830 MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s against 297 s on
 one conversion), fewer devices in the comparator (111 to 67), the DACs (451 to 345) and the
 drivers (260 to 202), cheaper block runs, KLU, and now xtrtol = 50 (8876 Newton iterations
 against 15340 at tt, S - R at the last six decisions within 0.044 mV of xtrtol = 7 at every
 corner). The drivers bench keeps xtrtol = 7, because its gaps are read on slow edges.
 
-The `.ci/run` on 503427a took 150.2 CPU-minutes (user plus system, as it prints) and 22.6
-minutes of wall time on 8 cores, against a budget of at most 150 CPU-minutes: 0.2 minutes over.
-Its largest parts: the 60 linearity samples 54.7 minutes, the ramp at three corners 28.9, the
-convert bench 24.9, the ramp at 2 MS/s 9.3, the 90 offset samples 8.8 and power 5.4 (the sum of
-each single-thread run's wall time, and the CPU that the ramp benches print, since they run two
-ngspice processes at a time). The `.ci/run` on b483c98 had taken 237.1 CPU-minutes and 44.0
-minutes of wall time. The audit, the cuts and the settings tried are in the design notes
+The `.ci/run` on 874597f took 169.7 CPU-minutes (user plus system, as it prints) and 25.1
+minutes of wall time on 8 cores, against a budget of at most 150 CPU-minutes, so it is not met.
+The run on 503427a, with the same benches in signoff/sar.toml, took 150.2 CPU-minutes and 22.6
+minutes and gave the same figures, so the difference is the machine's speed. The largest parts
+of the run on 874597f: the 60 linearity samples 56.6 minutes, the ramp at three corners 36.5,
+the convert bench 31.7, the ramp at 2 MS/s 11.9, the 90 offset samples 10.0 and power 6.9 (the
+sum of each single-thread run's wall time, and the CPU that the ramp benches print, since they
+run two ngspice processes at a time). The `.ci/run` on b483c98 had taken 237.1 CPU-minutes and
+44.0 minutes of wall time. The audit, the cuts and the settings tried are in the design notes
 (Simulation cost). `make ramp` takes about 6 minutes of wall time at tt, two conversions at a
 time.
 

@@ -59,7 +59,7 @@ longer sets the SNDR. The earlier plain TGs reached -39.7 dBc (4 um) and -50.1 d
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| SNDR, -0.5 dBFS at 497.8 kHz | 59.2 dB | 59.3 dB | 58.3 dB | model, `.ci/run` on 503427a |
+| SNDR, -0.5 dBFS at 497.8 kHz | 59.2 dB | 59.3 dB | 58.3 dB | model, `.ci/run` on 874597f |
 | Input-referred noise at 85 C, 1.08 V | 0.297 LSB | 0.271 LSB | 0.322 LSB | model with the extracted comparator's .noise, same run |
 | Worst DNL of 20 mismatch draws | 1.01 LSB | 1.17 LSB | 2.04 LSB | model, same run; the specification's 1 LSB is not met |
 | Worst INL of 20 mismatch draws | 0.86 LSB | 1.02 LSB | 1.48 LSB | model, same run |

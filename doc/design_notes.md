@@ -1123,9 +1123,11 @@ against 341 at tt, with convert_typical's 4 LSB. It reads 2 LSB, and 86 LSB with
 
 The `.ci/run` on 503427a, with xtrtol = 50 in the whole-converter decks, the sampler bench at a
 1 ns step and the fault on single_conversion, took 150.2 CPU-minutes and 22.6 minutes of wall
-time on 8 cores (237.1 and 44.0 on b483c98), 0.2 minutes over the budget of 150. Its parts,
-as the sum of each single-thread run's wall time, or the CPU that the ramp benches print since
-they run two conversions at a time:
+time on 8 cores (237.1 and 44.0 on b483c98), 0.2 minutes over the budget of 150. The run on
+874597f, with the new signal DAC layout and the same benches in signoff/sar.toml, gave the same
+figures in 169.7 CPU-minutes and 25.1 minutes: the machine's speed alone moves the total by more
+than the margin that is left. The parts of the run on 503427a, as the sum of each single-thread
+run's wall time, or the CPU that the ramp benches print since they run two conversions at a time:
 
 | Bench | Runs | Minutes |
 |---|---|---|
