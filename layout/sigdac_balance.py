@@ -5,8 +5,11 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "gen"))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "circuits", "gen"))
+sys.path.insert(0, ROOT)
 import dac  # noqa: E402
+from model.netlist import parse_value  # noqa: E402
 
 WEIGHT = dict(dac.UNITS)
 # nodes that end up on S with a shared unit, so their couplings move no charge into S
@@ -38,7 +41,7 @@ def pads(unit):
 # from VDD against a body at VDDA (PMOS)
 JUNCTION = {"nmos": (0.97636, 0.025279, 0.70829, 0.31309), "pmos": (0.86306, 0.031915, 0.7686, 0.3618)}
 VDD = 1.2
-SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "sar_sigdac.spice")
+SCHEMATIC = os.path.join(ROOT, "circuits", "sar_sigdac.spice")
 
 
 def mean_junction(kind):
@@ -46,11 +49,6 @@ def mean_junction(kind):
     area, side, built_in, grading = JUNCTION[kind]
     mean = built_in / ((1 - grading) * VDD) * ((1 + VDD / built_in) ** (1 - grading) - 1)
     return area * mean, side * mean
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
 def junctions(path):
@@ -65,7 +63,7 @@ def junctions(path):
         per_area, per_side = mean_junction(kind)
         for node, area, side in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
             if node in WEIGHT:
-                found[node] += number(params[area]) * 1e12 * per_area + number(params[side]) * 1e6 * per_side
+                found[node] += parse_value(params[area]) * 1e12 * per_area + parse_value(params[side]) * 1e6 * per_side
     return found
 
 
