@@ -35,13 +35,15 @@ failure on the pending list, both planted faults caught) and SIGNOFF PASS for th
 blocks. Every row ran at tt, ss_cold and ff_hot unless the row names fewer. The comparator is
 drawn and extracted in every bench. The signal DAC is drawn and signed off in its own
 configuration, but the converter's benches still simulate its schematic with estimated wire
-loads, as they do the other blocks. "Model" means the Python charge model with parameters from
-block runs at the same corner.
+loads, as they do the other blocks. With the drawn signal DAC in the converter, the converter
+fails: a run of codes just below mid-scale never appears, and the code error and INL are far
+beyond convert_typical, convert_corners and inl at every corner. "Model" means the Python charge
+model with parameters from block runs at the same corner.
 
 | Row | Specification | Figure (worst corner first) | Source | Status |
 |---|---|---|---|---|
-| convert_typical | at most 4 LSB at tt | 2 LSB | extracted comparator, whole converter with logic | met |
-| convert_corners | at most 8 LSB | 7 LSB (ff_hot); 5 at ss_cold, 2 at tt | extracted comparator, whole converter | met |
+| convert_typical | at most 4 LSB at tt | 2 LSB | extracted comparator, whole converter with logic | met on the schematic signal DAC; fails with the drawn one |
+| convert_corners | at most 8 LSB | 7 LSB (ff_hot); 5 at ss_cold, 2 at tt | extracted comparator, whole converter | met on the schematic signal DAC; fails with the drawn one |
 | ramp_model_agreement | within 1 LSB of the model | 8 LSB (ss_cold); 5 at ff_hot, 3 at tt | extracted comparator against the model | open |
 | rate_2msps (stretch) | within 1 LSB at 2 MS/s, tt | 3 LSB | extracted comparator against the model | open |
 | power | at most 25 uW at tt | 17.3 uW | extracted comparator, whole converter | met |
@@ -50,9 +52,9 @@ block runs at the same corner.
 | noise | at most 0.4 LSB at 85 C, 1.08 V | 0.322 LSB (ff_hot); 0.297 at tt, 0.271 at ss_cold | model with the extracted comparator's .noise | met |
 | dnl | below 1 LSB, 20 draws | 2.04 LSB (ff_hot, 16 of 20 draws over); 1.17 at ss_cold (3 over), 1.01 at tt (2 over) | model | open |
 | missing_codes | none, 20 draws | 1 (in 3 draws at ff_hot, 2 at ss_cold, 1 at tt) | model | open |
-| inl | at most 1.5 LSB, 20 draws | 1.48 LSB (ff_hot); 1.02 at ss_cold, 0.86 at tt | model | met |
-| sndr | at least 55 dB | 58.3 dB (ff_hot); 59.2 at tt, 59.3 at ss_cold | model with the sampler's tracking harmonics | met |
-| sndr_stretch (stretch) | at least 57 dB | 58.3 dB (ff_hot) | model | met |
+| inl | at most 1.5 LSB, 20 draws | 1.48 LSB (ff_hot); 1.02 at ss_cold, 0.86 at tt | model | met on the schematic signal DAC; fails with the drawn one |
+| sndr | at least 55 dB | 58.3 dB (ff_hot); 59.2 at tt, 59.3 at ss_cold | model with the sampler's tracking harmonics | met on the schematic signal DAC; fails with the drawn one |
+| sndr_stretch (stretch) | at least 57 dB | 58.3 dB (ff_hot) | model | met on the schematic signal DAC; fails with the drawn one |
 | logic_bench | no failure | 0 failures | Icarus | met |
 | logic_reset | no unknown output | 0 | Icarus | met |
 | flow rows | slack and routing | not run | | open, flow not built |
@@ -73,7 +75,7 @@ Rows of the project's own, guarding the design review:
 | dump_injection | share error per unit weight within 0.02 fC | +0.0106 fC (ff_hot); -0.0103 at ss_cold, -0.0089 at tt | schematic | met |
 | supply_code_shift | no code change on an 8 Ohm share of the supply grid, ff_hot | 0 codes | extracted comparator, whole converter | met |
 | decision_time in sar_comparator.toml | at most 8 ns on the drawn comparator, DRC and LVS clean | 6.72 ns (ss_cold, 85 C); DRC clean, LVS 110 devices and 15 ports match, planted fault latch_unmirrored caught by LVS | extracted, own configuration | met |
-| midscale_weight in sar_sigdac.toml | step at mid-scale within 0.5 LSB on the drawn signal DAC, DRC and LVS clean | +0.40 LSB (ff_hot); -0.35 at tt, -0.40 at ss_cold; DRC clean, LVS 300 devices and 32 ports match, 1961 fF of wiring, 11.4 to 12.8 fF per unit capacitor (c4 13.6), at most 0.20 fF between two groups, 32325 um2 | extracted, own configuration | met |
+| midscale_weight in sar_sigdac.toml | u2 against u3 to c3 and one LSB, as charge into S held at 0 V, within 0.5 LSB, DRC and LVS clean | +0.40 LSB (ff_hot); -0.35 at tt, -0.40 at ss_cold; DRC clean, LVS 300 devices and 32 ports match, 1961 fF of wiring, 11.4 to 12.8 fF per unit capacitor (c4 13.6), at most 0.20 fF between two groups, 32325 um2 | extracted, own configuration | met; in the converter, where S floats, the drawn DAC's mid-scale step fails |
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners that the specification's ranges allow (slow MOS when

@@ -5,7 +5,8 @@ cap_cmim capacitors. Measured figures, each with the run that made it and whethe
 model, the schematic or an extracted layout, are in the results table of the README. The
 comparator and the signal DAC are drawn; the converter's benches simulate the extracted
 comparator and the schematics of every other block, so only the comparator's figures are
-extracted in the converter.
+extracted in the converter. With the drawn signal DAC the converter fails (codes below mid-scale
+are missing), so the figures here hold for the schematic signal DAC only.
 
 ## Operating conditions
 
@@ -26,7 +27,7 @@ extracted in the converter.
 | CLK | in | 16 MHz clock, high phase first |
 | RST_N | in | asynchronous reset, low active; enters cycle 14 |
 | TRIM_OFS[7:0] | static in | comparator offset trim, nominal 128 |
-| TRIM_SLOPE[3:0] | static in | gain trim, about 0.4% a step, nominal 8 |
+| TRIM_SLOPE[3:0] | static in | gain trim, nominal 8. Its step is not characterised, and with the drawn signal DAC the gain is not monotonic in the code. |
 | DOUT[9:0] | out | code, DOUT9 the MSB, updated at the rising edge of cycle 14 |
 | DVALID | out | high while DOUT holds a valid code; low for the first conversion after reset |
 | VDDA | supply | analog supply, and the only source of DAC charge |
@@ -59,8 +60,8 @@ longer sets the SNDR. The earlier plain TGs reached -39.7 dBc (4 um) and -50.1 d
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| SNDR, -0.5 dBFS at 497.8 kHz | 59.2 dB | 59.3 dB | 58.3 dB | model, `.ci/run` on 874597f |
+| SNDR, -0.5 dBFS at 497.8 kHz | 59.2 dB | 59.3 dB | 58.3 dB | model of the schematic signal DAC, `.ci/run` on 874597f; fails with the drawn signal DAC |
 | Input-referred noise at 85 C, 1.08 V | 0.297 LSB | 0.271 LSB | 0.322 LSB | model with the extracted comparator's .noise, same run |
 | Worst DNL of 20 mismatch draws | 1.01 LSB | 1.17 LSB | 2.04 LSB | model, same run; the specification's 1 LSB is not met |
-| Worst INL of 20 mismatch draws | 0.86 LSB | 1.02 LSB | 1.48 LSB | model, same run |
+| Worst INL of 20 mismatch draws | 0.86 LSB | 1.02 LSB | 1.48 LSB | model of the schematic signal DAC, same run; fails with the drawn signal DAC |
 | Analog supply power at 1 MS/s | 17.3 uW | | | transistors, extracted comparator, same run |

@@ -210,8 +210,9 @@ a unit's line crosses few buses of other units. S joins the switches over the ar
 of its column at the far left. The bottom plates are one VSS sheet.
 
 The units are floating nodes, so their wiring counts in their weight and has to scale with it.
-Only the capacitance to nodes that hold still while a unit shares is weight. A coupling to S, or
-to another unit that ends up on S with it, moves no charge into S, so it is left out. The drawn
+Only the capacitance to nodes that hold still while a unit shares is weight. In the converter S
+floats while a unit is dumped, so a unit's coupling to S counts in its weight. The balance below
+leaves it out, and the sigdac_weight bench, which holds S at 0 V, cannot see it. The drawn
 block also lacks the schematic's pads for absent switch terminals and for the one unscaled
 precharge device, so the wire makes up for them. Each switch finger of a unit is drawn as a
 device of its own, with its own diffusions, as the schematic's junctions assume. The kit's
@@ -241,7 +242,7 @@ netlist:
 | Wiring per unit capacitor, held nodes less pads plus the junction excess | 11.19 fF on u3 to c3 within 0.01 fF, u2 11.13 fF |
 | Coupling of a unit to S | 0.66 fF per unit capacitor on u5, u6 and c0, up to 1.28 fF on u4 |
 | Largest coupling between two groups | 0.20 fF between neighbouring chain units (c3 and c4), through their halving switch; 0.12 fF among the others (u4 and u5) |
-| midscale_weight at tt / ss_cold / ff_hot | -0.35 / -0.40 / +0.40 LSB (limit +-0.5 LSB) |
+| midscale_weight at tt / ss_cold / ff_hot, S held at 0 V | -0.35 / -0.40 / +0.40 LSB (limit +-0.5 LSB) |
 | c3 against u2 / 256 at tt / ss_cold / ff_hot | 1.05 / 1.03 / 1.77 LSB |
 
 The bench runs two copies of the block side by side, one charged and one dumped, and takes the

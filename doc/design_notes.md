@@ -906,6 +906,17 @@ line first, which took the couplings to 0.19 to 0.20 fF and let the two tracks s
 is left was not traced further. Every other pair of groups couples by at most
 0.12 fF (u4 and u5, u2 and u3).
 
+**The drawn signal DAC in the converter (open).** With the drawn signal DAC in place of its
+schematic, a run of codes just below mid-scale never appears, and the code error and INL are far
+beyond convert_typical, convert_corners and inl at every corner, while the weight bench passes.
+The bench holds S at 0 V, and there a unit's coupling to S moves no charge, as the note on
+couplings to S above found. In the converter S floats while a unit is dumped, so that coupling
+moves S and counts in the unit's weight in full. The units' couplings to S differ from group to
+group (see the design description's table), and the balance leaves them out, so the drawn units
+differ in weight. That does not account for all of u2's shortfall against the smaller units, and
+the rest is not traced yet. No fix is made yet: the converter's benches keep the schematic signal
+DAC, and the drawn one stays in `signoff/pending` (layout_sigdac).
+
 **Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
 narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
 Metal5 landing reaches from the TopVia1 to the line. A landing touched the VSS bridge of the
