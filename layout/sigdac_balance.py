@@ -12,7 +12,8 @@ import dac  # noqa: E402
 from model.netlist import parse_value  # noqa: E402
 
 WEIGHT = dict(dac.UNITS)
-# nodes that end up on S with a shared unit, so their couplings move no charge into S
+# nodes that end up on S with a shared unit, left out: their couplings move no charge into a held S
+# (the weight bench), though in the converter S floats at a dump and a unit's coupling to S counts
 SHARED = {"S", "u2", "u3", "u4", "u5", "u6", "c0", "c1", "c2", "c3"}
 # the schematic's pads (fF): off TG per absent terminal and unit weight, the precharge drain that
 # one device lacks against a scaled one, and c4's unswitched compensation PMOS

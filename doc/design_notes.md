@@ -801,13 +801,14 @@ change at a time, starting from u2's trim undone (14.4 fF added to u2):
 | and the units' couplings to S tied to VSS instead | -0.11 |
 
 So the suspected dump-gate loads were not the cause. The bench holds S and counts the charge into
-it, and a unit's coupling to S moves no charge when the unit joins S, so it is no part of the
-weight. u2 has 0.99 fF to S per unit capacitor, where its neighbours' Cs plates face it on one
-side only, against 1.4 to 4.4 fF on the rest, which made u2 about 14 fF too heavy. The same holds
-for a coupling between two units that both end up on S. Fix: the lines are balanced on the
-capacitance to nodes that hold still while a unit shares, with the trim gone. A first balance
-that left out only S gave +0.48 LSB at tt, and the couplings among u3 to c0 (about 1.2 fF) made
-up most of the difference.
+it, and with S held a unit's coupling to S moves no charge when the unit joins S, so it is no part
+of the weight that the bench measures. In the converter it is (see the drawn signal DAC in the
+converter, below). u2 has 0.99 fF to S per unit capacitor, where its neighbours' Cs plates face it
+on one side only, against 1.4 to 4.4 fF on the rest, which made u2 about 14 fF too heavy. The same
+holds for a coupling between two units that both end up on S. Fix: the lines are balanced on the
+capacitance to nodes that hold still while a unit shares, with the trim gone. A first balance that
+left out only S gave +0.48 LSB at tt, and the couplings among u3 to c0 (about 1.2 fF) made up most
+of the difference.
 
 **Pads missing on the drawn units (fixed).** The drawn block has no cparasitic, so the pads of
 absent switch terminals and of the unscaled precharge device are missing: u2 to u6 lack three
@@ -908,14 +909,14 @@ is left was not traced further. Every other pair of groups couples by at most
 
 **The drawn signal DAC in the converter (open).** With the drawn signal DAC in place of its
 schematic, a run of codes just below mid-scale never appears, and the code error and INL are far
-beyond convert_typical, convert_corners and inl at every corner, while the weight bench passes.
-The bench holds S at 0 V, and there a unit's coupling to S moves no charge, as the note on
-couplings to S above found. In the converter S floats while a unit is dumped, so that coupling
-moves S and counts in the unit's weight in full. The units' couplings to S differ from group to
-group (see the design description's table), and the balance leaves them out, so the drawn units
-differ in weight. That does not account for all of u2's shortfall against the smaller units, and
-the rest is not traced yet. No fix is made yet: the converter's benches keep the schematic signal
-DAC, and the drawn one stays in `signoff/pending` (layout_sigdac).
+beyond convert_typical, convert_corners and inl at every corner, while the weight bench passes. The
+bench holds S at 0 V, where a unit's coupling to S moves no charge. In the converter S floats while
+a unit is dumped, so that coupling moves S and counts in the unit's weight in full. The units'
+couplings to S differ from group to group (see the design description's table), and the balance
+leaves them out, so the drawn units differ in weight. That does not account for all of u2's
+shortfall against the smaller units, and the rest is not traced yet. No fix is made yet: the
+converter's benches keep the schematic signal DAC, and the drawn one stays in `signoff/pending`
+(layout_sigdac).
 
 **Small DRC and LVS slips.** TopMetal1 tabs moved off the middle of their plate left slivers
 narrower than 1.64 um (TM1.a), so every tab is as wide as its plate's own TopMetal1 and the
