@@ -54,29 +54,36 @@ deps:
 	python3 -m pip install -q numpy pytest gdstk
 
 # main job: the converter on the 8-point ramp at the typical corner, codes against the model
-ramp: logic
+ramp: logic layout
 	signoff sim signoff/sar.toml ramp --corner tt; status=$$?; \
 	cat build/signoff/sar.sim.ramp/spec/ramp/tt/codes.txt; exit $$status
 
 # simulator benchmark: one conversion from reset at tt, its CPU time and the converter's MOS count
-benchmark: logic
+benchmark: logic layout
 	/usr/bin/time -o $(BUILD)/benchmark.time -f "%U %S" signoff sim signoff/sar.toml one_conversion --corner tt -j 2
 	@awk '{ printf "cpu_s = %.1f (signoff and ngspice, user plus system)\n", $$1 + $$2 }' $(BUILD)/benchmark.time
 	@python3 circuits/mos_count.py sar10 | tail -1
 
-# block benches at the crossings the specification's ranges allow, outside CI
+# block benches at the crossings the specification's ranges allow, outside CI: a run folder and
+# one thread a run, so `make -j6 crossed` runs six at a time; a row missed at a crossing is
+# written into its log and the other runs go on
 CROSSED_CORNERS := ss_hot ff_cold_low ss_cold_bcs ff_hot_wcs
 CROSSED_BENCHES := sampler tie injection leakage trim decision drivers
-crossed: logic
+CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS), \
+	$(foreach bench,$(CROSSED_BENCHES),$(BUILD)/crossed/crossed.$(bench).$(corner).log) \
+	$(BUILD)/crossed/crossed_sigdac.sigdac_weight.$(corner).log)
+crossed: $(CROSSED_RUNS)
+	grep -h -e '^row' -e 'did not pass' $(CROSSED_RUNS) | tee $(BUILD)/crossed/summary.txt
+
+# build/crossed/CONFIG.BENCH.CORNER.log runs BENCH of benches/CONFIG.toml at CORNER
+$(BUILD)/crossed/%.log: logic layout
 	mkdir -p $(BUILD)/crossed
-	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
-		echo "== $$bench at $$corner"; \
-		signoff sim benches/crossed.toml $$bench --corner $$corner --out $(BUILD)/crossed/$$bench-$$corner \
-			|| echo "crossed: $$bench at $$corner did not pass"; \
-	done; done 2>&1 | tee $(BUILD)/crossed/summary.txt
+	signoff sim benches/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) \
+		--corner $(word 3,$(subst ., ,$*)) -j 1 --out $(BUILD)/crossed/$* > $@ 2>&1 \
+		|| echo "crossed: $* did not pass" >> $@
 
 # pytest exits 5 when it collects nothing: said plainly, and a failure like any other
-test: logic
+test: logic layout
 	python3 -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; fi; \
 	[ $$status -eq 0 ]
