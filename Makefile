@@ -64,11 +64,11 @@ benchmark: logic layout
 	@awk '{ printf "cpu_s = %.1f (signoff and ngspice, user plus system)\n", $$1 + $$2 }' $(BUILD)/benchmark.time
 	@python3 circuits/mos_count.py sar10 | tail -1
 
-# block benches at the crossings the specification's ranges allow, outside CI: a run folder and
-# one thread a run, so `make -j6 crossed` runs six at a time; a row missed at a crossing is
-# written into its log and the other runs go on
+# block benches, and the converter's convert bench, at the crossings that the specification's
+# ranges allow, outside CI: a run folder and one thread a run, so `make -j6 crossed` runs six at a
+# time; a row missed at a crossing is written into its log and the other runs go on
 CROSSED_CORNERS := ss_hot ff_cold_low ss_cold_bcs ff_hot_wcs
-CROSSED_BENCHES := sampler tie injection leakage trim decision drivers
+CROSSED_BENCHES := sampler tie injection leakage trim decision drivers convert
 CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS), \
 	$(foreach bench,$(CROSSED_BENCHES),$(BUILD)/crossed/crossed.$(bench).$(corner).log) \
 	$(BUILD)/crossed/crossed_sigdac.sigdac_weight.$(corner).log)
