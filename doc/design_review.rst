@@ -227,3 +227,77 @@ Review of the first cut
        resized until that is removed.
      - ``linearity`` bench at every corner.
 
+
+Review of the drawn blocks' landing
+-----------------------------------
+
+These findings came after the comparator and the signal DAC were drawn; the figures in the
+failing cases are the review's own runs and arithmetic. None is fixed yet; each stands in
+``signoff/pending`` under its ID or under the row it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR21
+     - high
+     - The ``sampler`` bench makes SAMPLE_B from SAMPLE, so its NMOS opens first, while
+       sar_drivers opens SAMPLE_B one stage ahead; S and R carry plain MIM, and the model joins
+       two injection levels by a line. With the drivers' order the injection at tt runs from
+       -0.71 fC at VDD/16 to +1.53 fC at 15 VDD/16, against the bench's +0.10 to +1.18 fC.
+     - The sampler driven by the drivers' own track stages, S and R loaded as in sar10, its
+       injection printed at eight or more levels, which the model interpolates.
+     - Not yet: the ``sampler`` bench is unchanged. ``ramp_model_agreement`` (pending) shows the
+       gap it leaves.
+   * - DR22
+     - high
+     - The ``injection`` bench prints one figure per unit weight for a kept and a dumped unit
+       together, and the model puts it on both branches, so their difference (DR4) is zero by
+       construction.
+     - Kept and dumped branches measured apart, each against its twin, both in the model and in
+       the ``dump_injection`` row.
+     - Not yet: the ``injection`` bench prints one figure.
+   * - DR23
+     - medium
+     - The drawn signal DAC's row holds S at 0 V, where the waiting units leak into S with VDD
+       across their share switch; the converter simulates the schematic signal DAC, whose wire
+       pads are about a ninth of the drawn wiring.
+     - S held at VDD/2 in the weight bench; one signal DAC netlist, the drawn one, in every
+       converter bench, with the reference DAC's twins, C_R0 and replica on the drawn wiring.
+     - Not yet: ``midscale_weight`` holds S at 0 V, and ``layout_sigdac`` stands in
+       ``signoff/pending`` (the drawn DAC fails in the converter).
+   * - DR24
+     - medium
+     - The ``trim`` bench drives INP and INN through 2 kOhm with no capacitance, so the clock's
+       kick leaves the inputs in 0.14 ns there and stays on S in the converter; the trim figures
+       and the model's offset come from a bias the converter never has.
+     - INP and INN carry C(S) and C(R), as the ``offset`` bench's 1 pF does.
+     - Not yet: the ``trim`` bench's inputs carry no capacitance.
+   * - DR25
+     - low
+     - The ``linearity`` bench trims only the nominal tie error at 27 C, so a draw keeps its own
+       tie shift, which a 27 C trim of that part would remove: up to 0.28 LSB on one draw's DNL,
+       0.01 on the worst of 20. Pessimistic.
+     - The draw's own tie shift trimmed with the nominal one.
+     - Not yet: ``linearity`` trims the nominal tie only.
+   * - DR26
+     - high
+     - The ``supply`` bench converts one sar10 on 8 Ohm to stand for about 32 on 0.25 Ohm; copies
+       with other inputs and previous codes draw other currents at the same edge.
+     - Two or more sar10 with different inputs and previous codes on one kit resistor, their
+       logic as one co-simulated instance, against the same copies on a stiff supply.
+     - Not yet: the ``supply`` bench converts one copy (``supply_code_shift`` judges it).
+   * - DR27
+     - high
+     - The unit is not sized from the cap_cmim mismatch for the DNL row: mismatch alone gives a
+       worst DNL of 0.78 LSB over 20 draws at 32 fF units (charge model, 1.32 V), leaving about
+       0.2 LSB for every systematic term.
+     - Once the model agrees with the transistors, the unit sized so that mismatch alone leaves
+       about 0.55 LSB (about 64 fF), with the switches rescaled and the power rechecked.
+     - ``linearity`` rows at every corner; ``dnl`` and ``missing_codes`` stand in
+       ``signoff/pending``.

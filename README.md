@@ -79,9 +79,11 @@ Rows of the project's own, guarding the design review:
 
 Open rows, and the parts and faults not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners that the specification's ranges allow (slow MOS when
-hot, fast MOS at 1.08 V, passives against transistors) were run outside CI with `make crossed`;
-their results are in doc/design_notes.md. The dump-to-share gap that missed at ss_hot is mended;
-the tie still misses where MIM and MOS corners cross.
+hot, fast MOS at 1.08 V, passives against transistors) run outside CI with `make -j6 crossed`:
+each block's shortest bench, the drawn signal DAC's weight bench and the convert bench. Their
+results are in doc/design_notes.md (Crossed corners). There the tie misses its 1 LSB at all four
+crossings (up to -3.41 LSB at ff_hot_wcs), and convert_corners reads 9 LSB at ss_cold_bcs against
+8; both are listed in `signoff/pending`.
 
 ![8-point ramp, transistors (extracted comparator) against the model](doc/plots/ramp.png)
 
@@ -128,7 +130,7 @@ fast-hot corners and holds each figure to the specification. Only a last line of
 On a fresh machine, from the repository root:
 
 ```
-make deps ramp    # the converter on the 8-point ramp at tt, codes against the model
+make deps ramp    # the converter on the 8-point ramp at tt, codes against the model (exits 2 while ramp_model_agreement is missed)
 make deps test    # pytest, then signoff run on every configuration in signoff/
 make benchmark    # one conversion from reset at tt: its CPU time and the MOS count
 ```

@@ -583,30 +583,51 @@ state per instance.
 
 ## Crossed corners
 
-Each block's shortest bench ran once outside CI (`make crossed`, configuration
-benches/crossed.toml) at four crossings the specification's ranges allow: ss_hot (slow MOS,
-1.08 V, 85 C, passives wcs), ff_cold_low (fast MOS, 1.08 V, 0 C, passives bcs), ss_cold_bcs (slow
-MOS, 1.08 V, 0 C, passives bcs) and ff_hot_wcs (fast MOS, 1.32 V, 85 C, passives wcs).
-Schematic runs, except the comparator, which is extracted once its layout landed.
+Each block's shortest bench, the drawn signal DAC's weight bench and the converter's convert
+bench ran once outside CI (`make -j6 crossed` on 92ae6cc, 20.7 CPU-minutes and 4.8 minutes of
+wall time; configurations benches/crossed.toml and benches/crossed_sigdac.toml) at four
+crossings the specification's ranges allow: ss_hot (slow MOS, 1.08 V, 85 C, passives wcs),
+ff_cold_low (fast MOS, 1.08 V, 0 C, passives bcs), ss_cold_bcs (slow MOS, 1.08 V, 0 C, passives
+bcs) and ff_hot_wcs (fast MOS, 1.32 V, 85 C, passives wcs). The
+comparator and the drawn signal DAC are extracted, the rest are schematics, and the converter
+runs the schematic signal DAC, as in signoff/sar.toml. The decision row sets its own 0 and 85 C,
+so only the crossing's MOS corner, supply and passives reach it.
 
 | Bench (row) | ss_hot | ff_cold_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| sampler (sampler_tracking, LSB) | 0.0013 | 0.0019 | 0.0001 | 0.032 |
+| sampler (sampler_tracking, LSB) | 0.0009 | 0.0009 | 0.00001 | 0.017 |
 | injection (dump_injection, fC per unit) | -0.017 | -0.018 | -0.010 | +0.012 |
-| trim (step / range / residual, mV) | 0.19 / 24.8 / 0.13 | 0.20 / 25.3 / 0.06 | 0.20 / 25.3 / 0.09 | 0.23 / 30.3 / 0.08 |
-| decision (decision_time, ns, worse of 0 and 85 C) | 5.32 | 2.62 | 4.62 | 2.74 |
-| drivers (driver_gap, ns) | 0.125 (was **0.090**) | 0.233 | 0.397 | 0.178 |
-| tie (tie_error at the corner / at 27 C, LSB) | -0.93 / -0.75 | **+1.56** / +1.39 | **+3.22** / +3.14 | **-3.37** / -2.79 |
+| leakage (u2 dumped, onto S / S at mid-range, nA) | -0.96 / +0.06 | -0.51 / +0.02 | -0.01 / -0.03 | -22.6 / +1.33 |
+| trim (step / range / residual, mV) | 0.19 / 25.8 / 0.10 | 0.20 / 26.8 / 0.12 | 0.20 / 26.3 / 0.09 | 0.24 / 31.3 / 0.07 |
+| decision (decision_time, ns, worse of 0 and 85 C) | 6.72 | 3.46 | 6.00 | 2.74 |
+| drivers (driver_gap / sampling_edge_skew, ns) | 0.123 / 0.195 | 0.234 / 0.114 | 0.400 / 0.177 | 0.179 / 0.093 |
+| tie (tie_error at the corner / at 27 C, LSB) | **-1.004** / -0.83 | **+1.47** / +1.31 | **+3.13** / +3.04 | **-3.41** / -2.85 |
+| sigdac_weight, drawn (midscale_weight, LSB, S at 0 V) | -0.36 | -0.35 | -0.42 | +0.34 |
+| convert (convert_corners, LSB) | 4 | 7 | **9** | 5 |
+| convert, codes for 15, 260, 512, 765, 1008 | 19, 261, 511, 763, 1005 | 9, 253, 506, 761, 1006 | 7, 251, 503, 758, 1003 | 20, 265, 515, 768, 1011 |
 
-The sampler, injection and trim rows ran on the design before the last sampler change; the
-tie rows on the final one. Two findings:
+Two rows miss at the crossings: the tie at all four, and convert_corners at ss_cold_bcs (the
+convert bench also prints convert_typical, a row of tt alone, which is not judged here). The
+leakage at ff_hot_wcs is the same as at ff_hot to the last printed digit (`signoff sim
+signoff/sar.toml leakage --corner ff_hot`), since the passives' corner does not reach it.
 
 **The tie depends on MIM against MOS.** The charged half keeps its balance in junctions (the
 partner's 180 TG fingers, the comparator's input, the sampler's copies) and the discharged half in
 MIM, so a MIM corner opposite the MOS corner moves the tie by up to 3.4 LSB. The row holds 1 LSB
 only at the locked corners. The static trim set at 27 C takes a part's tie error with its offset,
-so what reaches the DNL is the drift from 27 C, at most 0.58 LSB (ff_hot_wcs). Listed in
+so what reaches the DNL is the drift from 27 C, at most 0.56 LSB (ff_hot_wcs). Listed in
 signoff/pending; the mend is a replica whose MIM share matches the charged half's.
+
+**convert_corners at ss_cold_bcs (open).** The convert bench reads code 15 as 7, 9 LSB low,
+against 8. Between ss_cold (passives wcs) and ss_cold_bcs, which differ only in the passives, the
+codes for 15, 260, 512, 765 and 1008 move from 20, 261, 512, 763, 1006 to 7, 251, 503, 758, 1003
+(`signoff sim signoff/sar.toml convert --corner ss_cold`, and the same for tie, beside the crossed
+run on the same circuits): an offset of about -13 LSB and a gain about 1% higher. The tie moves by
+3.9 LSB between the two (-0.76 to +3.13), and an error on R reaches the input multiplied by
+C(S)/Cs, about 2 at the last decisions (DR13), so the tie gives about 8 LSB of the offset by that
+arithmetic; the gain change is not traced. The bench converts at the nominal trim code: a part trimmed at 27 C takes its tie
+error with its offset, as above. Listed in signoff/pending under the tie's cause; no mend is made
+apart from the tie's three attempts below.
 
 **A MOS replica in place of the tie plate (attempt, not taken).** The replica's 86.5 fF MIM plate
 moves the tie by -18.4 LSB at every one of the seven corners (within 0.15 LSB), because it scales
