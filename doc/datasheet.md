@@ -19,6 +19,13 @@ are missing), so the figures here hold for the schematic signal DAC only.
 | Input source | 2 kOhm, settles in the 250 ns track window |
 | LSB | VDDA/1024, 1.05 to 1.29 mV |
 
+The figures are taken at the rows' three corners (tt, ss_cold, ff_hot). At the crossings that
+these ranges also allow, run outside CI (`make crossed` on 92ae6cc; schematics with the extracted
+comparator), the passives' corner opposite the transistors' moves the reference tie by up to
+3.4 LSB, and the converter at the nominal trim codes reads up to 9 LSB from the ideal code
+(ss_cold_bcs, against the 8 LSB of convert_corners). A converter trimmed at 27 C was not
+simulated there.
+
 ## Pins
 
 | Pin | Direction | Function |
