@@ -214,8 +214,9 @@ Review of the first cut
        cheaper capacitance, tie and sampler run, offset and trim steps that stop at the decision,
        KLU, and the top-level fault on a one-conversion row.
      - ``make benchmark`` (one conversion at tt, CPU and MOS count) and the CPU total that
-       ``.ci/run`` prints, both in the README: 64.8 s against 60 s, and 169.7 CPU-minutes on
-       874597f (150.2 on 503427a with the same benches) against 150. Neither budget is met yet.
+       ``.ci/run`` prints, both in the README: 36.7 s against 60 s and 97.7 CPU-minutes against
+       150 on ca839c7; 64.8 s and 169.7 CPU-minutes on 874597f with the same circuits and
+       benches, on a slower machine. Both budgets are met on the faster run only.
    * - DR20
      - medium
      - Capacitor mismatch alone leaves little room under the DNL row; the first cut's model was

@@ -99,19 +99,21 @@ at the bottom to +8 at the top, where the model's gain is about 2% low.
 
 ## Simulation time
 
-`make benchmark` converts once from reset at tt: 64.8 s of CPU with the extracted comparator
-(643 PSP instances, 629 in the schematics), against a budget of 60 s, so it is not met. The
-machine's speed moves such figures: the same conversion deck took 97 s of analysis beside two
-other runs and 127 s alone, an hour apart. The first cut took 256 s for 830 MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s against 297 s on
+`make benchmark` converts once from reset at tt: 36.7 s of CPU on ca839c7 with the extracted
+comparator (643 PSP instances, 629 in the schematics), against a budget of 60 s. The same deck
+took 64.8 s on 874597f with the same circuits, so the machine's speed moves such figures by
+nearly a factor of two: the same conversion deck also took 97 s of analysis beside two other
+runs and 127 s alone, an hour apart. The first cut took 256 s for 830 MOS. What brought it down: xtrtol = 7 in every whole-converter deck (178 s against 297 s on
 one conversion), fewer devices in the comparator (111 to 67), the DACs (451 to 345) and the
 drivers (260 to 202), cheaper block runs, KLU, and now xtrtol = 50 (8876 Newton iterations
 against 15340 at tt, S - R at the last six decisions within 0.044 mV of xtrtol = 7 at every
 corner). The drivers bench keeps xtrtol = 7, because its gaps are read on slow edges.
 
-The `.ci/run` on 874597f took 169.7 CPU-minutes (user plus system, as it prints) and 25.1
-minutes of wall time on 8 cores, against a budget of at most 150 CPU-minutes, so it is not met.
-The run on 503427a, with the same benches in signoff/sar.toml, took 150.2 CPU-minutes and 22.6
-minutes and gave the same figures, so the difference is the machine's speed. The largest parts
+The `.ci/run` on ca839c7, in a clean clone with an empty HOME, took 97.7 CPU-minutes (user plus
+system, as it prints) and 14.4 minutes of wall time on 8 cores, against a budget of at most 150
+CPU-minutes. The run on 874597f, with the same benches in signoff/sar.toml, had taken 169.7
+CPU-minutes and 25.1 minutes and the one on 503427a 150.2 and 22.6, with the same figures, so
+the budget is met on this run's machine speed and not on the slower ones. The largest parts
 of the run on 874597f: the 60 linearity samples 56.6 minutes, the ramp at three corners 36.5,
 the convert bench 31.7, the ramp at 2 MS/s 11.9, the 90 offset samples 10.0 and power 6.9 (the
 sum of each single-thread run's wall time, and the CPU that the ramp benches print, since they
