@@ -137,7 +137,7 @@ make deps test    # pytest, then signoff run on every configuration in signoff/
 make benchmark    # one conversion from reset at tt: its CPU time and the MOS count
 ```
 
-`.ci/run` builds the sizing tables, runs the second and prints `signoff/pending`. Each target
+`.ci/run` runs the second, builds the sizing tables and prints `signoff/pending`. Each target
 builds the logic and the layouts that it simulates.
 
 | Path | Contents |
