@@ -234,7 +234,7 @@ Review of the drawn blocks' landing
 
 These findings came after the comparator and the signal DAC were drawn; the figures in the
 failing cases are the review's own runs and arithmetic. None is fixed yet; each stands in
-``signoff/pending`` under its ID or under the row it names.
+``signoff/pending`` under its ID.
 
 .. list-table::
    :header-rows: 1

@@ -588,10 +588,10 @@ bench ran once outside CI (`make -j6 crossed` on 92ae6cc, 20.7 CPU-minutes and 4
 wall time; configurations benches/crossed.toml and benches/crossed_sigdac.toml) at four
 crossings the specification's ranges allow: ss_hot (slow MOS, 1.08 V, 85 C, passives wcs),
 ff_cold_low (fast MOS, 1.08 V, 0 C, passives bcs), ss_cold_bcs (slow MOS, 1.08 V, 0 C, passives
-bcs) and ff_hot_wcs (fast MOS, 1.32 V, 85 C, passives wcs). The
-comparator and the drawn signal DAC are extracted, the rest are schematics, and the converter
-runs the schematic signal DAC, as in signoff/sar.toml. The decision row sets its own 0 and 85 C,
-so only the crossing's MOS corner, supply and passives reach it.
+bcs) and ff_hot_wcs (fast MOS, 1.32 V, 85 C, passives wcs). The comparator and the drawn signal
+DAC are extracted, the rest are schematics, and the converter runs the schematic signal DAC, as
+in signoff/sar.toml. The decision row sets its own 0 and 85 C, so only the crossing's MOS corner,
+supply and passives reach it.
 
 | Bench (row) | ss_hot | ff_cold_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
@@ -625,9 +625,9 @@ codes for 15, 260, 512, 765 and 1008 move from 20, 261, 512, 763, 1006 to 7, 251
 run on the same circuits): an offset of about -13 LSB and a gain about 1% higher. The tie moves by
 3.9 LSB between the two (-0.76 to +3.13), and an error on R reaches the input multiplied by
 C(S)/Cs, about 2 at the last decisions (DR13), so the tie gives about 8 LSB of the offset by that
-arithmetic; the gain change is not traced. The bench converts at the nominal trim code: a part trimmed at 27 C takes its tie
-error with its offset, as above. Listed in signoff/pending under the tie's cause; no mend is made
-apart from the tie's three attempts below.
+arithmetic; the gain change is not traced. The bench converts at the nominal trim code: a part
+trimmed at 27 C takes its tie error with its offset, as above. Listed in signoff/pending under the
+tie's cause; no mend is made apart from the tie's three attempts below.
 
 **A MOS replica in place of the tie plate (attempt, not taken).** The replica's 86.5 fF MIM plate
 moves the tie by -18.4 LSB at every one of the seven corners (within 0.15 LSB), because it scales
