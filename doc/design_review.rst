@@ -214,9 +214,10 @@ Review of the first cut
        cheaper capacitance, tie and sampler run, offset and trim steps that stop at the decision,
        KLU, and the top-level fault on a one-conversion row.
      - ``make benchmark`` (one conversion at tt, CPU and MOS count) and the CPU total that
-       ``.ci/run`` prints, both in the README: 36.7 s against 60 s and 97.7 CPU-minutes against
-       150 on ca839c7; 64.8 s and 169.7 CPU-minutes on 874597f with the same circuits and
-       benches, on a slower machine. Both budgets are met on the faster run only.
+       ``.ci/run`` prints, both in the README: 36.7 s against 60 s on ca839c7 and 86.4
+       CPU-minutes against 150 on 64cc88d; 64.8 s and 169.7 CPU-minutes on 874597f with the
+       same circuits and benches, on a slower machine. Both budgets are met on the faster runs
+       only.
    * - DR20
      - medium
      - Capacitor mismatch alone leaves little room under the DNL row; the first cut's model was

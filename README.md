@@ -109,9 +109,9 @@ drivers (260 to 202), cheaper block runs, KLU, and now xtrtol = 50 (8876 Newton 
 against 15340 at tt, S - R at the last six decisions within 0.044 mV of xtrtol = 7 at every
 corner). The drivers bench keeps xtrtol = 7, because its gaps are read on slow edges.
 
-The `.ci/run` on ca839c7, in a clean clone with an empty HOME, took 97.7 CPU-minutes (user plus
-system, as it prints) and 14.4 minutes of wall time on 8 cores, against a budget of at most 150
-CPU-minutes. The run on 874597f, with the same benches in signoff/sar.toml, had taken 169.7
+The `.ci/run` on 64cc88d, in a clean clone beside ../shared with an empty HOME, took 86.4
+CPU-minutes (user plus system, as it prints) and 12.8 minutes of wall time on 8 cores, against a
+budget of at most 150 CPU-minutes (97.7 and 14.4 on ca839c7). The run on 874597f, with the same benches in signoff/sar.toml, had taken 169.7
 CPU-minutes and 25.1 minutes and the one on 503427a 150.2 and 22.6, with the same figures, so
 the budget is met on this run's machine speed and not on the slower ones. The largest parts
 of the run on 874597f: the 60 linearity samples 56.6 minutes, the ramp at three corners 36.5,

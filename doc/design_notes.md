@@ -1179,9 +1179,10 @@ run's wall time, or the CPU that the ramp benches print since they run two conve
 | noise, injection, tie, sampler, logic | | 1.5 |
 
 The two faults, the comparator's and the signal DAC's configurations, the build and pytest make
-up the rest. `make benchmark` gives 64.8 s for one conversion against the 60 s aim. On ca839c7,
-with the same circuits and benches, the whole run took 97.7 CPU-minutes and 14.4 minutes and one
-conversion 36.7 s, on a faster machine: both aims are met there and not on the slower runs.
+up the rest. `make benchmark` gives 64.8 s for one conversion against the 60 s aim. On 64cc88d,
+with the same circuits and benches, the whole run took 86.4 CPU-minutes and 12.8 minutes, and one
+conversion took 36.7 s on ca839c7, on a faster machine: both aims are met there and not on the
+slower runs.
 
 A linearity sample spends about 52 s in its block runs: trim 25 s (50 bisection steps of about
 0.5 s, one comparator evaluation each), injection 7 to 10, capacitance 7.4, tie 6.6, leakage 2.7
